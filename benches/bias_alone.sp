@@ -1,0 +1,62 @@
+* Bias generator alone: wake-up, levels and supply current
+xbias iref en vcc 0 vb1 vb2 vcas1 vcas2 dband_bias
+
+* supply ramp with EN low
+vvcc vcc 0 pwl(0 0 20n {vdd})
+vload vl 0 pwl(0 0 20n {vdd})
+
+* reference from its own rail
+vrail rail 0 1.5
+iiref rail iref 100u
+
+* EN: long power-down, 200 ns on, 100 ns gap, 200 ns on
+ven enx 0 pwl(0 0 300n 0 300.1n {ven} 500n {ven} 500.1n 0 600n 0 600.1n {ven} 800n {ven})
+ren enx en 1k
+
+* stage 1 load: base bypass, 6 CE units under 6 CB units
+xcb1 vb1 0 cap_cmim w=36.5u l=36.5u
+xcv1 vcas1 0 cap_cmim w=25.8u l=25.8u
+vsense1 vl col1 0
+xce1_1 m1_1 vb1 0 0 npn13G2 Nx=1
+xce1_2 m1_2 vb1 0 0 npn13G2 Nx=1
+xce1_3 m1_3 vb1 0 0 npn13G2 Nx=1
+xce1_4 m1_4 vb1 0 0 npn13G2 Nx=1
+xce1_5 m1_5 vb1 0 0 npn13G2 Nx=1
+xce1_6 m1_6 vb1 0 0 npn13G2 Nx=1
+xcb1_1 col1 vcas1 m1_1 0 npn13G2 Nx=1
+xcb1_2 col1 vcas1 m1_2 0 npn13G2 Nx=1
+xcb1_3 col1 vcas1 m1_3 0 npn13G2 Nx=1
+xcb1_4 col1 vcas1 m1_4 0 npn13G2 Nx=1
+xcb1_5 col1 vcas1 m1_5 0 npn13G2 Nx=1
+xcb1_6 col1 vcas1 m1_6 0 npn13G2 Nx=1
+
+* stage 2 load: 8 CE units under 8 CB units
+xcb2 vb2 0 cap_cmim w=36.5u l=36.5u
+xcv2 vcas2 0 cap_cmim w=25.8u l=25.8u
+vsense2 vl col2 0
+xce2_1 m2_1 vb2 0 0 npn13G2 Nx=1
+xce2_2 m2_2 vb2 0 0 npn13G2 Nx=1
+xce2_3 m2_3 vb2 0 0 npn13G2 Nx=1
+xce2_4 m2_4 vb2 0 0 npn13G2 Nx=1
+xce2_5 m2_5 vb2 0 0 npn13G2 Nx=1
+xce2_6 m2_6 vb2 0 0 npn13G2 Nx=1
+xce2_7 m2_7 vb2 0 0 npn13G2 Nx=1
+xce2_8 m2_8 vb2 0 0 npn13G2 Nx=1
+xcb2_1 col2 vcas2 m2_1 0 npn13G2 Nx=1
+xcb2_2 col2 vcas2 m2_2 0 npn13G2 Nx=1
+xcb2_3 col2 vcas2 m2_3 0 npn13G2 Nx=1
+xcb2_4 col2 vcas2 m2_4 0 npn13G2 Nx=1
+xcb2_5 col2 vcas2 m2_5 0 npn13G2 Nx=1
+xcb2_6 col2 vcas2 m2_6 0 npn13G2 Nx=1
+xcb2_7 col2 vcas2 m2_7 0 npn13G2 Nx=1
+xcb2_8 col2 vcas2 m2_8 0 npn13G2 Nx=1
+
+.options method=gear reltol=1e-4
+.control
+save vcc vb1 vb2 vcas1 vcas2 iref en i(vvcc) i(vsense1) i(vsense2)
++ xbias.rep1 xbias.repc1 xbias.rep2 xbias.repc2 xbias.det1 xbias.det2 xbias.pgate xbias.casc xbias.ofs1 xbias.ofs2 m1_1 m2_1
++ @n.xbias.xmclamp1.nsg13_hv_pmos[ids] @n.xbias.xmclamp2.nsg13_hv_pmos[ids]
+tran 20p 800n 0 20p
+write bias_alone.raw
+.endc
+.end

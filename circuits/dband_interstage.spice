@@ -1,0 +1,19 @@
+* Stagger-tuned interstage transformer
+.subckt dband_interstage c1p c1n b2p b2n vcc vb2 gnd
+
+* 111 pH primary on the stage-1 collectors, 26.4 pH secondary on the stage-2 bases.
+* The pair is tuned as one loaded network: its two modes sit either side of 140 GHz
+* with the stage capacitances, so the primary carries no added capacitor at all
+xt c1p vcc c1n b2p vb2 b2n gnd dband_xfmr lp=111p ls=26.4p
+
+* secondary tuning, 3 fF across the stage-2 bases
+xctune b2p b2n cap_cmim w=1.41u l=1.41u
+
+* vcc bypass at the primary tap, damped
+xcvcc vcc nv cap_cmim w=25.8u l=25.8u
+xrdv nv gnd gnd rppd w=30u l=0.5u
+
+* vb2 bypass at the secondary tap: C_b = 2.0 pF, damped as at vb1
+xcb vb2 nb cap_cmim w=36.5u l=36.5u
+xrd nb gnd gnd rppd w=30u l=0.5u
+.ends dband_interstage

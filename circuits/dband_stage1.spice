@@ -1,0 +1,36 @@
+* Stage 1: differential npn13G2 cascode, 3 mA per side
+.subckt dband_stage1 b1p b1n c1p c1n vcas1 gnd
+
+* CE units, p side: three units at about 1 mA, near the peak-fT density
+xqce_p1 m1p b1p gnd gnd npn13G2 Nx=1
+xqce_p2 m1p b1p gnd gnd npn13G2 Nx=1
+xqce_p3 m1p b1p gnd gnd npn13G2 Nx=1
+
+* CE units, n side
+xqce_n1 m1n b1n gnd gnd npn13G2 Nx=1
+xqce_n2 m1n b1n gnd gnd npn13G2 Nx=1
+xqce_n3 m1n b1n gnd gnd npn13G2 Nx=1
+
+* CB units, p side: same count, so the CE collector sits at a matched density
+xqcb_p1 c1p vcas1 m1p gnd npn13G2 Nx=1
+xqcb_p2 c1p vcas1 m1p gnd npn13G2 Nx=1
+xqcb_p3 c1p vcas1 m1p gnd npn13G2 Nx=1
+
+* CB units, n side
+xqcb_n1 c1n vcas1 m1n gnd npn13G2 Nx=1
+xqcb_n2 c1n vcas1 m1n gnd npn13G2 Nx=1
+xqcb_n3 c1n vcas1 m1n gnd npn13G2 Nx=1
+
+* vcas1 bypass at the CB bases: 1 pF is under 1.2 ohm at 140 GHz, and the node is a
+* virtual ground for the differential signal
+xcvcas vcas1 gnd cap_cmim w=25.8u l=25.8u
+
+* estimated wire loads
+xwb_p b1p gnd cparasitic c=4f
+xwb_n b1n gnd cparasitic c=4f
+xwm_p m1p gnd cparasitic c=3f
+xwm_n m1n gnd cparasitic c=3f
+xwc_p c1p gnd cparasitic c=6f
+xwc_n c1n gnd cparasitic c=6f
+xwv vcas1 gnd cparasitic c=5f
+.ends dband_stage1

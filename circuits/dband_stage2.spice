@@ -1,0 +1,40 @@
+* Stage 2: differential npn13G2 cascode, 3.5 mA per side
+.subckt dband_stage2 b2p b2n c2p c2n vcas2 gnd
+
+* CE units, p side: four units at about 0.875 mA, near the peak-fT density
+xqce_p1 m2p b2p gnd gnd npn13G2 Nx=1
+xqce_p2 m2p b2p gnd gnd npn13G2 Nx=1
+xqce_p3 m2p b2p gnd gnd npn13G2 Nx=1
+xqce_p4 m2p b2p gnd gnd npn13G2 Nx=1
+
+* CE units, n side
+xqce_n1 m2n b2n gnd gnd npn13G2 Nx=1
+xqce_n2 m2n b2n gnd gnd npn13G2 Nx=1
+xqce_n3 m2n b2n gnd gnd npn13G2 Nx=1
+xqce_n4 m2n b2n gnd gnd npn13G2 Nx=1
+
+* CB units, p side: same count, so the CE collector sits at a matched density
+xqcb_p1 c2p vcas2 m2p gnd npn13G2 Nx=1
+xqcb_p2 c2p vcas2 m2p gnd npn13G2 Nx=1
+xqcb_p3 c2p vcas2 m2p gnd npn13G2 Nx=1
+xqcb_p4 c2p vcas2 m2p gnd npn13G2 Nx=1
+
+* CB units, n side
+xqcb_n1 c2n vcas2 m2n gnd npn13G2 Nx=1
+xqcb_n2 c2n vcas2 m2n gnd npn13G2 Nx=1
+xqcb_n3 c2n vcas2 m2n gnd npn13G2 Nx=1
+xqcb_n4 c2n vcas2 m2n gnd npn13G2 Nx=1
+
+* vcas2 bypass at the CB bases: 1 pF is under 1.2 ohm at 140 GHz, and the node is a
+* virtual ground for the differential signal
+xcvcas vcas2 gnd cap_cmim w=25.8u l=25.8u
+
+* estimated wire loads
+xwb_p b2p gnd cparasitic c=4f
+xwb_n b2n gnd cparasitic c=4f
+xwm_p m2p gnd cparasitic c=3f
+xwm_n m2n gnd cparasitic c=3f
+xwc_p c2p gnd cparasitic c=6f
+xwc_n c2n gnd cparasitic c=6f
+xwv vcas2 gnd cparasitic c=5f
+.ends dband_stage2

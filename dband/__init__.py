@@ -1,0 +1,1 @@
+"""D-band amplifier measurements from what the ngspice benches write."""

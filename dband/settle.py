@@ -1,0 +1,169 @@
+"""Wake-up settling of the collector currents after each enable edge, and supply figures."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from dband.io import MeasurementError, mean_between, parse_number, read_table, report, run_folder_file
+
+
+def crossings(time, values, level):
+    """Times where values cross level going up, and going down, interpolated between samples."""
+    below = values < level
+    rising, falling = [], []
+    for index in np.flatnonzero(below[:-1] != below[1:]) + 1:
+        before, after = values[index - 1], values[index]
+        moment = time[index - 1] + (level - before) / (after - before) * (time[index] - time[index - 1])
+        (rising if below[index - 1] else falling).append(float(moment))
+    return rising, falling
+
+
+def edge_begin(moments, after, edge):
+    """Where an edge leaves its old level: the last crossing of that level between after and edge."""
+    earlier = [moment for moment in moments if after < moment <= edge]
+    return earlier[-1] if earlier else edge
+
+
+def enable_windows(time, en):
+    """Enable windows from each rising edge, and disabled stretches before each rising edge."""
+    level = en.max()
+    rising, falling = crossings(time, en, 0.5 * level)
+    if not rising:
+        return [], []
+
+    # windows and stretches stop where EN leaves its old level, before the circuit follows the edge
+    leaves_low, _ = crossings(time, en, 0.1 * level)
+    _, leaves_high = crossings(time, en, 0.9 * level)
+    windows = []
+    for start in rising:
+        stops = [moment for moment in falling if moment > start]
+        windows.append((start, edge_begin(leaves_high, start, stops[0]) if stops else float(time[-1])))
+    stretches = []
+    for begin in ([float(time[0])] if en[0] < 0.5 * level else []) + falling:
+        ends = [moment for moment in rising if moment > begin]
+        if ends:
+            stretches.append((begin, edge_begin(leaves_low, begin, ends[0])))
+    return windows, stretches
+
+
+def settle_time(time, currents, finals, start, stop, band, label):
+    """Time from start to the last moment any current lies outside band of its final value."""
+    first = np.searchsorted(time, start, side="right") - 1
+    last = np.searchsorted(time, stop, side="right") - 1
+    if last <= first:
+        raise MeasurementError(f"{label}: no sample after the enable edge")
+
+    names = list(currents)
+    error = np.array([(currents[name][first:last + 1] - finals[name]) / abs(finals[name]) for name in names])
+    outside = np.abs(error) > band
+
+    worst = int(np.argmax(np.abs(error[:, -1])))
+    if outside[worst, -1]:
+        name = names[worst]
+        raise MeasurementError(
+            f"{label}: {name} ends at {currents[name][last]:.6g} A, {100 * error[worst, -1]:+.2f}% from its "
+            f"final {finals[name]:.6g} A (band {100 * band:g}%), so it does not settle")
+
+    outside_anywhere = np.flatnonzero(outside.any(axis=0))
+    if outside_anywhere.size == 0:
+        return 0.0
+
+    # each current leaving the band at the last outside sample crosses back in before the next
+    j = outside_anywhere[-1]
+    t0, t1 = time[first + j], time[first + j + 1]
+    latest = t0
+    for e0, e1 in zip(error[:, j], error[:, j + 1]):
+        if abs(e0) > band:
+            edge = np.sign(e0) * band
+            latest = max(latest, t0 + (e0 - edge) / (e0 - e1) * (t1 - t0))
+    return max(latest - start, 0.0)
+
+
+def supply_figures(time, supply, vdd, windows, stretches):
+    def mean_of_last_tenth(begin, end):
+        return abs(mean_between(time, supply, end - 0.1 * (end - begin), end))
+
+    enabled = mean_of_last_tenth(*windows[-1])
+    disabled = mean_of_last_tenth(*max(stretches, key=lambda stretch: stretch[1] - stretch[0]))
+    return {"enabled_mw": enabled * vdd * 1e3, "disabled_ua": disabled * 1e6}
+
+
+def collector_columns(names, prefix, path):
+    found = [name for name in names[1:] if name.startswith(prefix)]
+    if not found:
+        raise MeasurementError(f"{path}: no column named {prefix}*")
+    return found
+
+
+def measure(tran_path, final_path, en_name, prefix, band, supply_name=None, vdd=None):
+    names, data = read_table(tran_path)
+    final_names, final_data = read_table(final_path)
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise MeasurementError(f"{tran_path}: time ({names[0]}) does not increase")
+    if len(final_data) != 1:
+        raise MeasurementError(f"{final_path}: {len(final_data)} rows, expected 1 (the EN-high operating point)")
+
+    # collector currents, the same set in both files
+    collectors = collector_columns(names, prefix, tran_path)
+    final_collectors = collector_columns(final_names, prefix, final_path)
+    missing = sorted(set(collectors) ^ set(final_collectors))
+    if missing:
+        raise MeasurementError(f"{', '.join(missing)} not in both {tran_path} and {final_path}")
+    currents = {name: data[:, names.index(name)] for name in collectors}
+    finals = {name: final_data[0, final_names.index(name)] for name in collectors}
+    for name, value in finals.items():
+        if value == 0:
+            raise MeasurementError(f"{final_path}: final {name} is zero, so it has no {100 * band:g}% band")
+
+    # enable edges at half the highest EN level
+    if en_name not in names[1:]:
+        raise MeasurementError(f"{tran_path}: no column {en_name}")
+    en = data[:, names.index(en_name)]
+    if en.max() <= 0:
+        raise MeasurementError(f"{tran_path}: {en_name} never goes high")
+    windows, stretches = enable_windows(time, en)
+    if not windows:
+        raise MeasurementError(f"{tran_path}: {en_name} has no rising edge, so no wake-up to time")
+
+    settles = [settle_time(time, currents, finals, start, stop, band, f"enable window {number} at {start * 1e9:g} ns")
+               for number, (start, stop) in enumerate(windows, start=1)]
+    figures = {"settle_ns": max(settles) * 1e9}
+    for number, settle in enumerate(settles, start=1):
+        figures[f"settle_window{number}_ns"] = settle * 1e9
+
+    if supply_name:
+        if supply_name not in names[1:]:
+            raise MeasurementError(f"{tran_path}: no column {supply_name}")
+        if vdd is None:
+            raise MeasurementError("--supply needs the supply voltage from --vdd or SIGNOFF_VDD")
+        supply = data[:, names.index(supply_name)]
+        figures.update(supply_figures(time, supply, vdd, windows, stretches))
+    return figures
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m dband.settle", description=__doc__)
+    parser.add_argument("--tran", help="transient table (default $SIGNOFF_DIR/wakeup_tran.txt)")
+    parser.add_argument("--final", help="EN-high operating point table (default $SIGNOFF_DIR/wakeup_final.txt)")
+    parser.add_argument("--en", default="v(en)", help="enable column")
+    parser.add_argument("--prefix", default="ic_", help="start of every collector current column name")
+    parser.add_argument("--band", type=float, default=0.02, help="settling band, a fraction of the final value")
+    parser.add_argument("--supply", help="supply current column; adds enabled_mw and disabled_ua")
+    parser.add_argument("--vdd", type=float, help="supply voltage (default $SIGNOFF_VDD)")
+    options = parser.parse_args(arguments)
+    if not 0 < options.band < 1:
+        parser.error("--band is a fraction between 0 and 1")
+
+    vdd = options.vdd
+    if vdd is None and os.environ.get("SIGNOFF_VDD"):
+        vdd = parse_number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+    return measure(options.tran or run_folder_file("wakeup_tran.txt"),
+                   options.final or run_folder_file("wakeup_final.txt"),
+                   options.en, options.prefix, options.band, options.supply, vdd)
+
+
+if __name__ == "__main__":
+    sys.exit(report(main))

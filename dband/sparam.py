@@ -1,0 +1,109 @@
+"""Gain, match, bandwidth and stability from a 2-port Touchstone file."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from dband.io import MeasurementError, read_touchstone, report, run_folder_file
+
+
+def decibels(values):
+    return 20 * np.log10(np.maximum(np.abs(values), 1e-30))
+
+
+def at_frequency(frequency, values_db, f0):
+    # linear in dB between points; exact where f0 is on the grid
+    return float(np.interp(f0, frequency, values_db))
+
+
+def mu_factors(s):
+    """Edwards-Sinsky mu toward the load (port 2) and mu' toward the source (port 1)."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    feedback = np.abs(s12 * s21)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mu = (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + feedback)
+        mu_prime = (1 - np.abs(s22) ** 2) / (np.abs(s11 - delta * np.conj(s22)) + feedback)
+    if np.isnan(mu).any() or np.isnan(mu_prime).any():
+        raise MeasurementError("mu is undefined (0/0) at some frequency")
+    return mu, mu_prime
+
+
+def mu_min(s):
+    return float(np.min(np.minimum(*mu_factors(s))))
+
+
+def edge(frequency, values_db, inside, outside, level):
+    fraction = (level - values_db[outside]) / (values_db[inside] - values_db[outside])
+    return frequency[outside] + fraction * (frequency[inside] - frequency[outside])
+
+
+def note(text):
+    print(text, file=sys.stderr)
+
+
+def band_3db(frequency, s21_db, warn=note):
+    """Edges of the contiguous band around the S21 peak within 3 dB of it."""
+    peak = int(np.argmax(s21_db))
+    level = s21_db[peak] - 3
+    low = peak
+    while low > 0 and s21_db[low - 1] >= level:
+        low -= 1
+    high = peak
+    while high < len(frequency) - 1 and s21_db[high + 1] >= level:
+        high += 1
+
+    # a band that runs off the sweep gets the sweep end, never an extrapolated edge
+    if low == 0:
+        warn(f"note: the 3 dB band reaches the sweep start {frequency[0] / 1e9:g} GHz")
+        low_edge = frequency[0]
+    else:
+        low_edge = edge(frequency, s21_db, low, low - 1, level)
+    if high == len(frequency) - 1:
+        warn(f"note: the 3 dB band reaches the sweep end {frequency[-1] / 1e9:g} GHz")
+        high_edge = frequency[-1]
+    else:
+        high_edge = edge(frequency, s21_db, high, high + 1, level)
+    return float(low_edge), float(high_edge)
+
+
+def measure(network, f0, start, stop, only_mu=False):
+    frequency = network.f
+    if not frequency[0] <= f0 <= frequency[-1]:
+        raise MeasurementError(f"f0 {f0 / 1e9:g} GHz is outside the sweep")
+    if frequency[0] > start * (1 + 1e-9) or frequency[-1] < stop * (1 - 1e-9):
+        raise MeasurementError(
+            f"sweep {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz does not cover "
+            f"{start / 1e9:g} to {stop / 1e9:g} GHz (file cut short?)")
+    if only_mu:
+        return {"mu_min": mu_min(network.s)}
+
+    s21_db = decibels(network.s[:, 1, 0])
+    low_edge, high_edge = band_3db(frequency, s21_db)
+    width = high_edge - low_edge if low_edge <= f0 <= high_edge else 0.0
+    return {
+        "s21_db": at_frequency(frequency, s21_db, f0),
+        "s11_db": at_frequency(frequency, decibels(network.s[:, 0, 0]), f0),
+        "s22_db": at_frequency(frequency, decibels(network.s[:, 1, 1]), f0),
+        "bw3db_ghz": width / 1e9,
+        "mu_min": mu_min(network.s),
+    }
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="python3 -m dband.sparam", description=__doc__)
+    parser.add_argument("--file", help="Touchstone file (default $SIGNOFF_DIR/sparam.s2p)")
+    parser.add_argument("--f0", type=float, default=140e9,
+                        help="frequency of s21_db, s11_db, s22_db in Hz, interpolated in dB off the grid")
+    parser.add_argument("--start", type=float, default=1e9, help="lowest frequency the sweep must reach")
+    parser.add_argument("--stop", type=float, default=300e9, help="highest frequency the sweep must reach")
+    parser.add_argument("--only-mu", action="store_true", help="print mu_min alone")
+    options = parser.parse_args(arguments)
+
+    network = read_touchstone(options.file or run_folder_file("sparam.s2p"))
+    return measure(network, options.f0, options.start, options.stop, options.only_mu)
+
+
+if __name__ == "__main__":
+    sys.exit(report(main))

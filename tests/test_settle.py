@@ -1,0 +1,132 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from dband.io import MeasurementError
+from dband.settle import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+# make_cases.py: settle = delay + tau ln(1/0.02) for each current, the worst current per window
+LN50 = math.log(50)
+WINDOW1_NS = max(1 + 2 * LN50, 0.5 + 1.5 * LN50)
+WINDOW2_NS = max(0.5 + 1 * LN50, 1 + 1.5 * LN50)
+ENABLED_MW = (5e-6 + 1e-3 + 2 * (3e-3 + 3.5e-3)) * 1.9 * 1e3
+DISABLED_UA = 5.0
+
+
+def run(*arguments, env=None):
+    return subprocess.run([sys.executable, "-m", "dband.settle", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, env=env)
+
+
+def figures(stdout):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in stdout.splitlines())}
+
+
+def case(tran, final="wakeup_final.txt"):
+    return ["--tran", str(CASES / tran), "--final", str(CASES / final)]
+
+
+def check_known_answer(values):
+    assert list(values) == ["settle_ns", "settle_window1_ns", "settle_window2_ns", "enabled_mw", "disabled_ua"]
+    assert values["settle_window1_ns"] == pytest.approx(WINDOW1_NS, abs=2e-3)
+    assert values["settle_window2_ns"] == pytest.approx(WINDOW2_NS, abs=2e-3)
+    assert values["settle_ns"] == pytest.approx(WINDOW1_NS, abs=2e-3)
+    assert values["enabled_mw"] == pytest.approx(ENABLED_MW, rel=1e-5)
+    assert values["disabled_ua"] == pytest.approx(DISABLED_UA, abs=1e-3)
+
+
+@pytest.mark.parametrize("tran", ["wakeup_tran.txt", "wakeup_overshoot_tran.txt"])
+def test_known_settling(tran):
+    result = run(*case(tran), "--supply", "i(vdd)", "--vdd", "1.9")
+    assert result.returncode == 0, result.stderr
+    check_known_answer(figures(result.stdout))
+
+
+def test_default_files_and_vdd_from_run_folder():
+    env = dict(os.environ, SIGNOFF_DIR=str(CASES), SIGNOFF_VDD="1.9")
+    result = run("--supply", "i(vdd)", env=env)
+    assert result.returncode == 0, result.stderr
+    check_known_answer(figures(result.stdout))
+
+
+def test_settling_without_supply():
+    values = measure(CASES / "wakeup_tran.txt", CASES / "wakeup_final.txt", "v(en)", "ic_", 0.02)
+    assert list(values) == ["settle_ns", "settle_window1_ns", "settle_window2_ns"]
+    assert values["settle_ns"] == pytest.approx(WINDOW1_NS, abs=2e-3)
+
+
+def test_falling_edge_is_not_an_enable_edge():
+    result = run(*case("wakeup_falling_tran.txt"))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "no rising edge" in result.stderr
+
+
+def test_wrong_final_value_fails():
+    result = run(*case("wakeup_tran.txt", "wakeup_wrong_final.txt"))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "ic_stage2" in result.stderr and "-2.78%" in result.stderr
+
+
+@pytest.mark.parametrize("tran", ["wakeup_garbled_tran.txt", "wakeup_short_row_tran.txt"])
+def test_garbled_transient_fails(tran):
+    result = run(*case(tran))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert ":201:" in result.stderr
+    with pytest.raises(MeasurementError):
+        measure(CASES / tran, CASES / "wakeup_final.txt", "v(en)", "ic_", 0.02)
+
+
+TRAN = """ time v(en) ic_a
+ 0 0 0
+ 1e-9 0 0
+ 2e-9 1 1e-3
+ 3e-9 1 1e-3
+"""
+FINAL = """ en ic_a
+ 1 1e-3
+"""
+
+
+@pytest.mark.parametrize("tran, final, message", [
+    (TRAN.replace(" time v(en) ic_a\n", ""), FINAL, "no header"),
+    (TRAN.replace(" 2e-9", " 0.5e-9"), FINAL, "does not increase"),
+    (TRAN.replace("ic_a", "iq_a"), FINAL, "no column named ic_"),
+    (TRAN.replace("v(en)", "v(enable)"), FINAL, r"no column v\(en\)"),
+    (TRAN.replace(" 2e-9 1", " 2e-9 0").replace(" 3e-9 1", " 3e-9 0"), FINAL, "never goes high"),
+    (TRAN, FINAL.replace("ic_a", "ic_b"), "not in both"),
+    (TRAN, FINAL + " 1 1e-3\n", "expected 1"),
+    (TRAN, FINAL.replace(" 1e-3", " 0"), "is zero"),
+    (TRAN.replace(" 3e-9 1 1e-3", " 3e-9 1 nan"), FINAL, "not finite"),
+    (TRAN.rstrip("\n"), FINAL, "no newline"),
+], ids=["no_header", "time_back", "no_collector", "no_en", "en_low", "names_differ", "final_rows",
+        "final_zero", "nan", "cut_short"])
+def test_bad_tables_fail(tmp_path, tran, final, message):
+    (tmp_path / "tran.txt").write_text(tran)
+    (tmp_path / "final.txt").write_text(final)
+    with pytest.raises(MeasurementError, match=message):
+        measure(tmp_path / "tran.txt", tmp_path / "final.txt", "v(en)", "ic_", 0.02)
+
+
+def test_small_table_passes(tmp_path):
+    (tmp_path / "tran.txt").write_text(TRAN)
+    (tmp_path / "final.txt").write_text(FINAL)
+    values = measure(tmp_path / "tran.txt", tmp_path / "final.txt", "v(en)", "ic_", 0.02)
+    assert values["settle_ns"] == pytest.approx(0.48, abs=1e-9)
+
+
+def test_missing_files_fail(tmp_path):
+    result = run("--tran", str(tmp_path / "absent.txt"), "--final", str(CASES / "wakeup_final.txt"))
+    assert result.returncode != 0 and result.stdout == "" and "no such file" in result.stderr
+    result = run(*case("wakeup_tran.txt"), "--supply", "i(vdd)",
+                 env={key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"})
+    assert result.returncode != 0 and result.stdout == "" and "SIGNOFF_VDD" in result.stderr

@@ -1,0 +1,179 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+import skrf
+
+from dband.io import MeasurementError, read_touchstone
+from dband.sparam import band_3db, decibels, measure, mu_factors
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+# parallel RLC shunt of make_cases.py: S21 = 2 / (2 + Z0 Y), Y = G + j(wC - 1/(wL))
+SHUNT_R = 100.0
+SHUNT_C = 400e-15
+SHUNT_F0 = 140e9
+SHUNT_L = 1 / ((2 * math.pi * SHUNT_F0) ** 2 * SHUNT_C)
+TOTAL_G = 1 / SHUNT_R + 2 / 50
+
+
+def run(*arguments, env=None):
+    return subprocess.run([sys.executable, "-m", "dband.sparam", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, env=env)
+
+
+def figures(stdout):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in stdout.splitlines())}
+
+
+def shunt_edges(drop_db):
+    # |S21|^2 drops by drop_db where |wC - 1/(wL)| = k (G + 2/Z0), k^2 = 10^(drop/10) - 1
+    k = math.sqrt(10 ** (drop_db / 10) - 1)
+    root = math.sqrt((k * TOTAL_G) ** 2 + 4 * SHUNT_C / SHUNT_L)
+    return ((root - k * TOTAL_G) / (2 * SHUNT_C) / (2 * math.pi),
+            (root + k * TOTAL_G) / (2 * SHUNT_C) / (2 * math.pi))
+
+
+def test_shunt_half_power_width_formula():
+    low, high = shunt_edges(10 * math.log10(2))
+    assert high - low == pytest.approx(TOTAL_G / (2 * math.pi * SHUNT_C), rel=1e-12)
+    assert math.sqrt(low * high) == pytest.approx(SHUNT_F0, rel=1e-12)
+
+
+@pytest.mark.parametrize("name", ["rlc_shunt.s2p", "rlc_ngspice.s2p"])
+def test_shunt_edges(name):
+    network = read_touchstone(CASES / name)
+    low, high = band_3db(network.f, decibels(network.s[:, 1, 0]))
+    expected_low, expected_high = shunt_edges(3.0)
+    width = expected_high - expected_low
+    assert width == pytest.approx(19.847e9, rel=1e-3)
+    assert low == pytest.approx(expected_low, abs=0.01 * width)
+    assert high == pytest.approx(expected_high, abs=0.01 * width)
+    assert high - low == pytest.approx(width, rel=0.01)
+    assert high - low == pytest.approx(TOTAL_G / (2 * math.pi * SHUNT_C), rel=0.01)
+
+
+def test_shunt_command():
+    result = run("--file", str(CASES / "rlc_shunt.s2p"))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["s21_db", "s11_db", "s22_db", "bw3db_ghz", "mu_min"]
+    assert values["s21_db"] == pytest.approx(20 * math.log10(2 / (2 + 50 / SHUNT_R)), abs=1e-3)
+    assert values["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-3)
+    assert values["s22_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-3)
+    low, high = shunt_edges(3.0)
+    assert values["bw3db_ghz"] == pytest.approx((high - low) / 1e9, rel=0.01)
+    assert values["mu_min"] >= 1 - 1e-6
+
+
+def test_off_grid_f0_and_band_outside_f0():
+    network = read_touchstone(CASES / "rlc_shunt.s2p")
+    values = measure(network, 100.5e9, 1e9, 300e9)
+    s21_db = decibels(network.s[:, 1, 0])
+    assert values["s21_db"] == pytest.approx((s21_db[99] + s21_db[100]) / 2, abs=1e-9)
+    assert values["bw3db_ghz"] == 0
+
+
+def test_default_file_from_run_folder(tmp_path):
+    shutil.copy(CASES / "rlc_shunt.s2p", tmp_path / "sparam.s2p")
+    result = run("--only-mu", env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert result.returncode == 0, result.stderr
+    assert list(figures(result.stdout)) == ["mu_min"]
+    missing = run(env={key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"})
+    assert missing.returncode != 0 and missing.stdout == "" and "SIGNOFF_DIR" in missing.stderr
+
+
+def test_band_reaching_sweep_end_is_reported():
+    result = run("--file", str(CASES / "stable.s2p"))
+    assert result.returncode == 0, result.stderr
+    assert "reaches the sweep start 1 GHz" in result.stderr
+    assert figures(result.stdout)["bw3db_ghz"] == 0
+
+
+def mu_by_hand(s11, s12, s21, s22):
+    delta = s11 * s22 - s12 * s21
+    mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * s11.conjugate()) + abs(s12 * s21))
+    mu_prime = (1 - abs(s22) ** 2) / (abs(s11 - delta * s22.conjugate()) + abs(s12 * s21))
+    return mu, mu_prime
+
+
+def raw_line(path, frequency):
+    for line in path.read_text().splitlines():
+        cells = line.split()
+        if cells and not line.startswith(("!", "#")) and float(cells[0]) == frequency:
+            numbers = [float(cell) for cell in cells[1:]]
+            s11, s21, s12, s22 = (complex(numbers[i], numbers[i + 1]) for i in range(0, 8, 2))
+            return s11, s12, s21, s22
+    raise AssertionError(f"{frequency} not in {path}")
+
+
+# mu and mu' at 140 GHz, from the exact Y-parameters of make_cases.py
+HAND_140 = {"stable": (1.495550, 1.538761), "unstable": (0.511860, 0.599745)}
+
+
+@pytest.mark.parametrize("name, stable", [("stable", True), ("unstable", False)])
+def test_mu_in_both_port_orders(name, stable):
+    least = []
+    for suffix in ["", "_swapped"]:
+        path = CASES / f"{name}{suffix}.s2p"
+        result = run("--file", str(path), "--only-mu")
+        assert result.returncode == 0, result.stderr
+        values = figures(result.stdout)
+        assert list(values) == ["mu_min"]
+        assert (values["mu_min"] > 1) == stable
+        least.append(values["mu_min"])
+
+        network = read_touchstone(path)
+        index = list(network.f).index(140e9)
+        mu, mu_prime = mu_factors(network.s)
+        by_hand = mu_by_hand(*raw_line(path, 140e9))
+        assert (mu[index], mu_prime[index]) == pytest.approx(by_hand, rel=1e-9)
+        expected = HAND_140[name] if suffix == "" else HAND_140[name][::-1]
+        assert (mu[index], mu_prime[index]) == pytest.approx(expected, abs=1e-4)
+    assert least[0] == pytest.approx(least[1], rel=1e-5)
+
+
+def test_truncated_last_number_passes_scikit_rf_alone():
+    assert len(skrf.Network(str(CASES / "rlc_truncated.s2p")).f) == 300
+
+
+@pytest.mark.parametrize("name", ["rlc_truncated.s2p", "rlc_short_line.s2p", "rlc_short_sweep.s2p"])
+def test_truncated_touchstone_fails(name):
+    result = run("--file", str(CASES / name))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "error:" in result.stderr
+    with pytest.raises(MeasurementError):
+        measure(read_touchstone(CASES / name), 140e9, 1e9, 300e9)
+
+
+def damaged(tmp_path, change):
+    lines = (CASES / "rlc_shunt.s2p").read_text().splitlines(keepends=True)
+    path = tmp_path / "damaged.s2p"
+    path.write_text("".join(change(lines)))
+    return path
+
+
+@pytest.mark.parametrize("change", [
+    lambda lines: lines[:100] + [lines[100].replace("e-01", "e-0x", 1)] + lines[101:],
+    lambda lines: lines[:100] + [lines[100].replace("e-01", "e+999", 1)] + lines[101:],
+    lambda lines: lines[:100] + [lines[101], lines[100]] + lines[102:],
+    lambda lines: [line for line in lines if not line.startswith("#")],
+    lambda lines: lines[:8],
+    lambda lines: [],
+], ids=["letter", "infinite", "frequency_back", "no_option_line", "few_points", "empty"])
+def test_damaged_touchstone_fails(tmp_path, change):
+    with pytest.raises(MeasurementError):
+        measure(read_touchstone(damaged(tmp_path, change)), 140e9, 1e9, 300e9)
+
+
+def test_missing_file_and_f0_outside_sweep_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        read_touchstone(tmp_path / "absent.s2p")
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        measure(read_touchstone(CASES / "rlc_shunt.s2p"), 400e9, 1e9, 300e9)
