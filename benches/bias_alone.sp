@@ -53,10 +53,50 @@ xcb2_8 col2 vcas2 m2_8 0 npn13G2 Nx=1
 
 .options method=gear reltol=1e-4
 .control
-save vcc vb1 vb2 vcas1 vcas2 iref en i(vvcc) i(vsense1) i(vsense2)
-+ xbias.rep1 xbias.repc1 xbias.rep2 xbias.repc2 xbias.det1 xbias.det2 xbias.pgate xbias.casc xbias.ofs1 xbias.ofs2 m1_1 m2_1
+save vb1 vb2 vcas1 vcas2 iref i(vvcc) i(vsense1) i(vsense2)
++ xbias.rep1 xbias.repc1 xbias.rep2 xbias.repc2
 + @n.xbias.xmclamp1.nsg13_hv_pmos[ids] @n.xbias.xmclamp2.nsg13_hv_pmos[ids]
 tran 20p 800n 0 20p
-write bias_alone.raw
+
+* replica currents, as the drop across their collector resistors
+let replica1 = v(xbias.rep1) - v(xbias.repc1)
+let replica2 = v(xbias.rep2) - v(xbias.repc2)
+let load1 = i(vsense1)
+let load2 = i(vsense2)
+
+* settling to 2 percent of the value at the end of each enabled window
+let first = (time ge 300n) * (time le 500n)
+let again = (time ge 600n) * (time le 800n)
+foreach name replica1 replica2 load1 load2
+  meas tran end_first find $name at=499n
+  meas tran end_again find $name at=799.5n
+  let late_first = first * (abs($name / end_first - 1) gt 0.02)
+  let late_again = again * (abs($name / end_again - 1) gt 0.02)
+  let {$name}_settle_ns = (vecmax(time * late_first) - 300n) * 1e9
+  let {$name}_settle_gap_ns = (vecmax(time * late_again) - 600n) * 1e9
+  print {$name}_settle_ns {$name}_settle_gap_ns
+end
+
+* levels and currents at the end
+meas tran vb1_v find v(vb1) at=799.5n
+meas tran vb2_v find v(vb2) at=799.5n
+meas tran vcas1_v find v(vcas1) at=799.5n
+meas tran vcas2_v find v(vcas2) at=799.5n
+meas tran load1_ma find i(vsense1) at=799.5n
+meas tran load2_ma find i(vsense2) at=799.5n
+meas tran bias_enabled_ma find i(vvcc) at=799.5n
+meas tran vcc_disabled_ua find i(vvcc) at=295n
+meas tran clamp1_end_ua find @n.xbias.xmclamp1.nsg13_hv_pmos[ids] at=799.5n
+meas tran clamp2_end_ua find @n.xbias.xmclamp2.nsg13_hv_pmos[ids] at=799.5n
+meas tran iref_peak_gap_v max v(iref) from=600n to=800n
+let load1_ma = load1_ma * 1e3
+let load2_ma = load2_ma * 1e3
+let bias_enabled_ma = abs(bias_enabled_ma) * 1e3
+let vcc_disabled_ua = abs(vcc_disabled_ua) * 1e6
+let clamp1_end_ua = abs(clamp1_end_ua) * 1e6
+let clamp2_end_ua = abs(clamp2_end_ua) * 1e6
+print vb1_v vb2_v vcas1_v vcas2_v load1_ma load2_ma bias_enabled_ma vcc_disabled_ua
+print clamp1_end_ua clamp2_end_ua iref_peak_gap_v
+write bias_alone.raw vb1 vb2 vcas1 vcas2 iref replica1 replica2 load1 load2 i(vvcc)
 .endc
 .end

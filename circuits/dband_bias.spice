@@ -7,20 +7,23 @@ xmenb enb en gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u p
 xrenb vcc enb gnd rppd w=0.5u l=180u
 
 * EN at vcc level
-xminvp enh enb vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xminvp enh enb vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xminvn enh enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* Cascode gate at 0.75 vcc, zero when disabled
-xrcg1 enh cg gnd rppd w=1u l=45u
-xrcg2 cg gnd gnd rppd w=1u l=137u
+* Cascode gate
+* An hv diode over an lv diode at the densities of xmcasc and xmref, so xmgain sits at
+* the Vds of the reference diode. Fed from enh, so it is dead when disabled.
+xrcg enh cg gnd rppd w=1u l=19u
+xmcgh cg cg cgl gnd sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmcgl cgl cgl gnd gnd sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * Reference diode and line shunt
 xmref iref iref gnd gnd sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmshunt iref enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmshunt iref enb gnd gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=3.0p ad=3.0p ps=20u pd=20u
 
 * Mirror gain in lv NMOS
 xmgain casc iref gnd gnd sg13_lv_nmos w=50u l=0.5u ng=10 as=8.5p ad=9.5p ps=72u pd=60u
-xmcasc pgate cg casc gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=7.6p ad=7.6p ps=44u pd=44u
+xmcasc pgate cg casc gnd sg13_hv_nmos w=100u l=0.45u ng=10 as=19p ad=19p ps=110u pd=110u
 xmtail1 tail1 iref gnd gnd sg13_lv_nmos w=3.12u l=0.5u ng=1 as=1.06p ad=1.06p ps=6.92u pd=6.92u
 xmtail2 tail2 iref gnd gnd sg13_lv_nmos w=3.12u l=0.5u ng=1 as=1.06p ad=1.06p ps=6.92u pd=6.92u
 xmofs1 ofs1 iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -44,29 +47,29 @@ xqrep1 repc1 repb1 gnd gnd npn13G2 Nx=1
 xrcol1 rep1 repc1 gnd rppd w=4u l=4.2u
 xrbase1 rep1 repb1 gnd rppd w=1u l=16u
 xrf1 rep1 vb1 gnd rppd w=2u l=5.2u
-xrv1 vcas1 rep1 gnd rppd w=2u l=12.3u
+xrv1 vcas1 rep1 gnd rppd w=2u l=12.8u
 
 * Stage 2 replica
 xqrep2 repc2 repb2 gnd gnd npn13G2 Nx=1
 xrcol2 rep2 repc2 gnd rppd w=4u l=4.2u
 xrbase2 rep2 repb2 gnd rppd w=1u l=21.5u
 xrf2 rep2 vb2 gnd rppd w=2u l=5.2u
-xrv2 vcas2 rep2 gnd rppd w=2u l=12.3u
+xrv2 vcas2 rep2 gnd rppd w=2u l=12.8u
 
 * Stage 1 clamp
 * The pair balances 45 mV below the replica node; mpk1 carries half the tail, so the
 * clamp mirror is dead once vb1 passes that point.
 xrofs1 rep1 ofs1 gnd rppd w=1u l=17.3u
-xmdin1 vcc vb1 tail1 gnd sg13_hv_nmos w=8u l=1u ng=2 as=1.52p ad=1.52p ps=12u pd=12u
-xmdref1 det1 ofs1 tail1 gnd sg13_hv_nmos w=8u l=1u ng=2 as=1.52p ad=1.52p ps=12u pd=12u
+xmdin1 vcc vb1 tail1 gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=7.6p ad=7.6p ps=44u pd=44u
+xmdref1 det1 ofs1 tail1 gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=7.6p ad=7.6p ps=44u pd=44u
 xmddio1 det1 det1 vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmclamp1 vb1 det1 vcc vcc sg13_hv_pmos w=32u l=0.5u ng=4 as=6.1p ad=6.1p ps=37u pd=37u
 xmdoff1 det1 enh vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Stage 2 clamp
 xrofs2 rep2 ofs2 gnd rppd w=1u l=17.3u
-xmdin2 vcc vb2 tail2 gnd sg13_hv_nmos w=8u l=1u ng=2 as=1.52p ad=1.52p ps=12u pd=12u
-xmdref2 det2 ofs2 tail2 gnd sg13_hv_nmos w=8u l=1u ng=2 as=1.52p ad=1.52p ps=12u pd=12u
+xmdin2 vcc vb2 tail2 gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=7.6p ad=7.6p ps=44u pd=44u
+xmdref2 det2 ofs2 tail2 gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=7.6p ad=7.6p ps=44u pd=44u
 xmddio2 det2 det2 vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmclamp2 vb2 det2 vcc vcc sg13_hv_pmos w=32u l=0.5u ng=4 as=6.1p ad=6.1p ps=37u pd=37u
 xmdoff2 det2 enh vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

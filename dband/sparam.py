@@ -88,6 +88,9 @@ def measure(network, f0, start, stop, only_mu=False):
         "s22_db": at_frequency(frequency, decibels(network.s[:, 1, 1]), f0),
         "bw3db_ghz": width / 1e9,
         "mu_min": mu_min(network.s),
+        "peak_ghz": float(frequency[np.argmax(s21_db)]) / 1e9,
+        "band_low_ghz": low_edge / 1e9,
+        "band_high_ghz": high_edge / 1e9,
     }
 
 

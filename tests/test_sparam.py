@@ -62,12 +62,16 @@ def test_shunt_command():
     result = run("--file", str(CASES / "rlc_shunt.s2p"))
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["s21_db", "s11_db", "s22_db", "bw3db_ghz", "mu_min"]
+    assert list(values) == [
+        "s21_db", "s11_db", "s22_db", "bw3db_ghz", "mu_min", "peak_ghz", "band_low_ghz", "band_high_ghz"]
     assert values["s21_db"] == pytest.approx(20 * math.log10(2 / (2 + 50 / SHUNT_R)), abs=1e-3)
     assert values["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-3)
     assert values["s22_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-3)
     low, high = shunt_edges(3.0)
     assert values["bw3db_ghz"] == pytest.approx((high - low) / 1e9, rel=0.01)
+    assert values["peak_ghz"] == pytest.approx(140, abs=1)
+    assert values["band_low_ghz"] == pytest.approx(low / 1e9, rel=1e-3)
+    assert values["band_high_ghz"] == pytest.approx(high / 1e9, rel=1e-3)
     assert values["mu_min"] >= 1 - 1e-6
 
 
