@@ -64,12 +64,14 @@ let replica2 = v(xbias.rep2) - v(xbias.repc2)
 let load1 = i(vsense1)
 let load2 = i(vsense2)
 
-* settling to 2 percent of the value at the end of each enabled window
+* settling to 2 percent of the mean over the last ns of each enabled window
 let first = (time ge 300n) * (time le 500n)
 let again = (time ge 600n) * (time le 800n)
+let last_first = (time ge 498n) * (time le 499n)
+let last_again = (time ge 798n) * (time le 799n)
 foreach name replica1 replica2 load1 load2
-  meas tran end_first find $name at=499n
-  meas tran end_again find $name at=799.5n
+  let end_first = mean($name * last_first) / mean(last_first)
+  let end_again = mean($name * last_again) / mean(last_again)
   let late_first = first * (abs($name / end_first - 1) gt 0.02)
   let late_again = again * (abs($name / end_again - 1) gt 0.02)
   let {$name}_settle_ns = (vecmax(time * late_first) - 300n) * 1e9
@@ -77,26 +79,22 @@ foreach name replica1 replica2 load1 load2
   print {$name}_settle_ns {$name}_settle_gap_ns
 end
 
-* levels and currents at the end
-meas tran vb1_v find v(vb1) at=799.5n
-meas tran vb2_v find v(vb2) at=799.5n
-meas tran vcas1_v find v(vcas1) at=799.5n
-meas tran vcas2_v find v(vcas2) at=799.5n
-meas tran load1_ma find i(vsense1) at=799.5n
-meas tran load2_ma find i(vsense2) at=799.5n
-meas tran bias_enabled_ma find i(vvcc) at=799.5n
-meas tran vcc_disabled_ua find i(vvcc) at=295n
-meas tran clamp1_end_ua find @n.xbias.xmclamp1.nsg13_hv_pmos[ids] at=799.5n
-meas tran clamp2_end_ua find @n.xbias.xmclamp2.nsg13_hv_pmos[ids] at=799.5n
-meas tran iref_peak_gap_v max v(iref) from=600n to=800n
-let load1_ma = load1_ma * 1e3
-let load2_ma = load2_ma * 1e3
-let bias_enabled_ma = abs(bias_enabled_ma) * 1e3
-let vcc_disabled_ua = abs(vcc_disabled_ua) * 1e6
-let clamp1_end_ua = abs(clamp1_end_ua) * 1e6
-let clamp2_end_ua = abs(clamp2_end_ua) * 1e6
+* levels and currents at the end of the run and of the long power-down
+let at_end = last_again / mean(last_again)
+let off = (time ge 290n) * (time le 299n)
+let at_off = off / mean(off)
+let vb1_v = mean(v(vb1) * at_end)
+let vb2_v = mean(v(vb2) * at_end)
+let vcas1_v = mean(v(vcas1) * at_end)
+let vcas2_v = mean(v(vcas2) * at_end)
+let load1_ma = mean(load1 * at_end) * 1e3
+let load2_ma = mean(load2 * at_end) * 1e3
+let bias_enabled_ma = abs(mean(i(vvcc) * at_end)) * 1e3
+let vcc_disabled_ua = abs(mean(i(vvcc) * at_off)) * 1e6
+let clamp1_end_ua = abs(mean(@n.xbias.xmclamp1.nsg13_hv_pmos[ids] * at_end)) * 1e6
+let clamp2_end_ua = abs(mean(@n.xbias.xmclamp2.nsg13_hv_pmos[ids] * at_end)) * 1e6
+let iref_peak_gap_v = vecmax(v(iref) * again)
 print vb1_v vb2_v vcas1_v vcas2_v load1_ma load2_ma bias_enabled_ma vcc_disabled_ua
 print clamp1_end_ua clamp2_end_ua iref_peak_gap_v
-write bias_alone.raw vb1 vb2 vcas1 vcas2 iref replica1 replica2 load1 load2 i(vvcc)
 .endc
 .end

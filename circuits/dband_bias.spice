@@ -24,8 +24,8 @@ xmshunt iref enb gnd gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=3.0p ad=3.0p ps=20u 
 * Mirror gain in lv NMOS
 xmgain casc iref gnd gnd sg13_lv_nmos w=50u l=0.5u ng=10 as=8.5p ad=9.5p ps=72u pd=60u
 xmcasc pgate cg casc gnd sg13_hv_nmos w=100u l=0.45u ng=10 as=19p ad=19p ps=110u pd=110u
-xmtail1 tail1 iref gnd gnd sg13_lv_nmos w=3.12u l=0.5u ng=1 as=1.06p ad=1.06p ps=6.92u pd=6.92u
-xmtail2 tail2 iref gnd gnd sg13_lv_nmos w=3.12u l=0.5u ng=1 as=1.06p ad=1.06p ps=6.92u pd=6.92u
+xmtail1 tail1 iref gnd gnd sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmtail2 tail2 iref gnd gnd sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmofs1 ofs1 iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmofs2 ofs2 iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -35,8 +35,6 @@ xmprep1 rep1 pgate vcc vcc sg13_hv_pmos w=210u l=0.5u ng=21 as=40p ad=40p ps=244
 xmpcas1 vcas1 pgate vcc vcc sg13_hv_pmos w=120u l=0.5u ng=12 as=21p ad=23p ps=149u pd=129u
 xmprep2 rep2 pgate vcc vcc sg13_hv_pmos w=170u l=0.5u ng=17 as=32p ad=32p ps=198u pd=198u
 xmpcas2 vcas2 pgate vcc vcc sg13_hv_pmos w=120u l=0.5u ng=12 as=21p ad=23p ps=149u pd=129u
-xmpk1 det1 pgate vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xmpk2 det2 pgate vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 xmpoff pgate enh vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Stage 1 replica
@@ -60,18 +58,28 @@ xrv2 vcas2 rep2 gnd rppd w=2u l=12.8u
 * The pair balances 45 mV below the replica node; mpk1 carries half the tail, so the
 * clamp mirror is dead once vb1 passes that point.
 xrofs1 rep1 ofs1 gnd rppd w=1u l=17.3u
-xmdin1 vcc vb1 tail1 gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=7.6p ad=7.6p ps=44u pd=44u
-xmdref1 det1 ofs1 tail1 gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=7.6p ad=7.6p ps=44u pd=44u
-xmddio1 det1 det1 vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmclamp1 vb1 det1 vcc vcc sg13_hv_pmos w=32u l=0.5u ng=4 as=6.1p ad=6.1p ps=37u pd=37u
+xmdin1 din1 vb1 tail1 gnd sg13_lv_nmos w=10u l=0.5u ng=2 as=1.9p ad=1.9p ps=14u pd=11u
+xmdref1 dref1 ofs1 tail1 gnd sg13_lv_nmos w=10u l=0.5u ng=2 as=1.9p ad=1.9p ps=14u pd=11u
+xmdcin1 vcc cg din1 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmdcref1 det1 cg dref1 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpk1 det1 pgate vcc vcc sg13_hv_pmos w=16u l=0.5u ng=2 as=3.0p ad=3.0p ps=22u pd=18u
+xmddio1 det1 det1 vcc vcc sg13_hv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmclamp1 vb1 det1 vcc vcc sg13_hv_pmos w=30u l=0.5u ng=4 as=5.4p ad=5.4p ps=37u pd=34u
+xmclampc1 vcas1 det1 vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=3.8p ad=3.8p ps=26u pd=22u
 xmdoff1 det1 enh vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Stage 2 clamp
+* The pair balances 45 mV below the replica node; mpk2 carries half the tail, so the
+* clamp mirror is dead once vb2 passes that point.
 xrofs2 rep2 ofs2 gnd rppd w=1u l=17.3u
-xmdin2 vcc vb2 tail2 gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=7.6p ad=7.6p ps=44u pd=44u
-xmdref2 det2 ofs2 tail2 gnd sg13_hv_nmos w=40u l=0.45u ng=4 as=7.6p ad=7.6p ps=44u pd=44u
-xmddio2 det2 det2 vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmclamp2 vb2 det2 vcc vcc sg13_hv_pmos w=32u l=0.5u ng=4 as=6.1p ad=6.1p ps=37u pd=37u
+xmdin2 din2 vb2 tail2 gnd sg13_lv_nmos w=10u l=0.5u ng=2 as=1.9p ad=1.9p ps=14u pd=11u
+xmdref2 dref2 ofs2 tail2 gnd sg13_lv_nmos w=10u l=0.5u ng=2 as=1.9p ad=1.9p ps=14u pd=11u
+xmdcin2 vcc cg din2 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmdcref2 det2 cg dref2 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpk2 det2 pgate vcc vcc sg13_hv_pmos w=16u l=0.5u ng=2 as=3.0p ad=3.0p ps=22u pd=18u
+xmddio2 det2 det2 vcc vcc sg13_hv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xmclamp2 vb2 det2 vcc vcc sg13_hv_pmos w=30u l=0.5u ng=4 as=5.4p ad=5.4p ps=37u pd=34u
+xmclampc2 vcas2 det2 vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=3.8p ad=3.8p ps=26u pd=22u
 xmdoff2 det2 enh vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Base pull-downs

@@ -25,9 +25,11 @@ xqcb_n2 c2n vcas2 m2n gnd npn13G2 Nx=1
 xqcb_n3 c2n vcas2 m2n gnd npn13G2 Nx=1
 xqcb_n4 c2n vcas2 m2n gnd npn13G2 Nx=1
 
-* vcas2 bypass at the CB bases: 1 pF is under 1.2 ohm at 140 GHz, and the node is a
-* virtual ground for the differential signal
-xcvcas vcas2 gnd cap_cmim w=25.8u l=25.8u
+* vcas2 bypass, 0.5 pF beside the CB bases of each side. Only the midpoint of the link
+* between the two sides is a virtual ground, so a shared capacitor would leave about
+* 10 pH of wire in series with each base, which made fast_cold unstable (mu -0.63).
+xcvcas_p vcas2 gnd cap_cmim w=18.3u l=18.3u
+xcvcas_n vcas2 gnd cap_cmim w=18.3u l=18.3u
 
 * estimated wire loads
 xwb_p b2p gnd cparasitic c=4f

@@ -1,0 +1,41 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix, with the run that showed it. Attempts at a missed limit are numbered per row, so a row can be judged out of reach only after three of them.
+
+## Interstage tuning capacitors cost gain
+
+The first chain match put a tuning capacitor of at least 8 fF across each side of the interstage. S21 at 140 GHz fell from 22.2 dB to 16.5 dB in the chain model (`build/dev/design.py`, a nodal model of the coils around the stage Z-parameters taken from ngspice at tt). The stage-1 collectors carry only about 9 fF of their own, so every femtofarad there lowers the impedance level of the primary. Even 3 fF on both sides cost 2 dB. The fix tunes the primary with the stage capacitances alone and keeps a single 3 fF capacitor across the stage-2 bases, where 19 fF of base capacitance already sits. S21 at tt is then 21.8 dB (`signoff run signoff/dband_amp.toml`, schematic).
+
+## Noise deck could not read the temperature
+
+`temper` is not a vector in an ngspice control block, so the first noise deck stopped with "RHS invalid". The deck now reads the circuit temperature through a behavioural source (`btemp tc 0 v=temper`) before the noise run.
+
+## Wake-up final currents read zero
+
+The first wake-up deck took its final currents from an operating point with EN lifted, but the supply ramp also starts at 0 V, so every collector current read about 1e-20 A and the settling script refused the run. A DC source in series with the ramp now lifts the supply for that operating point too, and both are set back to zero before the transient.
+
+## S21 at slow_hot (row s21)
+
+The gain budget scales each stage by 20 log10(fmax/fmax_tt) and predicts 13.3 dB extracted at slow_hot (`make budget`). The schematic gives 10.3 dB there against 21.8 dB at tt (`signoff run signoff/dband_amp.toml`). Each stage loses about 5.8 dB, twice the fmax rule. A cascode run outside the project (two units, ideal CB base) showed the same trend: its maximum available gain at 140 GHz fell from 15.6 dB at tt to 9.0 dB at slow_hot. The budget line for the corners is therefore optimistic, and closing the row needs either more gain at tt or less loss at slow_hot. No attempt has been made yet; corners are the next step of the work.
+
+## S22 at fast_cold (row s22)
+
+The output match reaches -11.9 dB at tt but -5.7 dB at fast_cold (`signoff run signoff/dband_amp.toml`). The match was tuned at tt only and is narrow (below -8 dB from about 134 to 152 GHz). No attempt has been made yet.
+
+## Stage-2 balance (rows gain_imbalance and phase_imbalance)
+
+At tt over the 20 fixed-seed samples the stage-2 collectors differ by up to 0.85 dB and 6.0 degrees (`signoff run signoff/dband_amp.toml`). Without mismatch both are zero. The common-mode voltage at the collectors reaches 3.3 percent of the differential one, which alone gives about 1 dB.
+
+1. Series damping at the vb2 tap removed (rppd made ten times wider), with the ideal bias stand-in used while the bias generator was being built: 0.84 dB and 7.4 degrees, against 0.88 dB and 5.9 degrees before (`signoff sim` of the imbalance bench at tt, 20 samples). The base side is not the cause.
+2. A common-mode tail on both stages (CE emitters of both sides on one node, 7.7 and 6.7 ohm of rppd to gnd, vb raised 45 mV to keep the current): 1.05 dB and 3.9 degrees. The phase improved and the amplitude did not, so the common-mode current of the CE pair is not the main source either.
+3. A common-mode network on the stage-2 collectors (10 or 20 fF from each collector to a node with an rppd of about 10 ohm to gnd, output primary retuned to 110 and 120 pH): 0.87 to 1.38 dB and 6.7 to 11 degrees, with S21 down by 4 to 10 dB. Rejected.
+
+Analysis: raising the half-to-half coupling of the output coil from 0.25 to 0.6, as a diagnostic only, gave 0.20 dB and 1.3 degrees. The cause is the common-mode inductance of the two output-coil halves (about 20 pH), which resonates with the collector capacitance near 190 GHz and so presents about j37 ohm to the collector common mode at 140 GHz. Mismatch of the collector capacitance and of gm then turns part of the differential current into a common-mode voltage. The coupling stays at its stated value of 0.25. Both rows stay pending; a lower common-mode impedance at the stage-2 collectors that costs no differential gain is still needed.
+
+## Wake-up with a capacitor on iref
+
+With 2 pF on the iref pin the wake-up at slow_cold takes 23.6 ns, and with 10 pF 99.9 ns, against 20 ns (`signoff sim` of the wake-up bench with the capacitor added, slow_cold). The reference line is shunted to gnd while disabled, so the 100 uA reference alone recharges the pin at every wake-up. Not fixed yet.
+
+## Wire inductance at the CB bases and CE emitters
+
+The schematic has no wire inductance, and extraction will add capacitance only. A copy of both stages was run with 10 pH and 1 ohm in series with each side's CB bases (to the shared vcas node) and 5 pH and 0.5 ohm in series with each side's CE emitters (`signoff sim` of the sparam bench with the copied stages). With one shared vcas bypass, S22 at tt fell to -5.1 dB, and at fast_cold mu dropped to -0.63, so the amplifier was potentially unstable. With the bypass split into 0.5 pF beside each side's CB bases, mu stayed at 1.06 at fast_cold, and S21 at tt was 18.3 dB instead of 21.8 dB, the loss coming mostly from the emitter inductance. The stages now carry the split bypass, which changes nothing in the schematic itself. The layout must keep the CE emitter connections short, and the sparam run with wire L and R from drawn lengths stays on the pending list until there is a layout.
