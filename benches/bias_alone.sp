@@ -2,6 +2,7 @@
 xbias iref en vcc 0 vb1 vb2 vcas1 vcas2 dband_bias
 
 * supply ramp with EN low
+* HBT self-heating can stall at zero current, so the run starts from the ramp, not an operating point.
 vvcc vcc 0 pwl(0 0 20n {vdd})
 vload vl 0 pwl(0 0 20n {vdd})
 
@@ -55,6 +56,8 @@ xcb2_8 col2 vcas2 m2_8 0 npn13G2 Nx=1
 .control
 save vb1 vb2 vcas1 vcas2 iref i(vvcc) i(vsense1) i(vsense2)
 + xbias.rep1 xbias.repc1 xbias.rep2 xbias.repc2
++ xbias.casc xbias.cgl xbias.tail1 xbias.tail2 xbias.din1 xbias.dref1 xbias.din2 xbias.dref2
++ xbias.ofs1 xbias.ofs2
 + @n.xbias.xmclamp1.nsg13_hv_pmos[ids] @n.xbias.xmclamp2.nsg13_hv_pmos[ids]
 tran 20p 800n 0 20p
 
@@ -96,5 +99,15 @@ let clamp2_end_ua = abs(mean(@n.xbias.xmclamp2.nsg13_hv_pmos[ids] * at_end)) * 1
 let iref_peak_gap_v = vecmax(v(iref) * again)
 print vb1_v vb2_v vcas1_v vcas2_v load1_ma load2_ma bias_enabled_ma vcc_disabled_ua
 print clamp1_end_ua clamp2_end_ua iref_peak_gap_v
+
+* highest lv terminal over the run, EN itself aside
+let lv_peak_v = 0
+foreach node iref vb1 vb2 xbias.casc xbias.cgl xbias.tail1 xbias.tail2 xbias.din1 xbias.dref1 xbias.din2 xbias.dref2 xbias.ofs1 xbias.ofs2
+  let peak = vecmax(v($node))
+  if peak > lv_peak_v
+    let lv_peak_v = peak
+  end
+end
+print lv_peak_v
 .endc
 .end

@@ -2,76 +2,92 @@
 .subckt dband_bias iref en vcc gnd vb1 vb2 vcas1 vcas2
 
 * EN-bar at vcc level
-* The pull-up draws current only while EN is high.
+* 20 uA pull-up, drawn only while EN is high; 4u still wins it at ven = 1.08 V, ss, cold
 xmenb enb en gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrenb vcc enb gnd rppd w=0.5u l=180u
 
 * EN at vcc level
+* 8u pull-up also feeds the cascode-gate stack
 xminvp enh enb vcc vcc sg13_hv_pmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xminvn enh enb gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Cascode gate
-* An hv diode over an lv diode at the densities of xmcasc and xmref, so xmgain sits at
-* the Vds of the reference diode. Fed from enh, so it is dead when disabled.
+* An hv diode over an lv diode near the densities of xmcasc and xmref, so xmgain sits at
+* about the Vds of the reference diode; short-channel lv NMOS lose 3 percent per 0.1 V.
+* Fed from enh, so it is dead when disabled and no lv drain sees vcc.
 xrcg enh cg gnd rppd w=1u l=19u
 xmcgh cg cg cgl gnd sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmcgl cgl cgl gnd gnd sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * Reference diode and line shunt
+* 5u/0.5u keeps the line under 0.2 pF, so 100 uA charges it in about 1 ns
 xmref iref iref gnd gnd sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* 16u holds the pin near 10 mV with 100 uA
 xmshunt iref enb gnd gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=3.0p ad=3.0p ps=20u pd=20u
 
 * Mirror gain in lv NMOS
+* 10 fingers of the reference: 1 mA into the PMOS diode
 xmgain casc iref gnd gnd sg13_lv_nmos w=50u l=0.5u ng=10 as=8.5p ad=9.5p ps=72u pd=60u
 xmcasc pgate cg casc gnd sg13_hv_nmos w=100u l=0.45u ng=10 as=19p ad=19p ps=110u pd=110u
+* detector tails 100 uA, offset sinks about 8 uA
 xmtail1 tail1 iref gnd gnd sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmtail2 tail2 iref gnd gnd sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmofs1 ofs1 iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmofs2 ofs2 iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* PMOS mirror, 31 uA per 10u finger
+* PMOS mirror
+* 31 uA per 10u finger at about 0.25 V overdrive, so the vcas outputs stay saturated
+* with 0.25 V at slow_cold; 1 mA diode, roughly 1 pF on pgate
 xmpdio pgate pgate vcc vcc sg13_hv_pmos w=320u l=0.5u ng=32 as=57p ad=61p ps=396u pd=344u
+* stage 1: 656 uA to the replica node and 375 uA through rv1 into it
 xmprep1 rep1 pgate vcc vcc sg13_hv_pmos w=210u l=0.5u ng=21 as=40p ad=40p ps=244u pd=244u
 xmpcas1 vcas1 pgate vcc vcc sg13_hv_pmos w=120u l=0.5u ng=12 as=21p ad=23p ps=149u pd=129u
+* stage 2: 531 and 375 uA
 xmprep2 rep2 pgate vcc vcc sg13_hv_pmos w=170u l=0.5u ng=17 as=32p ad=32p ps=198u pd=198u
 xmpcas2 vcas2 pgate vcc vcc sg13_hv_pmos w=120u l=0.5u ng=12 as=21p ad=23p ps=149u pd=129u
 xmpoff pgate enh vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Stage 1 replica
-* The replica node feeds 6 CE bases through rf1; the replica base sees 6 times rf1,
-* so the base-current drops match. rcol1 brings the replica Vce down to that of the
-* RF CE units, so both heat alike.
+* One unit at 1 mA. rcol1 brings its Vce down to that of the RF CE units, about 0.6 V,
+* so both heat alike and vb1 follows the thermal drift through rf1.
 xqrep1 repc1 repb1 gnd gnd npn13G2 Nx=1
+* 290 ohm
 xrcol1 rep1 repc1 gnd rppd w=4u l=4.2u
+* 6 times rf1 matches the drop of the 6 CE base currents
 xrbase1 rep1 repb1 gnd rppd w=1u l=16u
+* 700 ohm, 1.7 ns with 2.2 pF at wcs
 xrf1 rep1 vb1 gnd rppd w=2u l=5.2u
-xrv1 vcas1 rep1 gnd rppd w=2u l=12.8u
+* vcas1 = replica node + 0.6 V; its current goes on into the replica
+xrv1 vcas1 rep1 gnd rppd w=2u l=13.2u
 
 * Stage 2 replica
 xqrep2 repc2 repb2 gnd gnd npn13G2 Nx=1
-xrcol2 rep2 repc2 gnd rppd w=4u l=4.2u
+* 330 ohm at 0.875 mA
+xrcol2 rep2 repc2 gnd rppd w=4u l=4.8u
+* 8 times rf2
 xrbase2 rep2 repb2 gnd rppd w=1u l=21.5u
 xrf2 rep2 vb2 gnd rppd w=2u l=5.2u
-xrv2 vcas2 rep2 gnd rppd w=2u l=12.8u
+xrv2 vcas2 rep2 gnd rppd w=2u l=13.2u
 
 * Stage 1 clamp
-* The pair balances 45 mV below the replica node; mpk1 carries half the tail, so the
-* clamp mirror is dead once vb1 passes that point.
-xrofs1 rep1 ofs1 gnd rppd w=1u l=17.3u
+* ofs1 sits about 54 mV below the replica node, 46 mV below the final vb1. mpk1 sources
+* half the tail, so the diode and the clamps carry current only while the ofs1 side of
+* the pair takes more than half: they taper near release and are dead above it.
+* The pair is lv, so it works with its inputs near 0.5 V; hv cascodes keep its drains low.
+xrofs1 rep1 ofs1 gnd rppd w=1u l=25u
 xmdin1 din1 vb1 tail1 gnd sg13_lv_nmos w=10u l=0.5u ng=2 as=1.9p ad=1.9p ps=14u pd=11u
 xmdref1 dref1 ofs1 tail1 gnd sg13_lv_nmos w=10u l=0.5u ng=2 as=1.9p ad=1.9p ps=14u pd=11u
 xmdcin1 vcc cg din1 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmdcref1 det1 cg dref1 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpk1 det1 pgate vcc vcc sg13_hv_pmos w=16u l=0.5u ng=2 as=3.0p ad=3.0p ps=22u pd=18u
 xmddio1 det1 det1 vcc vcc sg13_hv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* about 0.45 mA at full drive; xmclampc1 helps vcas1 up meanwhile
 xmclamp1 vb1 det1 vcc vcc sg13_hv_pmos w=30u l=0.5u ng=4 as=5.4p ad=5.4p ps=37u pd=34u
-xmclampc1 vcas1 det1 vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=3.8p ad=3.8p ps=26u pd=22u
+xmclampc1 vcas1 det1 vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmdoff1 det1 enh vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Stage 2 clamp
-* The pair balances 45 mV below the replica node; mpk2 carries half the tail, so the
-* clamp mirror is dead once vb2 passes that point.
-xrofs2 rep2 ofs2 gnd rppd w=1u l=17.3u
+xrofs2 rep2 ofs2 gnd rppd w=1u l=25u
 xmdin2 din2 vb2 tail2 gnd sg13_lv_nmos w=10u l=0.5u ng=2 as=1.9p ad=1.9p ps=14u pd=11u
 xmdref2 dref2 ofs2 tail2 gnd sg13_lv_nmos w=10u l=0.5u ng=2 as=1.9p ad=1.9p ps=14u pd=11u
 xmdcin2 vcc cg din2 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -79,11 +95,11 @@ xmdcref2 det2 cg dref2 gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8
 xmpk2 det2 pgate vcc vcc sg13_hv_pmos w=16u l=0.5u ng=2 as=3.0p ad=3.0p ps=22u pd=18u
 xmddio2 det2 det2 vcc vcc sg13_hv_pmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xmclamp2 vb2 det2 vcc vcc sg13_hv_pmos w=30u l=0.5u ng=4 as=5.4p ad=5.4p ps=37u pd=34u
-xmclampc2 vcas2 det2 vcc vcc sg13_hv_pmos w=20u l=0.5u ng=2 as=3.8p ad=3.8p ps=26u pd=22u
+xmclampc2 vcas2 det2 vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmdoff2 det2 enh vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Base pull-downs
-* Source and well on the vb node, gate on EN: every terminal stays at 1.2 V or less.
+* Source and well on the vb node, gate on EN, so every terminal stays at 1.2 V or less
 xmpull1 gnd en vb1 vb1 sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpull2 gnd en vb2 vb2 sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends dband_bias
