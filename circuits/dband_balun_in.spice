@@ -1,12 +1,12 @@
 * Input balun network
 .subckt dband_balun_in rfin b1p b1n vb1 gnd
 
-* 27 pH primary from rfin to gnd, 67.5 pH centre-tapped secondary to the stage-1 bases;
+* 25.7 pH primary from rfin to gnd, 65.3 pH centre-tapped secondary to the stage-1 bases;
 * the values come from the chain match at 140 GHz (stage-1 input about 38 - j65 ohm differential)
-xt rfin ptap gnd b1p vb1 b1n gnd dband_xfmr lp=27p ls=67.5p
+xt rfin ptap gnd b1p vb1 b1n gnd dband_xfmr lp=25.7p ls=65.3p
 
-* input tuning, 31.5 fF
-xctune rfin gnd cap_cmim w=4.58u l=4.58u
+* input tuning, 32.5 fF
+xctune rfin gnd cap_cmim w=4.65u l=4.65u
 
 * vb1 bypass at the tap: C_b = 2.0 pF sets R_f*C_b of the bias feed; the series rppd
 * (about 7 ohm) damps the base common mode

@@ -19,11 +19,12 @@ xrcg enh cg gnd rppd w=1u l=19u
 xmcgh cg cg cgl gnd sg13_hv_nmos w=5u l=0.45u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmcgl cgl cgl gnd gnd sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
-* Reference diode and line shunt
-* 5u/0.5u keeps the line under 0.2 pF, so 100 uA charges it in about 1 ns
+* Reference diode
+* It conducts in both states, so the pin and any decoupling on it stay at the enabled
+* level and wake-up does not wait for 100 uA to recharge them. While disabled the NMOS
+* mirror outputs are cut in their drains by the hv cascodes, whose gate cg follows enh,
+* and the offset sinks see only the PMOS mirror, which xmpoff holds off.
 xmref iref iref gnd gnd sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* 16u holds the pin near 10 mV with 100 uA
-xmshunt iref enb gnd gnd sg13_hv_nmos w=16u l=0.45u ng=2 as=3.0p ad=3.0p ps=20u pd=20u
 
 * Mirror gain in lv NMOS
 * 10 fingers of the reference: 1 mA into the PMOS diode

@@ -1,10 +1,10 @@
 * Stagger-tuned interstage transformer
 .subckt dband_interstage c1p c1n b2p b2n vcc vb2 gnd
 
-* 111 pH primary on the stage-1 collectors, 26.4 pH secondary on the stage-2 bases.
+* 112 pH primary on the stage-1 collectors, 26.6 pH secondary on the stage-2 bases.
 * The pair is tuned as one loaded network: its two modes sit either side of 140 GHz
 * with the stage capacitances, so the primary carries no added capacitor at all
-xt c1p vcc c1n b2p vb2 b2n gnd dband_xfmr lp=111p ls=26.4p
+xt c1p vcc c1n b2p vb2 b2n gnd dband_xfmr lp=112p ls=26.6p
 
 * secondary tuning, 3 fF across the stage-2 bases
 xctune b2p b2n cap_cmim w=1.41u l=1.41u
