@@ -1,4 +1,4 @@
-* Bias generator alone: wake-up, levels and supply current
+* Bias generator alone: wake-up, levels, supply current and feed time constant
 xbias iref en vcc 0 vb1 vb2 vcas1 vcas2 dband_bias
 
 * supply ramp with EN low
@@ -10,9 +10,18 @@ vload vl 0 pwl(0 0 20n {vdd})
 vrail rail 0 1.5
 iiref rail iref 100u
 
+* largest allowed iref decoupling
+cref iref 0 10p
+
 * EN: long power-down, 200 ns on, 100 ns gap, 200 ns on
 ven enx 0 pwl(0 0 300n 0 300.1n {ven} 500n {ven} 500.1n 0 600n 0 600.1n {ven} 800n {ven})
 ren enx en 1k
+
+* feed time constant
+* 14 uA into each base node after the run lifts it about 10 mV through R_f. The replica
+* node behind R_f is stiff, so this pole is the one a step of the replica level sees.
+istep1 0 vb1 pwl(0 0 810n 0 810.01n 14u)
+istep2 0 vb2 pwl(0 0 810n 0 810.01n 14u)
 
 * stage 1 load: base bypass, 6 CE units under 6 CB units
 xcb1 vb1 0 cap_cmim w=36.5u l=36.5u
@@ -59,7 +68,7 @@ save vb1 vb2 vcas1 vcas2 iref i(vvcc) i(vsense1) i(vsense2)
 + xbias.casc xbias.cgl xbias.tail1 xbias.tail2 xbias.din1 xbias.dref1 xbias.din2 xbias.dref2
 + xbias.ofs1 xbias.ofs2
 + @n.xbias.xmclamp1.nsg13_hv_pmos[ids] @n.xbias.xmclamp2.nsg13_hv_pmos[ids]
-tran 20p 800n 0 20p
+tran 20p 840n 0 20p
 
 * replica currents, as the drop across their collector resistors
 let replica1 = v(xbias.rep1) - v(xbias.repc1)
@@ -109,5 +118,20 @@ foreach node iref vb1 vb2 xbias.casc xbias.cgl xbias.tail1 xbias.tail2 xbias.din
   end
 end
 print lv_peak_v
+
+* feed time constant, to 63 percent of the step
+let before_step = (time ge 805n) * (time le 809n)
+let after_step = (time ge 835n) * (time le 839n)
+let step_window = (time ge 810n)
+foreach stage 1 2
+  let start = mean(v(vb$stage) * before_step) / mean(before_step)
+  let final = mean(v(vb$stage) * after_step) / mean(after_step)
+  let rising = step_window * ((v(vb$stage) - start) / (final - start) lt 0.632)
+  let rfcb{$stage}_ns = (vecmax(time * rising) - 810n) * 1e9
+  let step{$stage}_mv = (final - start) * 1e3
+  print rfcb{$stage}_ns step{$stage}_mv
+end
+let rfcb_ns = max(rfcb1_ns, rfcb2_ns)
+print rfcb_ns
 .endc
 .end

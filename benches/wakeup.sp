@@ -13,6 +13,8 @@ rsupply supply 0 1meg
 * reference from the bench's own rail
 vrail rail 0 1.5
 iiref rail iref 100u
+* largest allowed iref decoupling
+cref iref 0 10p
 
 * EN: long power-down, on, 100 ns gap, on again; 100 ps edges through 1 kohm.
 * venop lifts EN for the DC operating point that gives the final currents.
