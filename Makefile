@@ -18,7 +18,7 @@ setup:
 build:
 	$(PYTHON) -m compileall -q dband budget
 
-sim:
+sim: setup
 	signoff sim $(MAIN) sparam --corner $(CORNER)
 
 test:

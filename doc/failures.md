@@ -4,7 +4,7 @@ Each entry gives what failed, its cause and the fix, with the run that showed it
 
 ## Interstage tuning capacitors cost gain
 
-The first chain match put a tuning capacitor of at least 8 fF across each side of the interstage. S21 at 140 GHz fell from 22.2 dB to 16.5 dB in the chain model (`build/dev/design.py`, a nodal model of the coils around the stage Z-parameters taken from ngspice at tt). The stage-1 collectors carry only about 9 fF of their own, so every femtofarad there lowers the impedance level of the primary. Even 3 fF on both sides cost 2 dB. The fix tunes the primary with the stage capacitances alone and keeps a single 3 fF capacitor across the stage-2 bases, where 19 fF of base capacitance already sits. S21 at tt is then 21.8 dB (`signoff run signoff/dband_amp.toml`, schematic).
+The first chain match put a tuning capacitor of at least 8 fF across each side of the interstage. S21 at 140 GHz fell from 22.2 dB to 16.5 dB in a nodal chain model of the coils around the stage Z-parameters taken from ngspice at tt (a working script, not kept in the project). The stage-1 collectors carry only about 9 fF of their own, so every femtofarad there lowers the impedance level of the primary. Even 3 fF on both sides cost 2 dB. The fix tunes the primary with the stage capacitances alone and keeps a single 3 fF capacitor across the stage-2 bases, where 19 fF of base capacitance already sits. S21 at tt is then 21.8 dB (`signoff run signoff/dband_amp.toml`, schematic).
 
 ## Noise deck could not read the temperature
 
@@ -16,11 +16,11 @@ The first wake-up deck took its final currents from an operating point with EN l
 
 ## S21 at slow_hot (row s21)
 
-The gain budget scales each stage by 20 log10(fmax/fmax_tt) and predicts 13.3 dB extracted at slow_hot (`make budget`). The schematic gives 10.3 dB there against 21.8 dB at tt (`signoff run signoff/dband_amp.toml`). Each stage loses about 5.8 dB, twice the fmax rule. A cascode run outside the project (two units, ideal CB base) showed the same trend: its maximum available gain at 140 GHz fell from 15.6 dB at tt to 9.0 dB at slow_hot. The budget line for the corners is therefore optimistic, and closing the row needs either more gain at tt or less loss at slow_hot. No attempt has been made yet; corners are the next step of the work.
+The gain budget scales each stage by 20 log10(fmax/fmax_tt) and predicts 13.3 dB extracted at slow_hot (`make budget`). The schematic gives 9.9 dB there against 20.9 dB at tt (`signoff run signoff/dband_amp.toml`, with the 60 pH output primary below). Each stage loses about 5.5 dB, twice the fmax rule. A cascode run outside the project (two units, ideal CB base) showed the same trend: its maximum available gain at 140 GHz fell from 15.6 dB at tt to 9.0 dB at slow_hot. The budget line for the corners is therefore optimistic, and closing the row needs either more gain at tt or less loss at slow_hot. No attempt has been made yet; corners are the next step of the work.
 
 ## S22 at fast_cold (row s22)
 
-The output match reaches -11.9 dB at tt but -5.7 dB at fast_cold (`signoff run signoff/dband_amp.toml`). The match was tuned at tt only and is narrow (below -8 dB from about 134 to 152 GHz). No attempt has been made yet.
+With the 130 pH output primary the output match reached -11.9 dB at tt but -5.7 dB at fast_cold (`signoff run signoff/dband_amp.toml`). The match was tuned at tt only and is narrow (below -8 dB from about 134 to 152 GHz). The 60 pH primary taken for the balance rows (attempt 4 below) lowered the impedance level at the collectors and narrowed the match further: -10.8 dB at tt, -3.7 dB at fast_cold and -4.4 dB at fast_hot (same run). This is a side effect of a change made for another row, not an attempt at this one; no attempt has been made yet.
 
 ## Stage-2 balance (rows gain_imbalance and phase_imbalance)
 
@@ -30,12 +30,14 @@ At tt over the 20 fixed-seed samples the stage-2 collectors differ by up to 0.85
 2. A common-mode tail on both stages (CE emitters of both sides on one node, 7.7 and 6.7 ohm of rppd to gnd, vb raised 45 mV to keep the current): 1.05 dB and 3.9 degrees. The phase improved and the amplitude did not, so the common-mode current of the CE pair is not the main source either.
 3. A common-mode network on the stage-2 collectors (10 or 20 fF from each collector to a node with an rppd of about 10 ohm to gnd, output primary retuned to 110 and 120 pH): 0.87 to 1.38 dB and 6.7 to 11 degrees, with S21 down by 4 to 10 dB. Rejected.
 
-Analysis: raising the half-to-half coupling of the output coil from 0.25 to 0.6, as a diagnostic only, gave 0.20 dB and 1.3 degrees. The cause is the common-mode inductance of the two output-coil halves (about 20 pH), which resonates with the collector capacitance near 190 GHz and so presents about j37 ohm to the collector common mode at 140 GHz. Mismatch of the collector capacitance and of gm then turns part of the differential current into a common-mode voltage. The coupling stays at its stated value of 0.25. Both rows stay pending; a lower common-mode impedance at the stage-2 collectors that costs no differential gain is still needed.
+Analysis: raising the half-to-half coupling of the output coil from 0.25 to 0.6, as a diagnostic only, gave 0.20 dB and 1.3 degrees. The cause is the common-mode inductance of the two output-coil halves (about 20 pH), which resonates with the collector capacitance near 190 GHz and so presents about j37 ohm to the collector common mode at 140 GHz. Mismatch of the collector capacitance and of gm then turns part of the differential current into a common-mode voltage. The coupling stays at its stated value of 0.25. A lower common-mode impedance at the stage-2 collectors that costs no differential gain was needed.
+
+4. Output primary reduced from 130 pH to 60 pH, tuned by 7.4 fF across the collectors, with the secondary at 14 pH and 27.5 fF, and the input balun and interstage retuned so that the chain peaks at 140 GHz again. The common-mode resonance of the coil halves moves well above the band, and the collector common mode is far lower: 0.27 dB and 1.31 degrees (`signoff run signoff/dband_amp.toml`, worst of the 20 samples at tt). Both rows are met. The cost is gain and bandwidth: S21 at tt went from 21.8 to 20.9 dB and the -3 dB band from 22.6 to 18.6 GHz, and the output match narrowed (see the S22 entry).
 
 ## Wake-up with a capacitor on iref
 
-With 2 pF on the iref pin the wake-up at slow_cold takes 23.6 ns, and with 10 pF 99.9 ns, against 20 ns (`signoff sim` of the wake-up bench with the capacitor added, slow_cold). The reference line is shunted to gnd while disabled, so the 100 uA reference alone recharges the pin at every wake-up. Not fixed yet.
+With 2 pF on the iref pin the wake-up at slow_cold took 23.6 ns, and with 10 pF 99.9 ns, against 20 ns (`signoff sim` of the wake-up bench with the capacitor added, slow_cold). The reference line was shunted to gnd while disabled, so the 100 uA reference alone recharged the pin at every wake-up. Fix: the line shunt is removed and the reference diode conducts in both states; while disabled the NMOS mirror outputs are cut in their drains by hv cascodes driven from the vcc-level enable. The pin now stays between 0.47 and 0.57 V over the corners, and the wake-up bench carries 10 pF on iref, the maximum the interface states. The wake-up row is then met at every corner, the worst being 11.4 ns at slow_hot (`signoff run signoff/dband_amp.toml`).
 
 ## Wire inductance at the CB bases and CE emitters
 
-The schematic has no wire inductance, and extraction will add capacitance only. A copy of both stages was run with 10 pH and 1 ohm in series with each side's CB bases (to the shared vcas node) and 5 pH and 0.5 ohm in series with each side's CE emitters (`signoff sim` of the sparam bench with the copied stages). With one shared vcas bypass, S22 at tt fell to -5.1 dB, and at fast_cold mu dropped to -0.63, so the amplifier was potentially unstable. With the bypass split into 0.5 pF beside each side's CB bases, mu stayed at 1.06 at fast_cold, and S21 at tt was 18.3 dB instead of 21.8 dB, the loss coming mostly from the emitter inductance. The stages now carry the split bypass, which changes nothing in the schematic itself. The layout must keep the CE emitter connections short, and the sparam run with wire L and R from drawn lengths stays on the pending list until there is a layout.
+The schematic has no wire inductance, and extraction will add capacitance only. With the 130 pH output primary of the time, a copy of both stages was run with 10 pH and 1 ohm in series with each side's CB bases (to the shared vcas node) and 5 pH and 0.5 ohm in series with each side's CE emitters (`signoff sim` of the sparam bench with the copied stages). With one shared vcas bypass, S22 at tt fell to -5.1 dB, and at fast_cold mu dropped to -0.63, so the amplifier was potentially unstable. With the bypass split into 0.5 pF beside each side's CB bases, mu stayed at 1.06 at fast_cold, and S21 at tt was 18.3 dB instead of 21.8 dB, the loss coming mostly from the emitter inductance. The stages now carry the split bypass. The layout must keep the CE emitter connections short, and the sparam run with wire L and R from drawn lengths stays on the pending list until there is a layout.
