@@ -67,7 +67,10 @@ dr5:
 	for corner in slow_cold fast_hot; do signoff sim $(MAIN) wakeup --corner $$corner --samples 20 || exit 1; done
 
 dr6:
-	for corner in tt slow_cold slow_hot fast_cold fast_hot; do signoff sim $(MAIN) wakeup --corner $$corner || exit 1; done
+	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
+	  signoff sim $(MAIN) bias_alone --corner $$corner || exit 1; \
+	  signoff sim $(MAIN) wakeup --corner $$corner || exit 1; \
+	done
 
 dr7:
 	signoff sim signoff/dband_amp.toml bias_alone --corner slow_cold

@@ -35,8 +35,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - A switch that opens the iref path never conducts with its source on the reference junction, and one at gnd lets the pin rise to the bench rail.
      - serious
      - The iref path is never opened. A vcc-level EN-bar drives an hv NMOS shunt on the reference line, every NMOS that EN drives has its source at gnd, and no sg13_lv terminal sees more than 1.2 V.
-     - ``make dr4`` (wakeup at slow_cold with ven = 1.08 V)
-     - Wake-up at slow_cold with ven = 1.08 V: 9.9 ns, iref at 0.57 V, 0.0045 uA disabled. The wakeup row is met at every corner, the worst being 11.4 ns at slow_hot. The highest sg13_lv terminal voltage in the bias generator alone is 0.98 V at slow_cold (``make dr7``) and 1.08 V at fast_cold (``signoff sim`` of bias_alone at fast_cold), under 1.2 V with 125 mV to spare.
+     - ``make dr4`` (wakeup at slow_cold with ven = 1.08 V), and row lv_peak of the project's configuration (bias_alone at every corner)
+     - Wake-up at slow_cold with ven = 1.08 V: 9.9 ns, iref at 0.57 V, 0.0045 uA disabled. The wakeup row is met at every corner, the worst being 11.4 ns at slow_hot. The highest node on an sg13_lv terminal in the bias generator alone is 0.87 to 1.08 V over the corners, the worst at fast_cold, under 1.2 V with 125 mV to spare (``make dr6``).
    * - DR5
      - A detector clamp with 6 mV of offset cannot release within the 1.2 mV that 2 percent of collector current allows.
      - serious
@@ -47,8 +47,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - A feed with R_f·C_b of 10 ns lags the replica's thermal drift past 20 ns.
      - serious
      - R_f·C_b of 2 ns or less at every corner, and the planted fault is a base bypass capacitor with a wrong SI prefix.
-     - ``make dr6`` (wakeup at every corner)
-     - The feed time constant measured by a step in the bias generator alone is 1.59 ns at slow_cold (``make dr7``). The wakeup row is met at every corner, 7.1 to 11.4 ns. The planted bypass fault waits for the model, and is listed in signoff/pending.
+     - ``make dr6`` (bias_alone and wakeup at every corner), and row feed_tau of the project's configuration
+     - The feed time constant measured by a 10 mV step at each base node of the bias generator alone is 1.15 to 1.59 ns over the corners, the worst at slow_cold (``make dr6``). The wakeup row is met at every corner, 7.1 to 11.4 ns. The planted bypass fault waits for the model, and is listed in signoff/pending.
    * - DR7
      - A PMOS mirror fed from the 100 uA reference needs about 10 ns to slew and settle its gate.
      - serious

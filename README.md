@@ -30,6 +30,8 @@ All figures are from the schematic (no layout is drawn yet) and from `signoff ru
 | gain imbalance, 20 samples, tt | 0.5 dB or less | 0.27 dB | | met |
 | phase imbalance, 20 samples, tt | 5 degrees or less | 1.31 degrees | | met |
 | common-mode ringing after a centre-tap kick (own row) | 0.5 or less | 0.164 | 0.165 at fast_hot | met |
+| replica feed time constant, bias generator alone (own row) | 2 ns or less | 1.35 ns | 1.59 ns at slow_cold | met |
+| highest node on an sg13_lv terminal, bias generator alone (own row) | 1.2 V or less | 0.98 V | 1.08 V at fast_cold | met |
 | noise figure at 140 GHz (stretch, .noise estimate) | 10 dB or less | 7.3 dB | 10.3 dB at slow_hot | stretch, gates nothing |
 | output 1 dB compression (stretch, model) | -3 dBm or more | | | model not built |
 | model S21 against transistors | within 1 dB | | | model not built |
@@ -47,7 +49,7 @@ make sim       # set-up, then the S-parameter bench at typical, printing the fig
 make check     # set-up, build, pytest, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-The project needs `signoff`, the sign-off tool of this workplace (`signoff help`), together with ngspice and the IHP SG13G2 kit under `PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what is missing and calls `make check`. Both commands first run `make setup`, which installs the measurement code's Python packages; `signoff sim` and `signoff run` need them before anything else is run by hand.
+The project needs `signoff`, the sign-off tool of this workplace (`signoff help`), together with ngspice and the IHP SG13G2 kit under `PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what is missing and calls `make check`. Both commands first run `make setup`, which installs the measurement code's Python packages; run it once before any `signoff sim` or `signoff run` by hand.
 
 While designing, `signoff sim signoff/dband_amp.toml BENCH --corner CORNER` runs one bench at one corner with the same models and netlists. `make budget` runs the fT and fmax sweep of one unit at every corner and prints the gain budget. The design review runs are `make dr1` to `make dr7`.
 
