@@ -109,7 +109,7 @@ let iref_peak_gap_v = vecmax(v(iref) * again)
 print vb1_v vb2_v vcas1_v vcas2_v load1_ma load2_ma bias_enabled_ma vcc_disabled_ua
 print clamp1_end_ua clamp2_end_ua iref_peak_gap_v
 
-* highest lv terminal over the run, EN itself aside
+* highest node on any sg13_lv terminal over the run
 let lv_peak_v = 0
 foreach node iref vb1 vb2 xbias.casc xbias.cgl xbias.tail1 xbias.tail2 xbias.din1 xbias.dref1 xbias.din2 xbias.dref2 xbias.ofs1 xbias.ofs2
   let peak = vecmax(v($node))

@@ -100,7 +100,8 @@ xmclampc2 vcas2 det2 vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=2
 xmdoff2 det2 enh vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Base pull-downs
-* Source and well on the vb node, gate on EN, so every terminal stays at 1.2 V or less
-xmpull1 gnd en vb1 vb1 sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpull2 gnd en vb2 vb2 sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* hv NMOS from the vcc-level EN-bar with source at gnd. EN itself reaches 1.32 V at the
+* fast corners, so nothing sg13_lv may sit on it.
+xmpull1 vb1 enb gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpull2 vb2 enb gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends dband_bias

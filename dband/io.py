@@ -47,7 +47,7 @@ def parse_number(cell, where):
     return value
 
 
-def read_touchstone(path, least_points=5):
+def read_touchstone(path, least_points=5, impedance=50.0):
     text = read_text(path)
 
     # raw data lines, 9 numbers each
@@ -66,6 +66,8 @@ def read_touchstone(path, least_points=5):
         if len(cells) != 9:
             raise MeasurementError(f"{path}:{number}: {len(cells)} numbers where a 2-port line has 9")
         values = [parse_number(cell, f"{path}:{number}") for cell in cells]
+        if values[0] <= 0:
+            raise MeasurementError(f"{path}:{number}: frequency {cells[0]} is not positive")
         frequencies.append(values[0])
     if option_lines != 1:
         raise MeasurementError(f"{path}: {option_lines} option lines ('# Hz S RI R 50'), expected 1")
@@ -83,6 +85,15 @@ def read_touchstone(path, least_points=5):
         raise MeasurementError(f"{path}: scikit-rf read {len(network.f)} points of {len(frequencies)}")
     if not np.all(np.diff(network.f) > 0):
         raise MeasurementError(f"{path}: frequency does not increase on every line")
+
+    # reference impedance
+    z0 = network.z0
+    if not np.all(np.isfinite(z0)) or np.any(z0.imag != 0) or np.any(z0.real <= 0):
+        raise MeasurementError(f"{path}: reference impedance {z0[0, 0]} ohm is not a positive resistance")
+    if np.any(z0.real != impedance):
+        print(f"note: {path} is referenced to {z0[0, 0].real:g} ohm, renormalised to {impedance:g} ohm",
+              file=sys.stderr)
+        network.renormalize(impedance)
     if not np.all(np.isfinite(network.s)):
         raise MeasurementError(f"{path}: S-parameters not finite")
     return network

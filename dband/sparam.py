@@ -25,8 +25,11 @@ def mu_factors(s):
     with np.errstate(divide="ignore", invalid="ignore"):
         mu = (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + feedback)
         mu_prime = (1 - np.abs(s22) ** 2) / (np.abs(s11 - delta * np.conj(s22)) + feedback)
-    if np.isnan(mu).any() or np.isnan(mu_prime).any():
-        raise MeasurementError("mu is undefined (0/0) at some frequency")
+
+    # inf from a zero denominator would pass any lower limit
+    bad = ~(np.isfinite(mu) & np.isfinite(mu_prime))
+    if bad.any():
+        raise MeasurementError(f"mu or mu' is not finite at {np.count_nonzero(bad)} of {len(bad)} points")
     return mu, mu_prime
 
 
@@ -68,7 +71,23 @@ def band_3db(frequency, s21_db, warn=note):
     return float(low_edge), float(high_edge)
 
 
-def measure(network, f0, start, stop, only_mu=False):
+def check_grid(frequency, largest_step):
+    """A uniform sweep, as written by sp lin, no coarser than largest_step."""
+    steps = np.diff(frequency)
+    step = (frequency[-1] - frequency[0]) / len(steps)
+    worst = int(np.argmax(np.abs(steps - step)))
+
+    # ngspice prints 7 digits, so a 1 GHz step near 300 GHz can be off by 3e-4
+    if abs(steps[worst] - step) > 1e-3 * step:
+        raise MeasurementError(
+            f"frequency grid is not uniform: {steps[worst] / 1e9:g} GHz step after "
+            f"{frequency[worst] / 1e9:g} GHz, {step / 1e9:g} GHz on average (missing point?)")
+    if step > largest_step * (1 + 1e-6):
+        raise MeasurementError(
+            f"frequency step {step / 1e9:g} GHz is coarser than the largest allowed, {largest_step / 1e9:g} GHz")
+
+
+def measure(network, f0, start, stop, only_mu=False, largest_step=1e9):
     frequency = network.f
     if not frequency[0] <= f0 <= frequency[-1]:
         raise MeasurementError(f"f0 {f0 / 1e9:g} GHz is outside the sweep")
@@ -76,6 +95,7 @@ def measure(network, f0, start, stop, only_mu=False):
         raise MeasurementError(
             f"sweep {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz does not cover "
             f"{start / 1e9:g} to {stop / 1e9:g} GHz (file cut short?)")
+    check_grid(frequency, largest_step)
     if only_mu:
         return {"mu_min": mu_min(network.s)}
 
@@ -101,11 +121,13 @@ def main(arguments):
                         help="frequency of s21_db, s11_db, s22_db in Hz, interpolated in dB off the grid")
     parser.add_argument("--start", type=float, default=1e9, help="lowest frequency the sweep must reach")
     parser.add_argument("--stop", type=float, default=300e9, help="highest frequency the sweep must reach")
+    parser.add_argument("--largest-step", type=float, default=1e9,
+                        help="coarsest frequency step allowed in Hz (the benches sweep in 1 GHz steps)")
     parser.add_argument("--only-mu", action="store_true", help="print mu_min alone")
     options = parser.parse_args(arguments)
 
     network = read_touchstone(options.file or run_folder_file("sparam.s2p"))
-    return measure(network, options.f0, options.start, options.stop, options.only_mu)
+    return measure(network, options.f0, options.start, options.stop, options.only_mu, options.largest_step)
 
 
 if __name__ == "__main__":

@@ -5,11 +5,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 import skrf
 
 from dband.io import MeasurementError, read_touchstone
-from dband.sparam import band_3db, decibels, measure, mu_factors
+from dband.sparam import band_3db, check_grid, decibels, measure, mu_factors
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -181,3 +182,101 @@ def test_missing_file_and_f0_outside_sweep_fail(tmp_path):
         read_touchstone(tmp_path / "absent.s2p")
     with pytest.raises(MeasurementError, match="outside the sweep"):
         measure(read_touchstone(CASES / "rlc_shunt.s2p"), 400e9, 1e9, 300e9)
+
+
+# same two-port as stable.s2p, written by make_cases.py referenced to 75 ohm
+def test_75_ohm_file_is_renormalised():
+    at_50 = measure(read_touchstone(CASES / "stable.s2p"), 140e9, 1e9, 300e9)
+    network = read_touchstone(CASES / "stable_75ohm.s2p")
+    assert np.all(network.z0 == 50)
+    at_75 = measure(network, 140e9, 1e9, 300e9)
+    for name in ["s21_db", "s11_db", "s22_db"]:
+        assert at_75[name] == pytest.approx(at_50[name], abs=1e-5)
+    assert at_75["mu_min"] == pytest.approx(at_50["mu_min"], rel=1e-6)
+
+    # taken as 50 ohm, the raw numbers are far off
+    as_is = measure(skrf.Network(str(CASES / "stable_75ohm.s2p")), 140e9, 1e9, 300e9)
+    for name in ["s21_db", "s11_db", "s22_db"]:
+        assert abs(as_is[name] - at_50[name]) > 0.3
+    assert abs(as_is["mu_min"] - at_50["mu_min"]) > 0.01
+
+
+def test_75_ohm_command():
+    at_50 = run("--file", str(CASES / "stable.s2p"))
+    at_75 = run("--file", str(CASES / "stable_75ohm.s2p"))
+    assert at_50.returncode == 0 and at_75.returncode == 0, at_75.stderr
+    assert "renormalised to 50 ohm" in at_75.stderr
+    values_50, values_75 = figures(at_50.stdout), figures(at_75.stdout)
+    assert list(values_75) == list(values_50)
+    for name in ["s21_db", "s11_db", "s22_db", "mu_min"]:
+        assert values_75[name] == pytest.approx(values_50[name], rel=1e-5)
+
+
+@pytest.mark.parametrize("impedance", ["0", "-50"])
+def test_reference_impedance_not_positive_fails(tmp_path, impedance):
+    path = damaged(tmp_path, lambda lines: [line.replace("R 50", f"R {impedance}") for line in lines])
+    with pytest.raises(MeasurementError, match="reference impedance"):
+        read_touchstone(path)
+
+
+@pytest.mark.parametrize("only_mu", [[], ["--only-mu"]])
+def test_all_zero_s_fails(only_mu):
+    result = run("--file", str(CASES / "zero.s2p"), *only_mu)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "error: mu or mu' is not finite at 300 of 300 points" in result.stderr
+
+
+def test_mu_infinite_on_one_side_fails():
+    # matched unilateral output: mu = 0.75/0, mu' = 2, so the least of the two would look stable
+    s = np.zeros((3, 2, 2), complex)
+    s[:, 0, 0] = 0.5
+    s[:, 1, 0] = 2
+    for matrix in [s, s[:, ::-1, ::-1]]:
+        with pytest.raises(MeasurementError, match="not finite"):
+            mu_factors(matrix)
+
+
+@pytest.mark.parametrize("name", ["stable_0hz.s2p", "stable_negative.s2p"])
+def test_frequency_not_positive_fails(name):
+    path = CASES / name
+    check_grid(skrf.Network(str(path)).f, 1e9)
+    with pytest.raises(MeasurementError, match="is not positive"):
+        read_touchstone(path)
+    result = run("--file", str(path))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "is not positive" in result.stderr
+
+
+@pytest.mark.parametrize("name, message", [
+    ("rlc_missing_point.s2p", "not uniform: 2 GHz step after 199 GHz"),
+    ("rlc_2ghz.s2p", "step 2 GHz is coarser than the largest allowed, 1 GHz"),
+])
+def test_grid_fails(name, message):
+    network = read_touchstone(CASES / name)
+    for only_mu in [False, True]:
+        with pytest.raises(MeasurementError, match=message):
+            measure(network, 140e9, 1e9, 300e9, only_mu)
+    for only_mu in [[], ["--only-mu"]]:
+        result = run("--file", str(CASES / name), *only_mu)
+        assert result.returncode != 0
+        assert result.stdout == ""
+        assert message in result.stderr
+
+
+def test_largest_step_option():
+    result = run("--file", str(CASES / "rlc_2ghz.s2p"), "--largest-step", "2e9")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["s21_db"] == pytest.approx(20 * math.log10(2 / (2 + 50 / SHUNT_R)), abs=0.05)
+    assert values["peak_ghz"] in (139, 141)
+
+
+def test_grid_rounding_and_finer_steps_pass():
+    frequency = np.arange(1, 301) * 1e9
+    check_grid(frequency * (1 + 1e-7), 1e9)
+
+    # 7-digit printing moves a point by up to 1.5e5 Hz near 300 GHz
+    check_grid(np.round(frequency + 1.4e5 * np.sin(frequency)), 1e9)
+    check_grid(frequency / 2, 1e9)
