@@ -37,12 +37,14 @@ pending:
 check: setup build test signoff pending
 
 # gain budget from a sweep of one unit at every corner
-BUDGET_RUNS = build/signoff/unit_ft.sim.unit_ft/spec/unit_ft
+BUDGET_RUNS = build/signoff/unit_ft.sim
 budget:
 	mkdir -p build/budget
 	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
-	  signoff sim budget/unit_ft.toml unit_ft --corner $$corner || exit 1; \
-	  grep -E '^[a-z_0-9]+ = ' $(BUDGET_RUNS)/$$corner/run.log > build/budget/unit_$$corner.txt || exit 1; \
+	  for bench in unit_ft cascode; do \
+	    signoff sim budget/unit_ft.toml $$bench --corner $$corner || exit 1; \
+	    grep -E '^[a-z_0-9]+ = ' $(BUDGET_RUNS).$$bench/spec/$$bench/$$corner/run.log > build/budget/$${bench%_ft}_$$corner.txt || exit 1; \
+	  done; \
 	done
 	$(PYTHON) budget/gain_budget.py
 

@@ -1,7 +1,8 @@
 """Gain budget of the D-band amplifier at 140 GHz, with its corner and matching lines.
 
-Reads build/budget/unit_<corner>.txt for every corner in signoff/dband_amp.limits.toml: the "name = number"
-lines that benches/unit_ft.sp prints, copied from that corner's run.log.
+Reads build/budget/unit_<corner>.txt and build/budget/cascode_<corner>.txt for every corner in
+signoff/dband_amp.limits.toml: the "name = number" lines that benches/unit_ft.sp and benches/cascode.sp print,
+copied from that corner's run.log.
 """
 
 import argparse
@@ -34,6 +35,7 @@ UNIT_AREA_SIGMA = 0.10
 SAMPLES = 20
 
 UNIT_FIGURES = ("ic_ma", "ft_ghz", "fmax_ghz", "u_140_db", "ic_peak_ma", "ft_peak_ghz")
+CASCODE_FIGURES = ("gmax_wires_db", "gmax_bare_db", "k_wires", "k_bare")
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -67,8 +69,18 @@ def read_limits(path):
 
 
 def read_unit(path):
+    figures = read_figures(path, UNIT_FIGURES)
+    if abs(figures["ic_ma"] - 1.0) > 0.01:
+        raise BudgetError(f"{path}: figures taken at {figures['ic_ma']} mA, not 1 mA")
+    for name in ("ft_ghz", "fmax_ghz", "ft_peak_ghz"):
+        if figures[name] <= FREQUENCY_GHZ:
+            raise BudgetError(f"{path}: {name} = {figures[name]} is not above {FREQUENCY_GHZ:g} GHz")
+    return figures
+
+
+def read_figures(path, wanted):
     if not path.is_file():
-        raise BudgetError(f"{path}: no such file; run the unit_ft bench at this corner and copy its figures")
+        raise BudgetError(f"{path}: no such file; run the bench at this corner and copy its figures")
     text = path.read_text()
     if not text.strip():
         raise BudgetError(f"{path}: empty")
@@ -93,14 +105,9 @@ def read_unit(path):
             raise BudgetError(f"{path}:{number}: {name} given twice")
         figures[name] = value
 
-    missing = [name for name in UNIT_FIGURES if name not in figures]
+    missing = [name for name in wanted if name not in figures]
     if missing:
         raise BudgetError(f"{path}: missing {', '.join(missing)}")
-    if abs(figures["ic_ma"] - 1.0) > 0.01:
-        raise BudgetError(f"{path}: figures taken at {figures['ic_ma']} mA, not 1 mA")
-    for name in ("ft_ghz", "fmax_ghz", "ft_peak_ghz"):
-        if figures[name] <= FREQUENCY_GHZ:
-            raise BudgetError(f"{path}: {name} = {figures[name]} is not above {FREQUENCY_GHZ:g} GHz")
     return figures
 
 
@@ -144,6 +151,8 @@ def main():
     try:
         corners, s21_min, gain_imbalance_max, phase_imbalance_max = read_limits(arguments.limits)
         units = {corner: read_unit(arguments.units / f"unit_{corner}.txt") for corner in corners}
+        cascodes = {corner: read_figures(arguments.units / f"cascode_{corner}.txt", CASCODE_FIGURES)
+                    for corner in corners}
     except BudgetError as error:
         print(f"gain_budget: {error}", file=sys.stderr)
         return 2
@@ -163,7 +172,7 @@ def main():
         ("band-shaping allowance", BAND_SHAPING_DB),
     ]
     schematic_db = sum(value for _, value in items)
-    print(f"Gain budget at {FREQUENCY_GHZ:g} GHz (coils Q = {COIL_Q:g}, k = {COUPLING:g}; units at 1 mA)")
+    print(f"Gain budget at {FREQUENCY_GHZ:g} GHz (coils Q = {COIL_Q:g}, k = {COUPLING:g})")
     for label, value in items:
         row(label, value)
     row(f"typical schematic (target {TARGET_DB:g} dB)", schematic_db)
@@ -175,7 +184,7 @@ def main():
     unit_u_db = db(typical["fmax_ghz"] / FREQUENCY_GHZ)
     unit_bound_db = unit_u_db - UNIT_MARGIN_DB
     print()
-    print(f"Stage gain against one unit at tt (fT {typical['ft_ghz']:.0f} GHz, fmax {typical['fmax_ghz']:.0f} GHz)")
+    print(f"Stage gain against one unit at 1 mA, tt (fT {typical['ft_ghz']:.0f} GHz, fmax {typical['fmax_ghz']:.0f} GHz)")
     row("U of one unit, 20 log10(fmax/f)", unit_u_db)
     row("U of one unit, simulated at 140 GHz", typical["u_140_db"])
     row(f"one-unit bound, 20 log10(fmax/f) less a {UNIT_MARGIN_DB:g} dB margin", unit_bound_db)
@@ -185,23 +194,36 @@ def main():
               " only a run of the cascode itself can show that its CB makes this up")
 
     # corners
+    # Each stage is charged the available gain of its cascode at the corner: MAG where K > 1, else the
+    # maximum stable gain, which no match can reach, so such a corner is flagged. The networks keep
+    # their typical loss, the wires are those of the cascode bench, and extraction costs WIRING_DB more.
+    network_total_db = 3.0 * network_db + BAND_SHAPING_DB
     print()
-    print("Corners: each stage scales as 20 log10(fmax/fmax_tt), U falling at -20 dB/decade; passives held at tt")
-    print(f"  {'corner':<10} {'fT GHz':>7} {'fmax GHz':>9} {'U140 dB':>8} {'peak fT at mA':>14}"
-          f" {'2 stages dB':>12} {'by U140 dB':>11} {'extracted dB':>13}")
+    print("Corners from cascode runs: two stages at their available gain, networks and band shaping "
+          f"{network_total_db:+.2f} dB")
+    print(f"  {'corner':<10} {'bare dB':>8} {'K bare':>7} {'wires dB':>9} {'K wires':>8}"
+          f" {'schematic dB':>13} {'with wires':>11} {'extracted dB':>13}")
     extracted = {}
-    change = {}
+    flagged = []
     for corner in corners:
-        unit = units[corner]
-        change[corner] = 2.0 * db(unit["fmax_ghz"] / typical["fmax_ghz"])
-        by_u = 2.0 * (unit["u_140_db"] - typical["u_140_db"])
-        extracted[corner] = schematic_db + WIRING_DB + change[corner]
-        print(f"  {corner:<10} {unit['ft_ghz']:7.1f} {unit['fmax_ghz']:9.1f} {unit['u_140_db']:8.2f}"
-              f" {unit['ic_peak_ma']:14.2f} {change[corner]:+12.2f} {by_u:+11.2f} {extracted[corner]:13.2f}")
-    worst = min(extracted, key=extracted.get)
-    hottest = max(change, key=change.get)
+        cascode = cascodes[corner]
+        schematic = 2.0 * cascode["gmax_bare_db"] + network_total_db
+        wired = 2.0 * cascode["gmax_wires_db"] + network_total_db
+        extracted[corner] = wired + WIRING_DB
+        mark = ""
+        if cascode["k_wires"] <= 1.0 or cascode["k_bare"] <= 1.0:
+            flagged.append(corner)
+            mark = "  K < 1: maximum stable gain"
+        print(f"  {corner:<10} {cascode['gmax_bare_db']:8.2f} {cascode['k_bare']:7.2f}"
+              f" {cascode['gmax_wires_db']:9.2f} {cascode['k_wires']:8.2f}"
+              f" {schematic:13.2f} {wired:11.2f} {extracted[corner]:13.2f}{mark}")
+    judged = [corner for corner in corners if corner not in flagged]
+    if not judged:
+        raise SystemExit("gain_budget: every corner has K < 1, so no corner has an available gain")
+    worst = min(judged, key=extracted.get)
     row(f"worst extracted corner, {worst}, against a limit of {s21_min:g}", extracted[worst])
-    row(f"most gain, {hottest}, two stages over tt (stability margin)", change[hottest])
+    if flagged:
+        print(f"  not judged (potentially unstable cascode, gain not available): {', '.join(flagged)}")
 
     # matching
     sigma = UNIT_AREA_SIGMA * math.sqrt(2.0 / arguments.units_per_side)

@@ -40,35 +40,35 @@ xmofs2 ofs2 iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.
 * 31 uA per 10u finger at about 0.25 V overdrive, so the vcas outputs stay saturated
 * with 0.25 V at slow_cold; 1 mA diode, roughly 1 pF on pgate
 xmpdio pgate pgate vcc vcc sg13_hv_pmos w=320u l=0.5u ng=32 as=57p ad=61p ps=396u pd=344u
-* stage 1: 656 uA to the replica node and 375 uA through rv1 into it
-xmprep1 rep1 pgate vcc vcc sg13_hv_pmos w=210u l=0.5u ng=21 as=40p ad=40p ps=244u pd=244u
-xmpcas1 vcas1 pgate vcc vcc sg13_hv_pmos w=120u l=0.5u ng=12 as=21p ad=23p ps=149u pd=129u
-* stage 2: 531 and 375 uA
-xmprep2 rep2 pgate vcc vcc sg13_hv_pmos w=170u l=0.5u ng=17 as=32p ad=32p ps=198u pd=198u
-xmpcas2 vcas2 pgate vcc vcc sg13_hv_pmos w=120u l=0.5u ng=12 as=21p ad=23p ps=149u pd=129u
+* stage 1: 0.9 mA to the replica node and 0.53 mA through rv1 into it
+xmprep1 rep1 pgate vcc vcc sg13_hv_pmos w=290u l=0.5u ng=29 as=55p ad=55p ps=337u pd=337u
+xmpcas1 vcas1 pgate vcc vcc sg13_hv_pmos w=170u l=0.5u ng=17 as=30p ad=33p ps=211u pd=183u
+* stage 2: 0.84 and 0.59 mA
+xmprep2 rep2 pgate vcc vcc sg13_hv_pmos w=270u l=0.5u ng=27 as=51p ad=51p ps=315u pd=315u
+xmpcas2 vcas2 pgate vcc vcc sg13_hv_pmos w=190u l=0.5u ng=19 as=33p ad=36p ps=236u pd=204u
 xmpoff pgate enh vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Stage 1 replica
-* One unit at 1 mA. rcol1 brings its Vce down to that of the RF CE units, about 0.6 V,
+* One unit at 1.4 mA. rcol1 brings its Vce down to that of the RF CE units, about 0.6 V,
 * so both heat alike and vb1 follows the thermal drift through rf1.
 xqrep1 repc1 repb1 gnd gnd npn13G2 Nx=1
-* 290 ohm
-xrcol1 rep1 repc1 gnd rppd w=4u l=4.2u
+* 207 ohm
+xrcol1 rep1 repc1 gnd rppd w=4u l=3u
 * 6 times rf1 matches the drop of the 6 CE base currents
 xrbase1 rep1 repb1 gnd rppd w=1u l=16u
 * 700 ohm, 1.7 ns with 2.2 pF at wcs
 xrf1 rep1 vb1 gnd rppd w=2u l=5.2u
 * vcas1 = replica node + 0.6 V; its current goes on into the replica
-xrv1 vcas1 rep1 gnd rppd w=2u l=13.2u
+xrv1 vcas1 rep1 gnd rppd w=2u l=9.4u
 
 * Stage 2 replica
 xqrep2 repc2 repb2 gnd gnd npn13G2 Nx=1
-* 330 ohm at 0.875 mA
-xrcol2 rep2 repc2 gnd rppd w=4u l=4.8u
+* 207 ohm
+xrcol2 rep2 repc2 gnd rppd w=4u l=3u
 * 8 times rf2
 xrbase2 rep2 repb2 gnd rppd w=1u l=21.5u
 xrf2 rep2 vb2 gnd rppd w=2u l=5.2u
-xrv2 vcas2 rep2 gnd rppd w=2u l=13.2u
+xrv2 vcas2 rep2 gnd rppd w=2u l=8.25u
 
 * Stage 1 clamp
 * ofs1 sits about 54 mV below the replica node, 46 mV below the final vb1. mpk1 sources

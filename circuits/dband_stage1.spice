@@ -1,7 +1,8 @@
-* Stage 1: differential npn13G2 cascode, 3 mA per side
+* Stage 1: differential npn13G2 cascode, 4.2 mA per side
 .subckt dband_stage1 b1p b1n c1p c1n vcas1 gnd
 
-* CE units, p side: three units at about 1 mA, near the peak-fT density
+* CE units, p side: three units at 1.4 mA, where the cascode's available gain at slow_hot
+* levels off (peak fT is at 2.6 mA a unit)
 xqce_p1 m1p b1p gnd gnd npn13G2 Nx=1
 xqce_p2 m1p b1p gnd gnd npn13G2 Nx=1
 xqce_p3 m1p b1p gnd gnd npn13G2 Nx=1

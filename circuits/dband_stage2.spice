@@ -1,7 +1,8 @@
-* Stage 2: differential npn13G2 cascode, 3.5 mA per side
+* Stage 2: differential npn13G2 cascode, 5.6 mA per side
 .subckt dband_stage2 b2p b2n c2p c2n vcas2 gnd
 
-* CE units, p side: four units at about 0.875 mA, near the peak-fT density
+* CE units, p side: four units at 1.4 mA, where the cascode's available gain at slow_hot
+* levels off (peak fT is at 2.6 mA a unit)
 xqce_p1 m2p b2p gnd gnd npn13G2 Nx=1
 xqce_p2 m2p b2p gnd gnd npn13G2 Nx=1
 xqce_p3 m2p b2p gnd gnd npn13G2 Nx=1

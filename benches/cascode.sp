@@ -1,0 +1,111 @@
+* One side of a stage cascode at 140 GHz: available gain with and without wire inductance
+
+* three CE and three CB units of one side at 1.4 mA each; the emitters sit on a virtual ground in differential drive
+xce1 m b e 0 npn13G2 Nx=1
+xce2 m b e 0 npn13G2 Nx=1
+xce3 m b e 0 npn13G2 Nx=1
+xcb1 c cb m 0 npn13G2 Nx=1
+xcb2 c cb m 0 npn13G2 Nx=1
+xcb3 c cb m 0 npn13G2 Nx=1
+
+* wires measured on the first cut: 5 pH and 0.5 ohm to the emitters, 10 pH and 1 ohm to the CB bases
+le e er 5p
+re er 0 0.5
+lcb cb cbr 10p
+rcb cbr cbi 1
+xcvcas cbi 0 cap_cmim w=18.3u l=18.3u
+vcas cbi 0 dc 1.5
+
+* base bias behind 1 H, signal through 1 F
+vbase nb 0 dc 0.88
+lbias nb b 1
+cin b p1 1
+vp1 p1 0 dc 0 ac 1
+vsense vcol c 0
+vp2 vcol 0 dc {vdd} ac 0
+
+.nodeset v(xce1.t)=10 v(xce2.t)=10 v(xce3.t)=10 v(xcb1.t)=10 v(xcb2.t)=10 v(xcb3.t)=10
+.options method=gear reltol=1e-4
+.control
+let target = 3 * 1.4e-3
+let vbe = 0.88
+let error = 1
+let n = 0
+
+* base voltage for the target current, vcas riding 0.6 V above it
+while n < 40 & abs(error) > 1e-4
+  alter vbase dc = $&vbe
+  let vcas_now = vbe + 0.6
+  alter vcas dc = $&vcas_now
+  op
+  let error = ln(target) - ln(i(vsense))
+  let vbe = vbe + 0.025 * error
+  let n = n + 1
+  destroy all
+end
+if abs(error) > 1e-4
+  echo "cascode: the base bias did not reach the target current"
+  quit 1
+end
+alter vbase dc = $&vbe
+let vcas_now = vbe + 0.6
+alter vcas dc = $&vcas_now
+
+* with and without the wires
+let gmax = vector(2)
+let ustable = vector(2)
+let kfactor = vector(2)
+let pass = 0
+while pass < 2
+  if pass = 1
+    alter le = 1e-16
+    alter lcb = 1e-16
+    alter re = 1e-6
+    alter rcb = 1e-6
+  end
+
+  * two-port Y from a drive at each port in turn
+  alter vp1 acmag = 1
+  alter vp2 acmag = 0
+  ac lin 1 140e9 140e9
+  set drive_base = $curplot
+  let y11 = -i(vp1)
+  let y21 = -i(vp2)
+  alter vp1 acmag = 0
+  alter vp2 acmag = 1
+  ac lin 1 140e9 140e9
+  let y11 = {$drive_base}.y11
+  let y21 = {$drive_base}.y21
+  let y12 = -i(vp1)
+  let y22 = -i(vp2)
+
+  * MAG where unconditionally stable, else MSG; Mason's U as a ratio, negative where the wires give a negative resistance
+  let k = (2*real(y11)*real(y22) - real(y12*y21)) / mag(y12*y21)
+  let msg = mag(y21) / mag(y12)
+  let gain = msg
+  if k > 1
+    let gain = msg * (k - sqrt(k*k - 1))
+  end
+  let u = mag(y21 - y12)^2 / (4*(real(y11)*real(y22) - real(y12)*real(y21)))
+  let const.gmax[pass] = 10*log10(gain)
+  let const.ustable[pass] = u
+  let const.kfactor[pass] = k
+  setplot const
+  destroy all
+  let pass = pass + 1
+end
+
+let gmax_wires = gmax[0]
+let gmax_bare = gmax[1]
+let u_wires = ustable[0]
+let u_bare = ustable[1]
+let k_wires = kfactor[0]
+let k_bare = kfactor[1]
+echo "gmax_wires_db = $&gmax_wires"
+echo "gmax_bare_db = $&gmax_bare"
+echo "u_wires = $&u_wires"
+echo "u_bare = $&u_bare"
+echo "k_wires = $&k_wires"
+echo "k_bare = $&k_bare"
+.endc
+.end
