@@ -10,11 +10,11 @@ vmeter vsup vcc 0
 vsupply supply 0 {vdd}
 rsupply supply 0 1meg
 
-* reference from the bench's own rail
+* reference from the bench's own rail, with the largest allowed decoupling and an ammeter at the pin
 vrail rail 0 1.5
-iiref rail iref 100u
-* largest allowed iref decoupling
-cref iref 0 10p
+iiref rail irefsrc 100u
+cref irefsrc 0 10p
+vmeteriref irefsrc iref 0
 
 * EN: long power-down, on, 100 ns gap, on again; 100 ps edges through 1 kohm.
 * venop lifts EN for the DC operating point that gives the final currents.
@@ -57,7 +57,7 @@ rload rfout 0 50
 .save @q.xamp.xcore.xs2.xqcb_n3.qnpn13g2[ic]
 .save @q.xamp.xcore.xs2.xqce_n4.qnpn13g2[ic]
 .save @q.xamp.xcore.xs2.xqcb_n4.qnpn13g2[ic]
-.save v(en) i(vmeter) v(iref) v(xamp.vb1) v(xamp.vb2) v(xamp.xcore.vcas1) v(xamp.xcore.vcas2) v(level) v(supply)
+.save v(en) i(vmeter) i(vmeteriref) v(iref) v(xamp.vb1) v(xamp.vb2) v(xamp.xcore.vcas1) v(xamp.xcore.vcas2) v(level) v(supply)
 
 .control
 set wr_singlescale
@@ -137,6 +137,10 @@ wrdata wakeup_tran.txt v(en) i_vcc ic_s1cep1 ic_s1cbp1 ic_s1cep2 ic_s1cbp2 ic_s1
 
 * reference line after the gap, and the lv bases
 meas tran iref_peak_v max v(iref) from=600n to=800n
+* the reference diode conducts while disabled too
+meas tran iref_disabled_a avg i(vmeteriref) from=290n to=299n
+let iref_disabled_ua = iref_disabled_a * 1e6
+echo "iref_disabled_ua = $&iref_disabled_ua"
 meas tran vb1_v find v(xamp.vb1) at=799n
 meas tran vb2_v find v(xamp.vb2) at=799n
 echo "iref_peak_v = $&iref_peak_v"

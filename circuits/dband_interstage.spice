@@ -3,8 +3,11 @@
 
 * 112 pH primary on the stage-1 collectors, 26.6 pH secondary on the stage-2 bases.
 * The pair is tuned as one loaded network: its two modes sit either side of 140 GHz
-* with the stage capacitances, so the primary carries no added capacitor at all
-xt c1p vcc c1n b2p vb2 b2n gnd dband_xfmr lp=112p ls=26.6p
+* with the stage capacitances, so the primary carries no added capacitor at all.
+* The rest is the drawn geometry, as printed by budget/coils.py
+xt c1p vcc c1n b2p vb2 b2n gnd dband_xfmr lp=112.00p ls=26.60p k=0.521 kr=0.860 khp=0.353 khs=-0.074
++ rdcp=1.129 rdcs=0.103 cee=1.68f cex=0.23f cet=2.01f cte=1.90f ctt=4.44f
++ llp=9.88p lls=9.27p klp=0.190 kls=0.419 ltp=3.69p lts=3.40p
 
 * secondary tuning, 3 fF across the stage-2 bases
 xctune b2p b2n cap_cmim w=1.41u l=1.41u

@@ -1,0 +1,401 @@
+"""Geometry of the three transformers and the dband_xfmr parameters that follow from it."""
+
+import math
+import sys
+
+import numpy as np
+import scipy.sparse
+import scipy.sparse.linalg
+
+# targets: end-to-end inductance at 140 GHz in pH; edit and rerun after a retune
+COILS = [
+    # name, primary pH, primary tapped, secondary pH, secondary tapped
+    ("balun_in", 25.7, False, 65.3, True),
+    ("interstage", 112.0, True, 26.6, True),
+    ("balun_out", 60.0, True, 14.0, False),
+]
+
+# metals (SG13G2 Process Specification rev. 1.2: sheet resistance 2.13, via resistance 2.14,
+# thickness 2.16 and Fig. 1.1.1; widths and spaces from the SG13G2 Layout Rules rev. 0.4, 5.21 to 5.25)
+METALS = {
+    "TopMetal2": {"bottom": 11.23, "thickness": 3.0, "sheet": 0.011, "min_width": 2.0, "min_space": 2.0},
+    "TopMetal1": {"bottom": 6.43, "thickness": 2.0, "sheet": 0.018, "min_width": 1.64, "min_space": 1.64},
+}
+METAL5_SHEET = 0.088
+TOPVIA1_OHM = 2.2
+TOPVIA1_SIZE = 0.42
+TOPVIA1_SPACE = 0.42
+TOPVIA1_ENCLOSURE = 0.42
+OXIDE_ER = 4.1
+PASSIVATION = [(1.5, 4.1), (0.4, 6.6)]
+
+# drawn choices
+SINGLE_METAL = "TopMetal2"
+DOUBLE_METAL = "TopMetal1"
+SINGLE_WIDTH = 10.0
+DOUBLE_WIDTHS = (3.0, 4.0, 5.0, 6.0)
+DOUBLE_SPACE = 2.0
+SINGLE_GAP = 4.0
+LEAD_WIDTH = 4.0
+DOUBLE_GAP = 2 * (SINGLE_GAP / 2 + LEAD_WIDTH + DOUBLE_SPACE)
+TARGET_K = 0.55
+
+# floor plan: every coil sits beside the core
+END_LEAD = 20.0
+TAP_LEAD = 10.0
+
+MU0 = 4e-7 * math.pi
+EPS0 = 8.854e-12
+UM = 1e-6
+
+
+class Filaments:
+    """Straight axis-aligned filaments with a group index, for Greenhouse's sum."""
+
+    def __init__(self):
+        self.rows = []
+
+    def add(self, points, metal, width, group):
+        layer = METALS[metal]
+        height = layer["bottom"] + layer["thickness"] / 2
+        for (x0, y0), (x1, y1) in zip(points[:-1], points[1:]):
+            if abs(x1 - x0) < 1e-9 and abs(y1 - y0) < 1e-9:
+                continue
+            # wide traces become side-by-side bars no narrower than the metal is thick
+            count = max(1, round(width / layer["thickness"]))
+            for index in range(count):
+                offset = ((index + 0.5) / count - 0.5) * width
+                if abs(y1 - y0) < 1e-9:
+                    axis, across, start, stop = 0, y0 - offset * math.copysign(1, x1 - x0), x0, x1
+                else:
+                    axis, across, start, stop = 1, x0 + offset * math.copysign(1, y1 - y0), y0, y1
+                self.rows.append((axis, across, start, stop, height, width / count, layer["thickness"],
+                                  1.0 / count, group))
+        return self
+
+
+def grover(u, d):
+    return u * np.arcsinh(u / d) - np.sqrt(u * u + d * d)
+
+
+def inductance_matrix(filaments, groups):
+    """Partial inductances between groups: Grover's bar and parallel-filament formulas (Greenhouse's method)."""
+    table = np.array([row[:8] for row in filaments.rows], float)
+    group = np.array([row[8] for row in filaments.rows])
+    matrix = np.zeros((groups, groups))
+    for axis in (0, 1):
+        pick = table[:, 0] == axis
+        if not pick.any():
+            continue
+        across, start, stop, height, width, thickness, share = table[pick, 1:].T
+        members = group[pick]
+        sign = np.sign(stop - start) * share
+        low, high = np.minimum(start, stop), np.maximum(start, stop)
+        distance = np.hypot(across[:, None] - across[None, :], height[:, None] - height[None, :])
+        own = 0.2235 * (width + thickness)
+        distance = np.where(distance < 1e-9, own[:, None], distance)
+        mutual = (grover(high[None, :] - low[:, None], distance) - grover(high[None, :] - high[:, None], distance)
+                  - grover(low[None, :] - low[:, None], distance) + grover(low[None, :] - high[:, None], distance))
+        mutual *= np.outer(sign, sign) * MU0 / (4 * math.pi) * UM
+        for first in range(groups):
+            for second in range(groups):
+                matrix[first, second] += mutual[np.ix_(members == first, members == second)].sum()
+    return matrix
+
+
+def single_turn(half_side, gap):
+    # port gap at the bottom, tap at the top; halves from each port to the tap
+    a = half_side
+    return ([(-gap / 2, -a), (-a, -a), (-a, a), (0.0, a)],
+            [(0.0, a), (a, a), (a, -a), (gap / 2, -a)])
+
+
+def two_turn(outer, inner, gap, width):
+    # Symmetric two turns: crossover at the top, tap at the bottom of the inner turn. The two
+    # crossover links run side by side, one width apart, as a diagonal crossing does on average.
+    link = width / 2
+    return ([(-gap / 2, -outer), (-outer, -outer), (-outer, outer), (-link, outer), (-link, inner),
+             (inner, inner), (inner, -inner), (0.0, -inner)],
+            [(0.0, -inner), (-inner, -inner), (-inner, inner), (link, inner), (link, outer),
+             (outer, outer), (outer, -outer), (gap / 2, -outer)])
+
+
+def path_length(points):
+    return sum(math.dist(p, q) for p, q in zip(points[:-1], points[1:]))
+
+
+class Winding:
+    def __init__(self, target, tapped, turns, metal, width, space=0.0):
+        self.target, self.tapped, self.turns = target, tapped, turns
+        self.metal, self.width, self.space = metal, width, space
+        self.gap = SINGLE_GAP if turns == 1 else DOUBLE_GAP
+        self.outer = None
+        rules = METALS[metal]
+        if width < rules["min_width"] or (turns > 1 and space < rules["min_space"]):
+            raise SystemExit(f"coils: {width:g} um wide, {space:g} um apart breaks the {metal} rules")
+
+    def halves(self, outer=None):
+        outer = self.outer if outer is None else outer
+        centre = (outer - self.width) / 2
+        if self.turns == 1:
+            return single_turn(centre, self.gap)
+        return two_turn(centre, centre - self.width - self.space, self.gap, self.width)
+
+    def filaments(self, filaments, first_group, outer=None):
+        for offset, half in enumerate(self.halves(outer)):
+            filaments.add(half, self.metal, self.width, first_group + offset)
+        return filaments
+
+    def inductance(self, outer=None):
+        return inductance_matrix(self.filaments(Filaments(), 0, outer), 2).sum()
+
+    def solve(self):
+        low = max(2 * self.turns * self.width + 2 * (self.turns - 1) * self.space, self.gap + 2 * self.width) + 1.0
+        high = 400.0
+        if self.inductance(low) > self.target:
+            raise SystemExit(f"coils: {self.target * 1e12:.1f} pH is below the smallest {self.turns}-turn coil")
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.inductance(middle) < self.target:
+                low = middle
+            else:
+                high = middle
+        self.outer = (low + high) / 2
+        return self
+
+    def mohan(self):
+        # current-sheet expression of Mohan et al. (IEEE JSSC 1999), square coefficients
+        inner = self.outer - 2 * (self.turns * self.width + (self.turns - 1) * self.space)
+        average, fill = (self.outer + inner) / 2, (self.outer - inner) / (self.outer + inner)
+        return (MU0 * self.turns**2 * average * UM * 1.27 / 2
+                * (math.log(2.07 / fill) + 0.18 * fill + 0.13 * fill**2))
+
+    def rings(self):
+        centre = (self.outer - self.width) / 2
+        if self.turns == 1:
+            return [centre]
+        return [centre, centre - self.width - self.space]
+
+    def resistance(self):
+        sheet = METALS[self.metal]["sheet"]
+        length = sum(path_length(half) for half in self.halves())
+        if self.turns == 1:
+            return sheet * length / self.width
+        # one crossover link drops to a Metal5 underpass through a TopVia1 array at each end
+        link = self.width + self.space
+        per_row = int((self.width - 2 * TOPVIA1_ENCLOSURE + TOPVIA1_SPACE) / (TOPVIA1_SIZE + TOPVIA1_SPACE))
+        underpass = (METAL5_SHEET * (2 * self.width + self.space) / self.width
+                     + 2 * TOPVIA1_OHM / per_row**2)
+        return sheet * (length - link) / self.width + underpass
+
+    def leads(self):
+        pitch = self.gap + LEAD_WIDTH
+        pair = Filaments()
+        pair.add([(-pitch / 2, 0.0), (-pitch / 2, END_LEAD)], self.metal, LEAD_WIDTH, 0)
+        pair.add([(pitch / 2, 0.0), (pitch / 2, END_LEAD)], self.metal, LEAD_WIDTH, 1)
+        matrix = inductance_matrix(pair, 2)
+        tap = inductance_matrix(Filaments().add([(0.0, 0.0), (0.0, TAP_LEAD)], self.metal, LEAD_WIDTH, 0), 1)
+        return matrix[0, 0], matrix[0, 1] / matrix[0, 0], tap[0, 0]
+
+
+def field_solve(strips, step=0.1, width=60.0, top=30.0):
+    """Maxwell capacitance matrix per metre of 2-D strips over a grounded substrate (finite differences)."""
+    columns, levels = int(round(width / step)) + 1, int(round(top / step)) + 1
+    x = np.linspace(-width / 2, width / 2, columns)
+    z = np.linspace(0.0, top, levels)
+    centres = (z[:-1] + z[1:]) / 2
+    permittivity = np.ones(levels - 1)
+    permittivity[centres < METALS["TopMetal2"]["bottom"] + METALS["TopMetal2"]["thickness"]] = OXIDE_ER
+    floor = METALS["TopMetal2"]["bottom"] + METALS["TopMetal2"]["thickness"]
+    for thickness, constant in PASSIVATION:
+        permittivity[(centres >= floor) & (centres < floor + thickness)] = constant
+        floor += thickness
+
+    owner = -np.ones((columns, levels), int)
+    for index, (left, right, bottom, upper) in enumerate(strips):
+        owner[np.ix_((x >= left - 1e-9) & (x <= right + 1e-9), (z >= bottom - 1e-9) & (z <= upper + 1e-9))] = index
+
+    node = np.arange(columns * levels).reshape(columns, levels)
+    cells = np.tile(permittivity, (columns - 1, 1))
+    padded = np.pad(cells, ((0, 0), (1, 1)), mode="edge")
+    across = (padded[:, :-1] + padded[:, 1:]) / 2
+    padded = np.pad(cells, ((1, 1), (0, 0)), mode="edge")
+    upward = (padded[:-1, :] + padded[1:, :]) / 2
+    first = np.concatenate([node[:-1, :].ravel(), node[:, :-1].ravel()])
+    second = np.concatenate([node[1:, :].ravel(), node[:, 1:].ravel()])
+    weight = np.concatenate([across.ravel(), upward.ravel()])
+    laplace = scipy.sparse.csr_matrix(
+        (np.concatenate([weight, weight, -weight, -weight]),
+         (np.concatenate([first, second, first, second]), np.concatenate([first, second, second, first]))),
+        shape=(node.size, node.size))
+
+    fixed = (owner.ravel() >= 0) | (np.tile(np.arange(levels), columns) == 0)
+    free = ~fixed
+    solver = scipy.sparse.linalg.splu(laplace[free][:, free].tocsc())
+    coupling = laplace[free][:, fixed]
+    capacitance = np.zeros((len(strips), len(strips)))
+    for driven in range(len(strips)):
+        potential = np.zeros(node.size)
+        potential[owner.ravel() == driven] = 1.0
+        potential[free] = solver.solve(-(coupling @ potential[fixed]))
+        charge = laplace @ potential
+        for index in range(len(strips)):
+            capacitance[index, driven] = charge[owner.ravel() == index].sum() * EPS0
+    return capacitance
+
+
+def pieces(halves, step=0.25):
+    """Short pieces along a winding: centre, length, path fraction (0 at one port, 0.5 at the tap) and segment."""
+    total = sum(path_length(half) for half in halves)
+    result, travelled = [], 0.0
+    for half in halves:
+        for start, stop in zip(half[:-1], half[1:]):
+            length = math.dist(start, stop)
+            count = max(1, int(length / step))
+            for index in range(count):
+                along = (index + 0.5) / count
+                point = (start[0] + (stop[0] - start[0]) * along, start[1] + (stop[1] - start[1]) * along)
+                result.append((point, length / count, (travelled + length * along) / total, start, stop))
+            travelled += length
+    return result
+
+
+def fraction_at(point, halves):
+    total = sum(path_length(half) for half in halves)
+    best, travelled = None, 0.0
+    for half in halves:
+        for start, stop in zip(half[:-1], half[1:]):
+            length = math.dist(start, stop)
+            if length > 1e-9:
+                along = ((point[0] - start[0]) * (stop[0] - start[0])
+                         + (point[1] - start[1]) * (stop[1] - start[1])) / length**2
+                along = min(1.0, max(0.0, along))
+                foot = (start[0] + (stop[0] - start[0]) * along, start[1] + (stop[1] - start[1]) * along)
+                distance = math.dist(point, foot)
+                if best is None or distance < best[0]:
+                    best = (distance, (travelled + length * along) / total)
+            travelled += length
+    return best[1]
+
+
+def hat(fraction):
+    # weights of the end, tap and other end for a potential linear along the winding
+    return np.array([max(0.0, 1 - 2 * fraction), 1 - abs(2 * fraction - 1), max(0.0, 2 * fraction - 1)])
+
+
+def interwinding(single, double):
+    """Capacitance between the windings, lumped onto their ends and taps (rows single, columns double)."""
+    def strip(metal, centre, width):
+        layer = METALS[metal]
+        return (centre - width / 2, centre + width / 2, layer["bottom"], layer["bottom"] + layer["thickness"])
+
+    # per-length coupling of the single turn to each ring of the other winding, one side in cross-section
+    radius = single.rings()[0]
+    middle = (radius + sum(double.rings()) / 2) / 2
+    strips = [strip(single.metal, radius - middle, single.width)]
+    strips += [strip(double.metal, ring - middle, double.width) for ring in double.rings()]
+    per_metre = -field_solve(strips)[0, 1:]
+
+    # each piece of the two-turn winding couples to the single turn right above it
+    rings = double.rings()
+    lumped = np.zeros((3, 3))
+    for point, length, fraction, start, stop in pieces(double.halves()):
+        if abs(start[0] - stop[0]) < 1e-9 and abs(start[0]) <= double.width / 2 + 1e-9:
+            continue
+        if point[1] < 0 and abs(point[0]) < single.gap / 2:
+            continue
+        side = max(abs(point[0]), abs(point[1]))
+        ring = int(np.argmin([abs(side - ring) for ring in rings]))
+        above = fraction_at(point, single.halves())
+        lumped += per_metre[ring] * length * UM * np.outer(hat(above), hat(fraction))
+    return (lumped + lumped[::-1, ::-1]) / 2
+
+
+def couple(single, double):
+    filaments = single.filaments(Filaments(), 0)
+    double.filaments(filaments, 2)
+    matrix = inductance_matrix(filaments, 4)
+    own_single, own_double = matrix[:2, :2].sum(), matrix[2:, 2:].sum()
+    k = matrix[:2, 2:].sum() / math.sqrt(own_single * own_double)
+    same = matrix[0, 2] / math.sqrt(matrix[0, 0] * matrix[2, 2])
+    cross = matrix[0, 3] / math.sqrt(matrix[0, 0] * matrix[3, 3])
+    return {"k": k, "kr": cross / same,
+            "kh_single": matrix[0, 1] / matrix[0, 0], "kh_double": matrix[2, 3] / matrix[2, 2]}
+
+
+def design(name, primary, primary_tapped, secondary, secondary_tapped):
+    # the larger winding gets two turns, so the pair is near 2:1 and the coupling stays usable
+    double_is_primary = primary >= secondary
+    small, large = (secondary, primary) if double_is_primary else (primary, secondary)
+    small_tapped, large_tapped = ((secondary_tapped, primary_tapped) if double_is_primary
+                                  else (primary_tapped, secondary_tapped))
+    single = Winding(small * 1e-12, small_tapped, 1, SINGLE_METAL, SINGLE_WIDTH).solve()
+
+    best = None
+    for width in DOUBLE_WIDTHS:
+        double = Winding(large * 1e-12, large_tapped, 2, DOUBLE_METAL, width, DOUBLE_SPACE).solve()
+        result = couple(single, double)
+        if best is None or abs(result["k"] - TARGET_K) < abs(best[1]["k"] - TARGET_K):
+            best = (double, result)
+    double, result = best
+
+    windings = {"primary": double, "secondary": single} if double_is_primary else \
+        {"primary": single, "secondary": double}
+    kh = {"primary": result["kh_double"] if double_is_primary else result["kh_single"],
+          "secondary": result["kh_single"] if double_is_primary else result["kh_double"]}
+    # rows primary, columns secondary: end, tap, other end
+    lumped = interwinding(single, double)
+    if double_is_primary:
+        lumped = lumped.T
+    return {"name": name, "windings": windings, "kh": kh, "k": result["k"], "kr": result["kr"],
+            "cps": lumped.sum(), "lumped": lumped}
+
+
+def pico(value):
+    return f"{value * 1e12:.2f}p"
+
+
+def femto(value):
+    return f"{value * 1e15:.2f}f"
+
+
+def xt_parameters(coil):
+    primary, secondary = coil["windings"]["primary"], coil["windings"]["secondary"]
+    lumped = coil["lumped"]
+    lead_p, pair_p, tap_p = primary.leads()
+    lead_s, pair_s, tap_s = secondary.leads()
+    return (f"lp={pico(primary.target)} ls={pico(secondary.target)} k={coil['k']:.3f} kr={coil['kr']:.3f}"
+            f" khp={coil['kh']['primary']:.3f} khs={coil['kh']['secondary']:.3f}"
+            f" rdcp={primary.resistance():.3f} rdcs={secondary.resistance():.3f}"
+            f" cee={femto(lumped[0, 0])} cex={femto(lumped[0, 2])} cet={femto(lumped[0, 1])}"
+            f" cte={femto(lumped[1, 0])} ctt={femto(lumped[1, 1])}"
+            f" llp={pico(lead_p)} lls={pico(lead_s)} klp={pair_p:.3f} kls={pair_s:.3f}"
+            f" ltp={pico(tap_p)} lts={pico(tap_s)}")
+
+
+def main():
+    coils = [design(*entry) for entry in COILS]
+
+    print("| Coil | Winding | L (pH) | Turns | Metal | Width, space (um) | Outer side (um) | Mohan L (pH) "
+          "| R_dc (ohm) | kh | End lead (pH), pair k | Tap lead (pH) | k | kr | C_ps (fF) |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    for coil in coils:
+        for role in ("primary", "secondary"):
+            winding = coil["windings"][role]
+            lead, pair, tap = winding.leads()
+            spacing = f"{winding.width:g}" if winding.turns == 1 else f"{winding.width:g}, {winding.space:g}"
+            shared = (f"{coil['k']:.3f} | {coil['kr']:.3f} | {coil['cps'] * 1e15:.1f}" if role == "primary"
+                      else " | | ")
+            print(f"| {coil['name'] if role == 'primary' else ''} | {role}{'' if winding.tapped else ' (no tap)'}"
+                  f" | {winding.target * 1e12:.1f} | {winding.turns} | {winding.metal} | {spacing}"
+                  f" | {winding.outer:.2f} | {winding.mohan() * 1e12:.1f} | {winding.resistance():.3f}"
+                  f" | {coil['kh'][role]:.3f} | {lead * 1e12:.2f}, {pair:.3f} | {tap * 1e12:.2f} | {shared} |")
+
+    print()
+    for coil in coils:
+        print(f"{coil['name']}: {xt_parameters(coil)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

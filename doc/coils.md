@@ -1,0 +1,28 @@
+# Coils
+
+Each of the three transformers is a single turn on TopMetal2 stacked over a symmetric two-turn winding on TopMetal1, so every pair is close to 2:1 in turns. The single turn is 10 um wide and overlaps both turns below it, which is what brings the coupling to 0.44 to 0.52 on coils only 27 to 39 um across. The two-turn winding has its crossover at the top, where one link drops to a Metal5 underpass, and its centre tap at the bottom of the inner turn. Every port leaves on the side facing the core: the single turn's leads on TopMetal2 at an 8 um pitch, the two-turn winding's leads on TopMetal1 at a 20 um pitch outside them, and its tap lead in between. We take 20 um of lead from every end to the core or the RF pin and 10 um from every tap to its bypass capacitor.
+
+The table below was printed by `python3 budget/coils.py`. The script starts from the end-to-end inductances at 140 GHz in a small table at its top, so after a retune that table is edited, the script is run again and the parameters it prints are copied onto the three `xt` lines.
+
+| Coil | Winding | L (pH) | Turns | Metal | Width, space (um) | Outer side (um) | Mohan L (pH) | R_dc (ohm) | kh | End lead (pH), pair k | Tap lead (pH) | k | kr | C_ps (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| balun_in | primary (no tap) | 25.7 | 1 | TopMetal2 | 10 | 33.88 | 32.3 | 0.101 | -0.076 | 9.27, 0.419 | 3.40 | 0.486 | 0.493 | 13.4 |
+|  | secondary | 65.3 | 2 | TopMetal1 | 6, 2 | 34.63 | 85.4 | 0.799 | 0.246 | 9.88, 0.190 | 3.69 |  | |  |
+| interstage | primary | 112.0 | 2 | TopMetal1 | 5, 2 | 38.90 | 140.9 | 1.129 | 0.353 | 9.88, 0.190 | 3.69 | 0.521 | 0.860 | 16.1 |
+|  | secondary | 26.6 | 1 | TopMetal2 | 10 | 34.38 | 33.3 | 0.103 | -0.074 | 9.27, 0.419 | 3.40 |  | |  |
+| balun_out | primary | 60.0 | 2 | TopMetal1 | 5, 2 | 30.80 | 80.7 | 0.896 | 0.257 | 9.88, 0.190 | 3.69 | 0.437 | 0.720 | 10.8 |
+|  | secondary (no tap) | 14.0 | 1 | TopMetal2 | 10 | 26.89 | 18.9 | 0.070 | -0.118 | 9.27, 0.419 | 3.40 |  | |  |
+
+## How the values are found
+
+Inductance, k and the half-to-half coupling kh are partial inductances of straight segments, summed with Grover's bar and parallel-filament formulas for a uniform current (Greenhouse's method), and the outer side is solved so that the sum meets the target. kr is the coupling between halves on opposite sides over that between halves on the same side. The current-sheet expression of Mohan et al. ("Simple accurate expressions for planar spiral inductances", IEEE JSSC, 1999) is given at the same size for comparison. It reads 25 to 35 percent high here, because it takes the winding as a thin sheet without a port gap, and the 2 to 3 um metal and the 4 to 16 um gaps are not small against these coils. A single turn has a small negative kh, since its two halves face each other across the loop with opposite currents. The two-turn windings come out at 0.25 to 0.35.
+
+R_dc is the sheet resistance times length over width, plus a Metal5 underpass with a TopVia1 array at each end on the two-turn windings. The interwinding capacitance comes from a 2-D finite-difference field solve of one side of the coil in cross-section, times the length of each ring. It is lumped onto the ends and taps with weights linear along each winding (cee, cex, cet, cte and ctt on the `xt` lines), so most of it lands between the taps and between an end and the other winding's tap. The leads are straight bars, with the coupling of the two leads of a pair.
+
+The process figures are from the SG13G2 Process Specification, rev. 1.2: sheet resistance in section 2.13 (TopMetal2 11, TopMetal1 18, Metal5 88 mohm/sq), TopVia1 resistance in section 2.14 (2.2 ohm), and thickness in section 2.16 and Fig. 1.1.1 (TopMetal2 3.0 um, TopMetal1 2.0 um, 2.8 um of oxide between them at a relative permittivity of 4.1, then 1.5 um of oxide and 0.4 um of nitride at 6.6). Widths, spaces and via sizes follow the SG13G2 Layout Rules, rev. 0.4, sections 5.21 to 5.25. The TopMetal2 to TopMetal1 area capacitance in section 2.17 (13 aF/um2) matches the parallel-plate part of the field solve.
+
+## Model
+
+`circuits/dband_xfmr.spice` keeps each winding as two coupled halves, so the taps carry the common mode. Each half has R_dc/2 in series with two R||L sections with corners at 70 and 280 GHz, sized so that Q is 16 at 140 GHz exactly. Q rises with frequency, from 0.45 to 1.8 at 1 GHz to between 20 and 22 at 300 GHz, and at DC the inductance is 7 to 9 percent above its 140 GHz value. The coupled inductors are trimmed by what the sections still hold at 140 GHz, so lp, ls and k are exact there. Each terminal keeps 3 fF to the shield wall.
+
+The model leaves out two things of the drawn coil. The underpass (0.33 to 0.39 ohm) sits in one half of the two-turn winding, where the model splits it evenly, and the couplings are DC values, while at 140 GHz the current crowds to the inner edge of the 10 um single turn.
