@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/dband_amp.toml
 CORNER ?= tt
 
-.PHONY: all setup build sim test signoff pending check budget dr1 dr2 dr3 dr4 dr5 dr6 dr7 clean
+.PHONY: all setup build sim test signoff pending check budget coils crossings dr1 dr2 dr3 dr4 dr5 dr6 dr7 clean
 
 all: sim
 
@@ -36,6 +36,38 @@ pending:
 
 check: setup build test signoff pending
 
+CORNERS = tt slow_cold slow_hot fast_cold fast_hot
+CROSSINGS = slow_cold fast_hot_low slow_devices_fast_passives fast_devices_slow_passives
+
+# A copy of the tracked tree with one default of the coil model changed ($(1) folder, $(2) sed
+# expression); the copy must differ, so a sed that no longer matches stops the target.
+define variant
+rm -rf $(1) && mkdir -p $(1) && git ls-files | tar -cf - -T - | tar -xf - -C $(1) && sed -i "$(2)" $(1)/circuits/dband_xfmr.spice && ! cmp -s circuits/dband_xfmr.spice $(1)/circuits/dband_xfmr.spice
+endef
+
+# sparam at every corner with every coil inductance 5 percent low and 5 percent high
+coils:
+	mkdir -p build/coils_runs && : > build/coils_runs/results.txt
+	for scale in 0.95 1.05; do \
+	  { $(call variant,build/coils_$$scale,s/ lscale=1 / lscale=$$scale /); } || exit 1; \
+	  for corner in $(CORNERS); do \
+	    (cd build/coils_$$scale && signoff sim $(MAIN) sparam --corner $$corner) > build/coils_runs/run.log 2>&1; \
+	    grep -q "^sparam $$corner: s21_db=" build/coils_runs/run.log || { cat build/coils_runs/run.log; exit 1; }; \
+	    grep -E "^sparam|^row" build/coils_runs/run.log | sed "s/^/lscale $$scale /" | tee -a build/coils_runs/results.txt; \
+	  done; \
+	done
+
+# each block's shortest bench once at the crossings of the ranges, outside CI
+crossings:
+	mkdir -p build/crossings && : > build/crossings/results.txt
+	for corner in $(CROSSINGS); do \
+	  for bench in bias_alone sparam sparam_off wakeup cmkick; do \
+	    signoff sim budget/crossings.toml $$bench --corner $$corner > build/crossings/run.log 2>&1; \
+	    grep -q "^$$bench $$corner: [a-z_0-9]*=[-0-9]" build/crossings/run.log || { cat build/crossings/run.log; exit 1; }; \
+	    grep -E "^$$bench |^row" build/crossings/run.log | tee -a build/crossings/results.txt; \
+	  done; \
+	done
+
 # gain budget from a sweep of one unit at every corner
 BUDGET_RUNS = build/signoff/unit_ft.sim
 budget:
@@ -56,11 +88,9 @@ dr2:
 	for corner in tt slow_cold fast_hot; do signoff sim $(MAIN) sparam --corner $$corner || exit 1; done
 
 dr3:
-	signoff sim $(MAIN) imbalance --corner tt --samples 20
-	rm -rf build/dr3 && mkdir -p build/dr3
-	git ls-files | tar -cf - -T - | tar -xf - -C build/dr3
-	sed -i 's/kh=0.25/kh=0.2/' build/dr3/circuits/dband_xfmr.spice
-	cd build/dr3 && signoff sim $(MAIN) imbalance --corner tt --samples 20
+	for corner in $(CORNERS); do signoff sim $(MAIN) imbalance --corner $$corner --samples 20 || exit 1; done
+	$(call variant,build/dr3,s/ cscale=1$$/ cscale=1.5/)
+	cd build/dr3 && for corner in $(CORNERS); do signoff sim $(MAIN) imbalance --corner $$corner --samples 20 || exit 1; done
 
 dr4:
 	signoff sim $(MAIN) wakeup --corner slow_cold
@@ -79,3 +109,11 @@ dr7:
 
 clean:
 	rm -rf build
+
+# drawn core into build/gds, and the picture of it that doc/ keeps
+.PHONY: layout layout-png
+layout:
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/dband_core.py -rd output=build/gds/dband_core.gds
+
+layout-png: layout
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/dband_core.py -rd gds=build/gds/dband_core.gds -rd png=doc/dband_core_layout.png

@@ -28,6 +28,7 @@ ren ensrc2 en 1k
 rsrc rfin 0 50
 rload rfout 0 50
 
+.include benches/thermal_nodes.inc
 .options method=gear reltol=1e-4
 .save @q.xamp.xcore.xs1.xqce_p1.qnpn13g2[ic]
 .save @q.xamp.xcore.xs1.xqcb_p1.qnpn13g2[ic]

@@ -41,8 +41,8 @@ DOUBLE_GAP = 2 * (SINGLE_GAP / 2 + LEAD_WIDTH + DOUBLE_SPACE)
 TARGET_K = 0.55
 
 # floor plan: every coil sits beside the core
-END_LEAD = 20.0
-TAP_LEAD = 10.0
+END_LEAD = 10.0
+TAP_LEAD = 3.0
 
 MU0 = 4e-7 * math.pi
 EPS0 = 8.854e-12
@@ -103,11 +103,14 @@ def inductance_matrix(filaments, groups):
     return matrix
 
 
-def single_turn(half_side, gap):
+def single_turn(half_side, gap, ports_up=False):
     # port gap at the bottom, tap at the top; halves from each port to the tap
     a = half_side
-    return ([(-gap / 2, -a), (-a, -a), (-a, a), (0.0, a)],
-            [(0.0, a), (a, a), (a, -a), (gap / 2, -a)])
+    halves = ([(-gap / 2, -a), (-a, -a), (-a, a), (0.0, a)],
+              [(0.0, a), (a, a), (a, -a), (gap / 2, -a)])
+    if ports_up:
+        return tuple([(-x, -y) for x, y in half] for half in halves)
+    return halves
 
 
 def two_turn(outer, inner, gap, width):
@@ -130,6 +133,11 @@ class Winding:
         self.metal, self.width, self.space = metal, width, space
         self.gap = SINGLE_GAP if turns == 1 else DOUBLE_GAP
         self.outer = None
+
+        # An untapped single turn is a balun's single-ended side. Its ports face the RF pad, away
+        # from the core, so both ends of the other winding sit under its midpoint and the
+        # interwinding capacitance loads the differential side evenly.
+        self.ports_up = turns == 1 and not tapped
         rules = METALS[metal]
         if width < rules["min_width"] or (turns > 1 and space < rules["min_space"]):
             raise SystemExit(f"coils: {width:g} um wide, {space:g} um apart breaks the {metal} rules")
@@ -138,7 +146,7 @@ class Winding:
         outer = self.outer if outer is None else outer
         centre = (outer - self.width) / 2
         if self.turns == 1:
-            return single_turn(centre, self.gap)
+            return single_turn(centre, self.gap, self.ports_up)
         return two_turn(centre, centre - self.width - self.space, self.gap, self.width)
 
     def filaments(self, filaments, first_group, outer=None):
@@ -302,7 +310,7 @@ def interwinding(single, double):
     for point, length, fraction, start, stop in pieces(double.halves()):
         if abs(start[0] - stop[0]) < 1e-9 and abs(start[0]) <= double.width / 2 + 1e-9:
             continue
-        if point[1] < 0 and abs(point[0]) < single.gap / 2:
+        if (point[1] > 0) == single.ports_up and abs(point[0]) < single.gap / 2:
             continue
         side = max(abs(point[0]), abs(point[1]))
         ring = int(np.argmin([abs(side - ring) for ring in rings]))

@@ -6,9 +6,9 @@
 * load: at 130 pH they resonated with the collector capacitance near 170 GHz, and unit
 * mismatch then gave 0.85 dB and 6 degrees of stage-2 imbalance. The rest is the drawn
 * geometry, as printed by budget/coils.py
-xt c2p vcc c2n rfout stap gnd gnd dband_xfmr lp=60.00p ls=14.00p k=0.437 kr=0.720 khp=0.257 khs=-0.118
-+ rdcp=0.896 rdcs=0.070 cee=1.25f cex=0.12f cet=1.38f cte=1.15f ctt=3.03f
-+ llp=9.88p lls=9.27p klp=0.190 kls=0.419 ltp=3.69p lts=3.40p
+xt c2p vcc c2n rfout stap gnd gnd dband_xfmr lp=60.00p ls=14.00p k=0.398 kr=1.424 khp=0.257 khs=-0.118
++ rdcp=0.896 rdcs=0.070 cee=0.18f cex=1.25f cet=1.20f cte=1.43f ctt=2.33f
++ llp=3.69p lls=3.40p klp=0.134 kls=0.334 ltp=0.55p lts=0.48p
 
 * primary tuning, 7.4 fF across the collectors
 xcdiff c2p c2n cap_cmim w=2.22u l=2.22u

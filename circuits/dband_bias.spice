@@ -49,26 +49,27 @@ xmpcas2 vcas2 pgate vcc vcc sg13_hv_pmos w=190u l=0.5u ng=19 as=33p ad=36p ps=23
 xmpoff pgate enh vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Stage 1 replica
-* One unit at 1.4 mA. rcol1 brings its Vce down to that of the RF CE units, about 0.6 V,
+* One unit at 1.4 mA. rcol1 brings its Vce down to that of the RF CE units, about 0.7 V,
 * so both heat alike and vb1 follows the thermal drift through rf1.
 xqrep1 repc1 repb1 gnd gnd npn13G2 Nx=1
-* 207 ohm
-xrcol1 rep1 repc1 gnd rppd w=4u l=3u
+* 145 ohm
+xrcol1 rep1 repc1 gnd rppd w=4u l=2.1u
 * 6 times rf1 matches the drop of the 6 CE base currents
 xrbase1 rep1 repb1 gnd rppd w=1u l=16u
 * 700 ohm, 1.7 ns with 2.2 pF at wcs
 xrf1 rep1 vb1 gnd rppd w=2u l=5.2u
-* vcas1 = replica node + 0.6 V; its current goes on into the replica
-xrv1 vcas1 rep1 gnd rppd w=2u l=9.4u
+* vcas1 = replica node + 0.7 V, which leaves the CB 0.15 V of Vcb at slow_cold;
+* its current goes on into the replica
+xrv1 vcas1 rep1 gnd rppd w=2u l=11u
 
 * Stage 2 replica
 xqrep2 repc2 repb2 gnd gnd npn13G2 Nx=1
-* 207 ohm
-xrcol2 rep2 repc2 gnd rppd w=4u l=3u
+* 145 ohm
+xrcol2 rep2 repc2 gnd rppd w=4u l=2.1u
 * 8 times rf2
 xrbase2 rep2 repb2 gnd rppd w=1u l=21.5u
 xrf2 rep2 vb2 gnd rppd w=2u l=5.2u
-xrv2 vcas2 rep2 gnd rppd w=2u l=8.25u
+xrv2 vcas2 rep2 gnd rppd w=2u l=9.63u
 
 * Stage 1 clamp
 * ofs1 sits about 54 mV below the replica node, 46 mV below the final vb1. mpk1 sources

@@ -7,7 +7,7 @@
 * The rest is the drawn geometry, as printed by budget/coils.py
 xt c1p vcc c1n b2p vb2 b2n gnd dband_xfmr lp=112.00p ls=26.60p k=0.521 kr=0.860 khp=0.353 khs=-0.074
 + rdcp=1.129 rdcs=0.103 cee=1.68f cex=0.23f cet=2.01f cte=1.90f ctt=4.44f
-+ llp=9.88p lls=9.27p klp=0.190 kls=0.419 ltp=3.69p lts=3.40p
++ llp=3.69p lls=3.40p klp=0.134 kls=0.334 ltp=0.55p lts=0.48p
 
 * secondary tuning, 3 fF across the stage-2 bases
 xctune b2p b2n cap_cmim w=1.41u l=1.41u

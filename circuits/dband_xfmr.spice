@@ -3,10 +3,11 @@
 * inductances at fq; budget/coils.py gives the values that follow from the drawn geometry.
 .subckt dband_xfmr p1 pt p2 s1 st s2 gnd lp=100p ls=100p k=0.5 kr=0.7 khp=0.2 khs=0.2 q=16 fq=140e9
 + rdcp=0.5 rdcs=0.5 cee=1.5f cex=0.1f cet=1.5f cte=1.5f ctt=3.5f llp=9p lls=9p klp=0.3 kls=0.3 ltp=3.5p lts=3.5p
-+ cterm=3f lscale=1
++ cterm=3f lscale=1 cscale=1
 .param wq={2*3.14159265*fq}
 
-* lscale moves every inductance together, for the coil tolerance runs
+* lscale moves every inductance together and cscale every interwinding capacitance,
+* for the tolerance runs
 
 * Loss ladder of each half: rdc/2, then R||L sections with corners at fq/2 and 2 fq and r2 = 2 r1.
 * At fq they give 0.8 r1 + 0.2 r2, sized so that the series R of the winding is wq*l/q exactly;
@@ -74,15 +75,15 @@ kba lpb lsa {kxc}
 
 * Interwinding, lumped onto ends and taps for a potential linear along each winding:
 * cee end to end on the same side, cex across, cet primary end to secondary tap, cte the reverse
-cx11 np1 ns1 {cee}
-cx22 np2 ns2 {cee}
-cx12 np1 ns2 {cex}
-cx21 np2 ns1 {cex}
-cx1t np1 nst {cet}
-cx2t np2 nst {cet}
-cxt1 npt ns1 {cte}
-cxt2 npt ns2 {cte}
-cxtt npt nst {ctt}
+cx11 np1 ns1 {cee*cscale}
+cx22 np2 ns2 {cee*cscale}
+cx12 np1 ns2 {cex*cscale}
+cx21 np2 ns1 {cex*cscale}
+cx1t np1 nst {cet*cscale}
+cx2t np2 nst {cet*cscale}
+cxt1 npt ns1 {cte*cscale}
+cxt2 npt ns2 {cte*cscale}
+cxtt npt nst {ctt*cscale}
 
 * shield wall
 cp1 np1 gnd {cterm}

@@ -37,6 +37,25 @@ def mu_min(s):
     return float(np.min(np.minimum(*mu_factors(s))))
 
 
+def mu_least(frequency, s, lowest=0.0):
+    """Least of mu and mu' at or above lowest, and its frequency."""
+    inside = frequency >= lowest * (1 - 1e-9)
+    if not inside.any():
+        raise MeasurementError(f"no point at or above {lowest / 1e9:g} GHz")
+    least = np.minimum(*mu_factors(s[inside]))
+    index = int(np.argmin(least))
+    return float(least[index]), float(frequency[inside][index])
+
+
+def mu_figures(frequency, s, gain_floor):
+    # At low frequency the coils make the amplifier nearly lossless and mu tends to 1 whatever
+    # the transistors do, so the least mu where the amplifier has gain is given too.
+    value, where = mu_least(frequency, s)
+    value_hf, where_hf = mu_least(frequency, s, gain_floor)
+    return {"mu_min": value, "mu_min_ghz": where / 1e9,
+            "mu_above50_min": value_hf, "mu_above50_ghz": where_hf / 1e9}
+
+
 def edge(frequency, values_db, inside, outside, level):
     fraction = (level - values_db[outside]) / (values_db[inside] - values_db[outside])
     return frequency[outside] + fraction * (frequency[inside] - frequency[outside])
@@ -96,8 +115,9 @@ def measure(network, f0, start, stop, only_mu=False, largest_step=1e9):
             f"sweep {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz does not cover "
             f"{start / 1e9:g} to {stop / 1e9:g} GHz (file cut short?)")
     check_grid(frequency, largest_step)
+    stability = mu_figures(frequency, network.s, 50e9)
     if only_mu:
-        return {"mu_min": mu_min(network.s)}
+        return stability
 
     s21_db = decibels(network.s[:, 1, 0])
     low_edge, high_edge = band_3db(frequency, s21_db)
@@ -107,7 +127,7 @@ def measure(network, f0, start, stop, only_mu=False, largest_step=1e9):
         "s11_db": at_frequency(frequency, decibels(network.s[:, 0, 0]), f0),
         "s22_db": at_frequency(frequency, decibels(network.s[:, 1, 1]), f0),
         "bw3db_ghz": width / 1e9,
-        "mu_min": mu_min(network.s),
+        **stability,
         "peak_ghz": float(frequency[np.argmax(s21_db)]) / 1e9,
         "band_low_ghz": low_edge / 1e9,
         "band_high_ghz": high_edge / 1e9,
@@ -123,7 +143,7 @@ def main(arguments):
     parser.add_argument("--stop", type=float, default=300e9, help="highest frequency the sweep must reach")
     parser.add_argument("--largest-step", type=float, default=1e9,
                         help="coarsest frequency step allowed in Hz (the benches sweep in 1 GHz steps)")
-    parser.add_argument("--only-mu", action="store_true", help="print mu_min alone")
+    parser.add_argument("--only-mu", action="store_true", help="print the mu figures alone")
     options = parser.parse_args(arguments)
 
     network = read_touchstone(options.file or run_folder_file("sparam.s2p"))

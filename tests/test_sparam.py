@@ -10,7 +10,7 @@ import pytest
 import skrf
 
 from dband.io import MeasurementError, read_touchstone
-from dband.sparam import band_3db, check_grid, decibels, measure, mu_factors
+from dband.sparam import band_3db, check_grid, decibels, measure, mu_factors, mu_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -64,7 +64,8 @@ def test_shunt_command():
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert list(values) == [
-        "s21_db", "s11_db", "s22_db", "bw3db_ghz", "mu_min", "peak_ghz", "band_low_ghz", "band_high_ghz"]
+        "s21_db", "s11_db", "s22_db", "bw3db_ghz", "mu_min", "mu_min_ghz", "mu_above50_min", "mu_above50_ghz",
+        "peak_ghz", "band_low_ghz", "band_high_ghz"]
     assert values["s21_db"] == pytest.approx(20 * math.log10(2 / (2 + 50 / SHUNT_R)), abs=1e-3)
     assert values["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-3)
     assert values["s22_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-3)
@@ -88,7 +89,7 @@ def test_default_file_from_run_folder(tmp_path):
     shutil.copy(CASES / "rlc_shunt.s2p", tmp_path / "sparam.s2p")
     result = run("--only-mu", env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert result.returncode == 0, result.stderr
-    assert list(figures(result.stdout)) == ["mu_min"]
+    assert list(figures(result.stdout)) == ["mu_min", "mu_min_ghz", "mu_above50_min", "mu_above50_ghz"]
     missing = run(env={key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"})
     assert missing.returncode != 0 and missing.stdout == "" and "SIGNOFF_DIR" in missing.stderr
 
@@ -129,7 +130,7 @@ def test_mu_in_both_port_orders(name, stable):
         result = run("--file", str(path), "--only-mu")
         assert result.returncode == 0, result.stderr
         values = figures(result.stdout)
-        assert list(values) == ["mu_min"]
+        assert list(values) == ["mu_min", "mu_min_ghz", "mu_above50_min", "mu_above50_ghz"]
         assert (values["mu_min"] > 1) == stable
         least.append(values["mu_min"])
 
@@ -280,3 +281,22 @@ def test_grid_rounding_and_finer_steps_pass():
     # 7-digit printing moves a point by up to 1.5e5 Hz near 300 GHz
     check_grid(np.round(frequency + 1.4e5 * np.sin(frequency)), 1e9)
     check_grid(frequency / 2, 1e9)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_least_mu_and_its_frequency(swap):
+    # unilateral two-port: mu = 1/|S22| and mu' = 1/|S11|, so the least is 1/max(|S11|, |S22|)
+    frequency = np.arange(1, 301) * 1e9
+    s = np.zeros((len(frequency), 2, 2), complex)
+    s[:, 1, 0] = 2.0
+    s[:, 0, 0] = 0.5
+    s[:, 1, 1] = 0.3
+    s[frequency == 5e9, 1, 1] = 0.95
+    s[frequency == 80e9, 0, 0] = 0.9
+    if swap:
+        s = s[:, ::-1, ::-1]
+    values = mu_figures(frequency, s, 50e9)
+    assert values["mu_min"] == pytest.approx(1 / 0.95)
+    assert values["mu_min_ghz"] == 5
+    assert values["mu_above50_min"] == pytest.approx(1 / 0.9)
+    assert values["mu_above50_ghz"] == 80
