@@ -10,9 +10,9 @@ import scipy.sparse.linalg
 # targets: end-to-end inductance at 140 GHz in pH; edit and rerun after a retune
 COILS = [
     # name, primary pH, primary tapped, secondary pH, secondary tapped
-    ("balun_in", 25.7, False, 65.3, True),
-    ("interstage", 112.0, True, 26.6, True),
-    ("balun_out", 60.0, True, 14.0, False),
+    ("balun_in", 23.03, False, 69.57, True),
+    ("interstage", 99.09, True, 27.32, True),
+    ("balun_out", 61.7, True, 13.7, False),
 ]
 
 # metals (SG13G2 Process Specification rev. 1.2: sheet resistance 2.13, via resistance 2.14,

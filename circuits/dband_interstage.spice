@@ -1,16 +1,16 @@
 * Stagger-tuned interstage transformer
 .subckt dband_interstage c1p c1n b2p b2n vcc vb2 gnd
 
-* 112 pH primary on the stage-1 collectors, 26.6 pH secondary on the stage-2 bases.
+* 99.1 pH primary on the stage-1 collectors, 27.3 pH secondary on the stage-2 bases.
 * The pair is tuned as one loaded network: its two modes sit either side of 140 GHz
 * with the stage capacitances, so the primary carries no added capacitor at all.
 * The rest is the drawn geometry, as printed by budget/coils.py
-xt c1p vcc c1n b2p vb2 b2n gnd dband_xfmr lp=112.00p ls=26.60p k=0.521 kr=0.860 khp=0.353 khs=-0.074
-+ rdcp=1.129 rdcs=0.103 cee=1.68f cex=0.23f cet=2.01f cte=1.90f ctt=4.44f
+xt c1p vcc c1n b2p vb2 b2n gnd dband_xfmr lp=99.09p ls=27.32p k=0.520 kr=0.739 khp=0.336 khs=-0.073
++ rdcp=1.076 rdcs=0.105 cee=1.76f cex=0.19f cet=2.00f cte=1.66f ctt=4.11f
 + llp=3.69p lls=3.40p klp=0.134 kls=0.334 ltp=0.55p lts=0.48p
 
-* secondary tuning, 3 fF across the stage-2 bases
-xctune b2p b2n cap_cmim w=1.41u l=1.41u
+* secondary tuning, 3.2 fF across the stage-2 bases
+xctune b2p b2n cap_cmim w=1.46u l=1.46u
 
 * vcc bypass at the primary tap, damped
 xcvcc vcc nv cap_cmim w=25.8u l=25.8u
