@@ -37,6 +37,9 @@ pending:
 check: setup build test signoff pending
 
 CORNERS = tt slow_cold slow_hot fast_cold fast_hot
+
+# one bench run that prints its figures; a missed row is a result here, a run with no figures fails
+SIM = sh -c 'mkdir -p build && signoff sim "$$@" > build/sim.log 2>&1; cat build/sim.log; grep -q "^$$2 [a-z_0-9]" build/sim.log' sim
 CROSSINGS = slow_cold fast_hot_low slow_devices_fast_passives fast_devices_slow_passives
 
 # A copy of the tracked tree with one default of the coil model changed ($(1) folder, $(2) sed
@@ -82,30 +85,30 @@ budget:
 
 # design review runs
 dr1: budget
-	signoff sim $(MAIN) sparam --corner slow_hot
+	$(SIM) $(MAIN) sparam --corner slow_hot
 
 dr2:
-	for corner in tt slow_cold fast_hot; do signoff sim $(MAIN) sparam --corner $$corner || exit 1; done
+	for corner in tt slow_cold fast_hot; do $(SIM) $(MAIN) sparam --corner $$corner || exit 1; done
 
 dr3:
-	for corner in $(CORNERS); do signoff sim $(MAIN) imbalance --corner $$corner --samples 20 || exit 1; done
+	for corner in $(CORNERS); do $(SIM) $(MAIN) imbalance --corner $$corner --samples 20 || exit 1; done
 	$(call variant,build/dr3,s/ cscale=1$$/ cscale=1.5/)
-	cd build/dr3 && for corner in $(CORNERS); do signoff sim $(MAIN) imbalance --corner $$corner --samples 20 || exit 1; done
+	cd build/dr3 && for corner in $(CORNERS); do $(SIM) $(MAIN) imbalance --corner $$corner --samples 20 || exit 1; done
 
 dr4:
-	signoff sim $(MAIN) wakeup --corner slow_cold
+	$(SIM) $(MAIN) wakeup --corner slow_cold
 
 dr5:
-	for corner in slow_cold fast_hot; do signoff sim $(MAIN) wakeup --corner $$corner --samples 20 || exit 1; done
+	for corner in slow_cold fast_hot; do $(SIM) $(MAIN) wakeup --corner $$corner --samples 20 || exit 1; done
 
 dr6:
 	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
-	  signoff sim $(MAIN) bias_alone --corner $$corner || exit 1; \
-	  signoff sim $(MAIN) wakeup --corner $$corner || exit 1; \
+	  $(SIM) $(MAIN) bias_alone --corner $$corner || exit 1; \
+	  $(SIM) $(MAIN) wakeup --corner $$corner || exit 1; \
 	done
 
 dr7:
-	signoff sim signoff/dband_amp.toml bias_alone --corner slow_cold
+	$(SIM) $(MAIN) bias_alone --corner slow_cold
 
 clean:
 	rm -rf build

@@ -10,9 +10,9 @@ import scipy.sparse.linalg
 # targets: end-to-end inductance at 140 GHz in pH; edit and rerun after a retune
 COILS = [
     # name, primary pH, primary tapped, secondary pH, secondary tapped
-    ("balun_in", 23.03, False, 69.57, True),
-    ("interstage", 99.09, True, 27.32, True),
-    ("balun_out", 61.7, True, 13.7, False),
+    ("balun_in", 22.24, False, 73.99, True),
+    ("interstage", 97.4, True, 28.34, True),
+    ("balun_out", 62.15, True, 14.45, False),
 ]
 
 # metals (SG13G2 Process Specification rev. 1.2: sheet resistance 2.13, via resistance 2.14,

@@ -16,11 +16,23 @@ The first wake-up deck took its final currents from an operating point with EN l
 
 ## S21 at slow_hot (row s21)
 
-The gain budget scales each stage by 20 log10(fmax/fmax_tt) and predicts 13.3 dB extracted at slow_hot (`make budget`). The schematic gives 9.9 dB there against 20.9 dB at tt (`signoff run signoff/dband_amp.toml`, with the 60 pH output primary below). Each stage loses about 5.5 dB, twice the fmax rule. A cascode run outside the project (two units, ideal CB base) showed the same trend: its maximum available gain at 140 GHz fell from 15.6 dB at tt to 9.0 dB at slow_hot. The budget line for the corners is therefore optimistic, and closing the row needs either more gain at tt or less loss at slow_hot. No attempt has been made yet; corners are the next step of the work.
+The first cut gave 9.9 dB at slow_hot against 20.9 dB at tt (`signoff run signoff/dband_amp.toml`). The cascode bench (`benches/cascode.sp`, run by `make budget`) shows why. One side of a cascode at 140 GHz has an available gain of 16.6 dB at tt and 9.5 dB at slow_hot without wires, and most of the drop comes from the hbt_wcs card (base current up 33 percent, junctions up 13 to 17 percent, tf up 11 percent) rather than from the temperature. Each stage therefore loses about 7 dB between the two corners, and no retuning of the networks brings that back.
+
+1. Current density raised from 1.0 to 1.4 mA a unit in both stages, with the bias mirror and replicas scaled to match (stage 1 at 4.2 mA a side, stage 2 at 5.6 mA). The cascode bench gave about 0.9 dB more per stage at slow_hot, and the chain on the first coil model rose from 9.9 to 11.8 dB at slow_hot (exploration runs of the sparam deck on the project's netlists, networks untuned). Enabled power went from 30.6 to 44.3 mW at tt (wakeup bench at tt). Kept.
+2. Coil model made realistic (skin-effect ladder, interwinding capacitance, leads, k of 0.40 to 0.52 from the geometry) and the whole chain retuned by a search over the five corners for the largest worst margin of every row. S21 at slow_hot is 10.6 dB on the new coils (same exploration runs). The lower coupling and the lead inductance cost about 1.2 dB against the first coil model.
+3. Vce of the CE units raised from 0.6 to 0.7 V (vcas 0.7 V above the replica node, which still leaves the CB 0.18 V of Vcb at slow_cold), then the chain searched again. S21 at slow_hot is 11.1 dB on the schematic (sparam bench at slow_hot). Going to 0.75 V gave only 0.1 dB more.
+
+Analysis: the stages reach about 10.7 dB each at slow_hot at best (cascode bench with the drawn-wire estimate), and the three networks at Q = 16 and k = 0.40 to 0.52 cost about 1.5 to 2 dB each when they also hold a 15 GHz band at every corner. That puts the schematic near 11 to 12 dB at slow_hot and the extracted core lower. The row stays on the pending list with its best figure. A third stage, which the specification names as later work, or gain boosting at the CB bases would be the next moves, and both change the architecture.
 
 ## S22 at fast_cold (row s22)
 
-With the 130 pH output primary the output match reached -11.9 dB at tt but -5.7 dB at fast_cold (`signoff run signoff/dband_amp.toml`). The match was tuned at tt only and is narrow (below -8 dB from about 134 to 152 GHz). The 60 pH primary taken for the balance rows (attempt 4 below) lowered the impedance level at the collectors and narrowed the match further: -10.8 dB at tt, -3.7 dB at fast_cold and -4.4 dB at fast_hot (same run). This is a side effect of a change made for another row, not an attempt at this one; no attempt has been made yet.
+With the 130 pH output primary the output match reached -11.9 dB at tt but -5.7 dB at fast_cold, and the 60 pH primary taken for the balance rows made it -3.7 dB at fast_cold (`signoff run signoff/dband_amp.toml`, first cut). The stage-2 collector is a parallel RC with a Q near 10, and the collector capacitance moves by about 13 percent between the slow and fast HBT cards, so the output resonance moves by about 6 percent.
+
+1. The output network was searched together with the rest of the chain over the five corners (first coil model, 1.4 mA units). S22 at fast_cold reached -5.5 dB while S21 at slow_hot held 11.2 dB (exploration runs of the sparam deck).
+2. On the geometry coil model the same search, weighted for S22, gave -7.9 dB at fast_cold with every other corner at -8.3 dB or better (sparam bench, schematic). With all coil inductances 5 percent low it falls to about -5 dB at fast_cold (same search, coils scaled).
+3. A larger output primary (80 and 90 pH) with less tuning capacitance across the collectors, to lower the transformation ratio left to the resonance, searched on the output network alone against the worst S22 over the corners and the coil tolerance: -4.7 to -5.5 dB worst, with more stage-2 imbalance (0.36 to 0.41 dB without mismatch). Rejected.
+
+Analysis: the Bode-Fano bound of the collector allows about 48 GHz below -8 dB for an ideal network, but a match with two coupled resonators gets near 25 GHz, and the corners and the coil tolerance together need more than that. The row stays on the pending list with its best figure, -7.9 dB at fast_cold on the schematic.
 
 ## Stage-2 balance (rows gain_imbalance and phase_imbalance)
 
