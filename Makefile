@@ -14,8 +14,8 @@ setup:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 
-# nothing is compiled yet: the circuits are netlists and the measurement code is Python
-build:
+# the circuits are netlists and the measurement code is Python; the core's GDS is drawn here
+build: layout
 	$(PYTHON) -m compileall -q dband budget
 
 sim: setup

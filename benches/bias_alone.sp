@@ -1,4 +1,5 @@
 * Bias generator alone: wake-up, levels, supply current and feed time constant
+.include circuits/dband_bias.spice
 xbias iref en vcc 0 vb1 vb2 vcas1 vcas2 dband_bias
 
 * supply ramp with EN low

@@ -25,7 +25,6 @@ ikick_vcc 0 vcc pwl(0 0 4200p 0 4201p 1m 4202p 1m 4203p 0)
 ikick_vcas1 0 xamp.xcore.vcas1 pwl(0 0 6200p 0 6201p 1m 6202p 1m 6203p 0)
 ikick_vcas2 0 xamp.xcore.vcas2 pwl(0 0 8200p 0 8201p 1m 8202p 1m 8203p 0)
 
-.include benches/thermal_nodes.inc
 .options method=gear reltol=1e-4
 .save v(vcc) v(xamp.vb1) v(xamp.vb2) v(xamp.xcore.vcas1) v(xamp.xcore.vcas2) v(xamp.c1p) v(xamp.c1n) v(xamp.c2p) v(xamp.c2n) v(xamp.b1p) v(xamp.b1n) v(xamp.b2p) v(xamp.b2n)
 

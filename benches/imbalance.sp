@@ -15,7 +15,6 @@ vsrc src 0 dc 0 ac 1
 rsrc src rfin 50
 rload rfout 0 50
 
-.include benches/thermal_nodes.inc
 .options method=gear reltol=1e-4
 .control
 op

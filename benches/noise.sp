@@ -19,7 +19,6 @@ rload rfout 0 50
 btemp tc 0 v=temper
 rtemp tc 0 1meg
 
-.include benches/thermal_nodes.inc
 .options method=gear reltol=1e-4
 .control
 op

@@ -14,7 +14,6 @@ ren ensrc en 1k
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-.include benches/thermal_nodes.inc
 .options method=gear reltol=1e-4
 .control
 op

@@ -1,7 +1,16 @@
 * Wake-up of the amplifier from power-down
 .include circuits/dband_core.spice
-.include circuits/dband_amp.spice
-xamp rfin rfout vcc 0 iref en dband_amp
+
+* The amplifier from its blocks, with an ammeter in each collector pin of the core. The units of
+* one side are parallel, so extraction merges them and each side's current is what can be seen.
+xin rfin b1p b1n vb1 0 dband_balun_in
+xis k1p k1n b2p b2n vcc vb2 0 dband_interstage
+xout k2p k2n rfout vcc 0 dband_balun_out
+xcore b1p b1n c1p c1n b2p b2n c2p c2n vb1 vb2 iref en vcc 0 dband_core
+vc1p k1p c1p 0
+vc1n k1n c1n 0
+vc2p k2p c2p 0
+vc2n k2n c2n 0
 
 * supply ramp with EN low, and its ammeter; vddop lifts the supply for the operating point
 vdd vramp 0 pwl(0 0 20n {vdd})
@@ -28,37 +37,8 @@ ren ensrc2 en 1k
 rsrc rfin 0 50
 rload rfout 0 50
 
-.include benches/thermal_nodes.inc
 .options method=gear reltol=1e-4
-.save @q.xamp.xcore.xs1.xqce_p1.qnpn13g2[ic]
-.save @q.xamp.xcore.xs1.xqcb_p1.qnpn13g2[ic]
-.save @q.xamp.xcore.xs1.xqce_p2.qnpn13g2[ic]
-.save @q.xamp.xcore.xs1.xqcb_p2.qnpn13g2[ic]
-.save @q.xamp.xcore.xs1.xqce_p3.qnpn13g2[ic]
-.save @q.xamp.xcore.xs1.xqcb_p3.qnpn13g2[ic]
-.save @q.xamp.xcore.xs1.xqce_n1.qnpn13g2[ic]
-.save @q.xamp.xcore.xs1.xqcb_n1.qnpn13g2[ic]
-.save @q.xamp.xcore.xs1.xqce_n2.qnpn13g2[ic]
-.save @q.xamp.xcore.xs1.xqcb_n2.qnpn13g2[ic]
-.save @q.xamp.xcore.xs1.xqce_n3.qnpn13g2[ic]
-.save @q.xamp.xcore.xs1.xqcb_n3.qnpn13g2[ic]
-.save @q.xamp.xcore.xs2.xqce_p1.qnpn13g2[ic]
-.save @q.xamp.xcore.xs2.xqcb_p1.qnpn13g2[ic]
-.save @q.xamp.xcore.xs2.xqce_p2.qnpn13g2[ic]
-.save @q.xamp.xcore.xs2.xqcb_p2.qnpn13g2[ic]
-.save @q.xamp.xcore.xs2.xqce_p3.qnpn13g2[ic]
-.save @q.xamp.xcore.xs2.xqcb_p3.qnpn13g2[ic]
-.save @q.xamp.xcore.xs2.xqce_p4.qnpn13g2[ic]
-.save @q.xamp.xcore.xs2.xqcb_p4.qnpn13g2[ic]
-.save @q.xamp.xcore.xs2.xqce_n1.qnpn13g2[ic]
-.save @q.xamp.xcore.xs2.xqcb_n1.qnpn13g2[ic]
-.save @q.xamp.xcore.xs2.xqce_n2.qnpn13g2[ic]
-.save @q.xamp.xcore.xs2.xqcb_n2.qnpn13g2[ic]
-.save @q.xamp.xcore.xs2.xqce_n3.qnpn13g2[ic]
-.save @q.xamp.xcore.xs2.xqcb_n3.qnpn13g2[ic]
-.save @q.xamp.xcore.xs2.xqce_n4.qnpn13g2[ic]
-.save @q.xamp.xcore.xs2.xqcb_n4.qnpn13g2[ic]
-.save v(en) i(vmeter) i(vmeteriref) v(iref) v(xamp.vb1) v(xamp.vb2) v(xamp.xcore.vcas1) v(xamp.xcore.vcas2) v(level) v(supply)
+.save v(en) i(vmeter) i(vmeteriref) i(vc1p) i(vc1n) i(vc2p) i(vc2n) v(iref) v(vb1) v(vb2) v(level) v(supply)
 
 .control
 set wr_singlescale
@@ -71,70 +51,22 @@ let vdd_level = v(supply)
 alter venop dc = $&en_level
 alter vddop dc = $&vdd_level
 op
-let ic_s1cep1 = @q.xamp.xcore.xs1.xqce_p1.qnpn13g2[ic]
-let ic_s1cbp1 = @q.xamp.xcore.xs1.xqcb_p1.qnpn13g2[ic]
-let ic_s1cep2 = @q.xamp.xcore.xs1.xqce_p2.qnpn13g2[ic]
-let ic_s1cbp2 = @q.xamp.xcore.xs1.xqcb_p2.qnpn13g2[ic]
-let ic_s1cep3 = @q.xamp.xcore.xs1.xqce_p3.qnpn13g2[ic]
-let ic_s1cbp3 = @q.xamp.xcore.xs1.xqcb_p3.qnpn13g2[ic]
-let ic_s1cen1 = @q.xamp.xcore.xs1.xqce_n1.qnpn13g2[ic]
-let ic_s1cbn1 = @q.xamp.xcore.xs1.xqcb_n1.qnpn13g2[ic]
-let ic_s1cen2 = @q.xamp.xcore.xs1.xqce_n2.qnpn13g2[ic]
-let ic_s1cbn2 = @q.xamp.xcore.xs1.xqcb_n2.qnpn13g2[ic]
-let ic_s1cen3 = @q.xamp.xcore.xs1.xqce_n3.qnpn13g2[ic]
-let ic_s1cbn3 = @q.xamp.xcore.xs1.xqcb_n3.qnpn13g2[ic]
-let ic_s2cep1 = @q.xamp.xcore.xs2.xqce_p1.qnpn13g2[ic]
-let ic_s2cbp1 = @q.xamp.xcore.xs2.xqcb_p1.qnpn13g2[ic]
-let ic_s2cep2 = @q.xamp.xcore.xs2.xqce_p2.qnpn13g2[ic]
-let ic_s2cbp2 = @q.xamp.xcore.xs2.xqcb_p2.qnpn13g2[ic]
-let ic_s2cep3 = @q.xamp.xcore.xs2.xqce_p3.qnpn13g2[ic]
-let ic_s2cbp3 = @q.xamp.xcore.xs2.xqcb_p3.qnpn13g2[ic]
-let ic_s2cep4 = @q.xamp.xcore.xs2.xqce_p4.qnpn13g2[ic]
-let ic_s2cbp4 = @q.xamp.xcore.xs2.xqcb_p4.qnpn13g2[ic]
-let ic_s2cen1 = @q.xamp.xcore.xs2.xqce_n1.qnpn13g2[ic]
-let ic_s2cbn1 = @q.xamp.xcore.xs2.xqcb_n1.qnpn13g2[ic]
-let ic_s2cen2 = @q.xamp.xcore.xs2.xqce_n2.qnpn13g2[ic]
-let ic_s2cbn2 = @q.xamp.xcore.xs2.xqcb_n2.qnpn13g2[ic]
-let ic_s2cen3 = @q.xamp.xcore.xs2.xqce_n3.qnpn13g2[ic]
-let ic_s2cbn3 = @q.xamp.xcore.xs2.xqcb_n3.qnpn13g2[ic]
-let ic_s2cen4 = @q.xamp.xcore.xs2.xqce_n4.qnpn13g2[ic]
-let ic_s2cbn4 = @q.xamp.xcore.xs2.xqcb_n4.qnpn13g2[ic]
-wrdata wakeup_final.txt ic_s1cep1 ic_s1cbp1 ic_s1cep2 ic_s1cbp2 ic_s1cep3 ic_s1cbp3 ic_s1cen1 ic_s1cbn1 ic_s1cen2 ic_s1cbn2 ic_s1cen3 ic_s1cbn3 ic_s2cep1 ic_s2cbp1 ic_s2cep2 ic_s2cbp2 ic_s2cep3 ic_s2cbp3 ic_s2cep4 ic_s2cbp4 ic_s2cen1 ic_s2cbn1 ic_s2cen2 ic_s2cbn2 ic_s2cen3 ic_s2cbn3 ic_s2cen4 ic_s2cbn4
+let ic_c1p = i(vc1p)
+let ic_c1n = i(vc1n)
+let ic_c2p = i(vc2p)
+let ic_c2n = i(vc2n)
+wrdata wakeup_final.txt ic_c1p ic_c1n ic_c2p ic_c2n
 alter venop dc = 0
 alter vddop dc = 0
 
 * power-down, wake-up, gap, wake-up
 tran 0.1n 800n 0 0.2n
-let ic_s1cep1 = @q.xamp.xcore.xs1.xqce_p1.qnpn13g2[ic]
-let ic_s1cbp1 = @q.xamp.xcore.xs1.xqcb_p1.qnpn13g2[ic]
-let ic_s1cep2 = @q.xamp.xcore.xs1.xqce_p2.qnpn13g2[ic]
-let ic_s1cbp2 = @q.xamp.xcore.xs1.xqcb_p2.qnpn13g2[ic]
-let ic_s1cep3 = @q.xamp.xcore.xs1.xqce_p3.qnpn13g2[ic]
-let ic_s1cbp3 = @q.xamp.xcore.xs1.xqcb_p3.qnpn13g2[ic]
-let ic_s1cen1 = @q.xamp.xcore.xs1.xqce_n1.qnpn13g2[ic]
-let ic_s1cbn1 = @q.xamp.xcore.xs1.xqcb_n1.qnpn13g2[ic]
-let ic_s1cen2 = @q.xamp.xcore.xs1.xqce_n2.qnpn13g2[ic]
-let ic_s1cbn2 = @q.xamp.xcore.xs1.xqcb_n2.qnpn13g2[ic]
-let ic_s1cen3 = @q.xamp.xcore.xs1.xqce_n3.qnpn13g2[ic]
-let ic_s1cbn3 = @q.xamp.xcore.xs1.xqcb_n3.qnpn13g2[ic]
-let ic_s2cep1 = @q.xamp.xcore.xs2.xqce_p1.qnpn13g2[ic]
-let ic_s2cbp1 = @q.xamp.xcore.xs2.xqcb_p1.qnpn13g2[ic]
-let ic_s2cep2 = @q.xamp.xcore.xs2.xqce_p2.qnpn13g2[ic]
-let ic_s2cbp2 = @q.xamp.xcore.xs2.xqcb_p2.qnpn13g2[ic]
-let ic_s2cep3 = @q.xamp.xcore.xs2.xqce_p3.qnpn13g2[ic]
-let ic_s2cbp3 = @q.xamp.xcore.xs2.xqcb_p3.qnpn13g2[ic]
-let ic_s2cep4 = @q.xamp.xcore.xs2.xqce_p4.qnpn13g2[ic]
-let ic_s2cbp4 = @q.xamp.xcore.xs2.xqcb_p4.qnpn13g2[ic]
-let ic_s2cen1 = @q.xamp.xcore.xs2.xqce_n1.qnpn13g2[ic]
-let ic_s2cbn1 = @q.xamp.xcore.xs2.xqcb_n1.qnpn13g2[ic]
-let ic_s2cen2 = @q.xamp.xcore.xs2.xqce_n2.qnpn13g2[ic]
-let ic_s2cbn2 = @q.xamp.xcore.xs2.xqcb_n2.qnpn13g2[ic]
-let ic_s2cen3 = @q.xamp.xcore.xs2.xqce_n3.qnpn13g2[ic]
-let ic_s2cbn3 = @q.xamp.xcore.xs2.xqcb_n3.qnpn13g2[ic]
-let ic_s2cen4 = @q.xamp.xcore.xs2.xqce_n4.qnpn13g2[ic]
-let ic_s2cbn4 = @q.xamp.xcore.xs2.xqcb_n4.qnpn13g2[ic]
+let ic_c1p = i(vc1p)
+let ic_c1n = i(vc1n)
+let ic_c2p = i(vc2p)
+let ic_c2n = i(vc2n)
 let i_vcc = i(vmeter)
-wrdata wakeup_tran.txt v(en) i_vcc ic_s1cep1 ic_s1cbp1 ic_s1cep2 ic_s1cbp2 ic_s1cep3 ic_s1cbp3 ic_s1cen1 ic_s1cbn1 ic_s1cen2 ic_s1cbn2 ic_s1cen3 ic_s1cbn3 ic_s2cep1 ic_s2cbp1 ic_s2cep2 ic_s2cbp2 ic_s2cep3 ic_s2cbp3 ic_s2cep4 ic_s2cbp4 ic_s2cen1 ic_s2cbn1 ic_s2cen2 ic_s2cbn2 ic_s2cen3 ic_s2cbn3 ic_s2cen4 ic_s2cbn4
+wrdata wakeup_tran.txt v(en) i_vcc ic_c1p ic_c1n ic_c2p ic_c2n
 
 * reference line after the gap, and the lv bases
 meas tran iref_peak_v max v(iref) from=600n to=800n
@@ -142,8 +74,8 @@ meas tran iref_peak_v max v(iref) from=600n to=800n
 meas tran iref_disabled_a avg i(vmeteriref) from=290n to=299n
 let iref_disabled_ua = iref_disabled_a * 1e6
 echo "iref_disabled_ua = $&iref_disabled_ua"
-meas tran vb1_v find v(xamp.vb1) at=799n
-meas tran vb2_v find v(xamp.vb2) at=799n
+meas tran vb1_v find v(vb1) at=799n
+meas tran vb2_v find v(vb2) at=799n
 echo "iref_peak_v = $&iref_peak_v"
 echo "vb1_v = $&vb1_v"
 echo "vb2_v = $&vb2_v"

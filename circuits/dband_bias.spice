@@ -55,9 +55,9 @@ xqrep1 repc1 repb1 gnd gnd npn13G2 Nx=1
 * 145 ohm
 xrcol1 rep1 repc1 gnd rppd w=4u l=2.1u
 * 6 times rf1 matches the drop of the 6 CE base currents
-xrbase1 rep1 repb1 gnd rppd w=1u l=16u
+xrbase1 rep1 repb1 gnd rppd w=1u l=11.4u
 * 700 ohm, 1.7 ns with 2.2 pF at wcs
-xrf1 rep1 vb1 gnd rppd w=2u l=5.2u
+xrf1 rep1 vb1 gnd rppd w=2u l=3.7u
 * vcas1 = replica node + 0.7 V, which leaves the CB 0.15 V of Vcb at slow_cold;
 * its current goes on into the replica
 xrv1 vcas1 rep1 gnd rppd w=2u l=11u
@@ -67,8 +67,8 @@ xqrep2 repc2 repb2 gnd gnd npn13G2 Nx=1
 * 145 ohm
 xrcol2 rep2 repc2 gnd rppd w=4u l=2.1u
 * 8 times rf2
-xrbase2 rep2 repb2 gnd rppd w=1u l=21.5u
-xrf2 rep2 vb2 gnd rppd w=2u l=5.2u
+xrbase2 rep2 repb2 gnd rppd w=1u l=15.3u
+xrf2 rep2 vb2 gnd rppd w=2u l=3.7u
 xrv2 vcas2 rep2 gnd rppd w=2u l=9.63u
 
 * Stage 1 clamp

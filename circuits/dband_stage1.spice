@@ -28,12 +28,4 @@ xqcb_n3 c1n vcas1 m1n gnd npn13G2 Nx=1
 xcvcas_p vcas1 gnd cap_cmim w=18.3u l=18.3u
 xcvcas_n vcas1 gnd cap_cmim w=18.3u l=18.3u
 
-* estimated wire loads
-xwb_p b1p gnd cparasitic c=4f
-xwb_n b1n gnd cparasitic c=4f
-xwm_p m1p gnd cparasitic c=3f
-xwm_n m1n gnd cparasitic c=3f
-xwc_p c1p gnd cparasitic c=6f
-xwc_n c1n gnd cparasitic c=6f
-xwv vcas1 gnd cparasitic c=5f
 .ends dband_stage1

@@ -32,12 +32,4 @@ xqcb_n4 c2n vcas2 m2n gnd npn13G2 Nx=1
 xcvcas_p vcas2 gnd cap_cmim w=18.3u l=18.3u
 xcvcas_n vcas2 gnd cap_cmim w=18.3u l=18.3u
 
-* estimated wire loads
-xwb_p b2p gnd cparasitic c=4f
-xwb_n b2n gnd cparasitic c=4f
-xwm_p m2p gnd cparasitic c=3f
-xwm_n m2n gnd cparasitic c=3f
-xwc_p c2p gnd cparasitic c=6f
-xwc_n c2n gnd cparasitic c=6f
-xwv vcas2 gnd cparasitic c=5f
 .ends dband_stage2

@@ -11,7 +11,7 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "TopVia2": (133, 0), "TopMetal2": (134, 0), "prBoundary": (189, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
 PIN_LAYERS = {
     "Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2),
@@ -29,9 +29,6 @@ CUTS = {
     "Metal5": ("TopVia1", 0.42, 0.42, 0.42, 0.10, 0.42),
     "TopMetal1": ("TopVia2", 0.90, 1.06, 1.06, 0.50, 0.50),
 }
-
-MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2,
-             "TopMetal1": 1.64, "TopMetal2": 2.0}
 
 
 def snap(value):
@@ -98,9 +95,6 @@ class Canvas:
     def rect(self, layer, rect):
         return self.box(layer, rect.x1, rect.y1, rect.x2, rect.y2)
 
-    def hwire(self, layer, x1, x2, y, width):
-        return self.box(layer, min(x1, x2) - 0, y - width / 2, max(x1, x2), y + width / 2)
-
     def vwire(self, layer, x, y1, y2, width):
         return self.box(layer, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
 
@@ -114,7 +108,7 @@ class Canvas:
 
     # cuts
 
-    def cut_array(self, lower, rect, keep=None):
+    def cut_array(self, lower, rect):
         """Fill rect with cuts between lower and the metal above; rect is the overlap of both metals."""
         cut, size, space, wide_space, enclose_low, enclose_up = CUTS[lower]
         margin = max(enclose_low, enclose_up)
@@ -128,8 +122,6 @@ class Canvas:
             space = wide_space
             columns = int((width + space) / (size + space) + 1e-9)
             rows = int((height + space) / (size + space) + 1e-9)
-        if keep:
-            columns, rows = min(columns, keep[0]), min(rows, keep[1])
         span_x = columns * size + (columns - 1) * space
         span_y = rows * size + (rows - 1) * space
         x0 = snap_down(rect.cx - span_x / 2)
@@ -141,20 +133,19 @@ class Canvas:
                 self.box(cut, x, y, x + size, y + size)
         return columns * rows
 
-    def stack(self, rect, bottom, top, pads=True):
+    def stack(self, rect, bottom, top):
         """Metal pads on every level from bottom to top over rect, with cuts between."""
         low = METALS.index(bottom)
         high = METALS.index(top)
         if low > high:
             low, high = high, low
         for level in range(low, high + 1):
-            if pads:
-                self.rect(METALS[level], rect)
+            self.rect(METALS[level], rect)
             if level < high:
                 self.cut_array(METALS[level], rect)
         return rect
 
-    def via_at(self, x, y, bottom, top, size=0.3):
+    def via_at(self, x, y, bottom, top, size=0.4):
         rect = Rect(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
         return self.stack(rect, bottom, top)
 
@@ -179,7 +170,7 @@ class Canvas:
         if key not in self.pcells:
             cell = self.layout.create_cell(name, "SG13_dev", params)
             if cell is None:
-                raise RuntimeError(f"SG13_dev has no PCell {name}")
+                raise RuntimeError(f"no PCell {name} in SG13_dev; KLAYOUT_PATH must name the kit's klayout folder")
             self.pcells[key] = cell
         return self.pcells[key]
 

@@ -1,0 +1,655 @@
+# Layout of the D-band core: both cascode stages and the bias generator
+import os
+import struct
+import sys
+import zlib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import pya
+
+from sg13g2_shapes import Canvas, Rect, snap
+
+# Stage sizing
+STAGE1_UNITS = 3          # CE units per side, with as many CB units above them
+STAGE2_UNITS = 4
+VCAS_CAP_UM = 18.3        # side of each vcas bypass cap_cmim
+
+# Bias generator, as in its schematic
+# PMOS: drain, gate, w, l, ng; every source and bulk is vcc
+PMOS = {
+    "xminvp": ("enh", "enb", 8, 0.45, 1),
+    "xmpoff": ("pgate", "enh", 2, 0.45, 1),
+    "xmpk1": ("det1", "pgate", 16, 0.5, 2),
+    "xmddio1": ("det1", "det1", 3, 0.5, 1),
+    "xmclamp1": ("vb1", "det1", 30, 0.5, 4),
+    "xmclampc1": ("vcas1", "det1", 10, 0.5, 1),
+    "xmdoff1": ("det1", "enh", 1, 0.45, 1),
+    "xmpk2": ("det2", "pgate", 16, 0.5, 2),
+    "xmddio2": ("det2", "det2", 3, 0.5, 1),
+    "xmclamp2": ("vb2", "det2", 30, 0.5, 4),
+    "xmclampc2": ("vcas2", "det2", 10, 0.5, 1),
+    "xmdoff2": ("det2", "enh", 1, 0.45, 1),
+}
+# PMOS mirror on pgate: drain, w, ng, drawn as ng units of one finger
+MIRROR = {
+    "xmpdio": ("pgate", 320, 32),
+    "xmprep1": ("rep1", 290, 29),
+    "xmpcas1": ("vcas1", 170, 17),
+    "xmprep2": ("rep2", 270, 27),
+    "xmpcas2": ("vcas2", 190, 19),
+}
+MIRROR_L = 0.5
+MIRROR_DUMMIES = 2        # at each end of the mirror
+# NMOS: drain, gate, source, flavour, w, l, ng; every bulk is gnd
+NMOS = {
+    "xmenb": ("enb", "en", "gnd", "hv", 4, 0.45, 1),
+    "xminvn": ("enh", "enb", "gnd", "hv", 2, 0.45, 1),
+    "xmcgh": ("cg", "cg", "cgl", "hv", 5, 0.45, 1),
+    "xmcgl": ("cgl", "cgl", "gnd", "lv", 3, 0.5, 1),
+    "xmref": ("iref", "iref", "gnd", "lv", 5, 0.5, 1),
+    "xmgain": ("casc", "iref", "gnd", "lv", 50, 0.5, 10),
+    "xmcasc": ("pgate", "cg", "casc", "hv", 100, 0.45, 10),
+    "xmtail1": ("tail1", "iref", "gnd", "lv", 5, 0.5, 1),
+    "xmtail2": ("tail2", "iref", "gnd", "lv", 5, 0.5, 1),
+    "xmofs1": ("ofs1", "iref", "gnd", "lv", 0.5, 0.5, 1),
+    "xmofs2": ("ofs2", "iref", "gnd", "lv", 0.5, 0.5, 1),
+    "xmdin1": ("din1", "vb1", "tail1", "lv", 10, 0.5, 2),
+    "xmdref1": ("dref1", "ofs1", "tail1", "lv", 10, 0.5, 2),
+    "xmdcin1": ("vcc", "cg", "din1", "hv", 4, 0.45, 1),
+    "xmdcref1": ("det1", "cg", "dref1", "hv", 4, 0.45, 1),
+    "xmdin2": ("din2", "vb2", "tail2", "lv", 10, 0.5, 2),
+    "xmdref2": ("dref2", "ofs2", "tail2", "lv", 10, 0.5, 2),
+    "xmdcin2": ("vcc", "cg", "din2", "hv", 4, 0.45, 1),
+    "xmdcref2": ("det2", "cg", "dref2", "hv", 4, 0.45, 1),
+    "xmpull1": ("vb1", "enb", "gnd", "hv", 4, 0.45, 1),
+    "xmpull2": ("vb2", "enb", "gnd", "hv", 4, 0.45, 1),
+}
+# rppd: end nets, w, l, bends; the bulk is gnd
+RPPD = {
+    "xrenb": ("vcc", "enb", 0.5, 180, 7),
+    "xrcg": ("enh", "cg", 1, 19, 0),
+    "xrcol1": ("rep1", "repc1", 4, 2.1, 0),
+    "xrbase1": ("rep1", "repb1", 1, 11.4, 0),
+    "xrf1": ("rep1", "vb1", 2, 3.7, 0),
+    "xrv1": ("vcas1", "rep1", 2, 11, 0),
+    "xrofs1": ("rep1", "ofs1", 1, 25, 0),
+    "xrcol2": ("rep2", "repc2", 4, 2.1, 0),
+    "xrbase2": ("rep2", "repb2", 1, 15.3, 0),
+    "xrf2": ("rep2", "vb2", 2, 3.7, 0),
+    "xrv2": ("vcas2", "rep2", 2, 9.63, 0),
+    "xrofs2": ("rep2", "ofs2", 1, 25, 0),
+}
+
+# Row order, left to right; "|" separates the hv and lv groups
+LOWER_ROW = [
+    "xrenb", "xmenb", "xminvn", "xmpull1", "xmpull2", "xrcg", "xmcgh", "xmdcin1", "xmdcref1",
+    "|", "xmcgl", "xmdin1", "xmdref1", "xmtail1", "xmofs1", "xmref", "xmgain",
+    "xmofs2", "xmtail2", "xmdref2", "xmdin2",
+    "|", "xmdcref2", "xmdcin2", "xmcasc",
+    "|", "xrofs1", "xrbase1", "xrcol1", "xrf1", "xrv1", "xrv2", "xrf2", "xrcol2", "xrbase2", "xrofs2",
+]
+UPPER_LEFT = ["xminvp", "xmpoff", "xmdoff1", "xmddio1", "xmpk1", "xmclamp1", "xmclampc1"]
+UPPER_RIGHT = ["xmclampc2", "xmclamp2", "xmpk2", "xmddio2", "xmdoff2"]
+
+# Geometry, um
+PITCH = 7.0               # npn unit pitch along a row
+ROW_SPACE = 9.0           # CE row to CB row
+BUS_W = 1.0               # base buses
+MBUS_W = 0.4              # CE-collector buses; each CE feeds its own CB, so they carry little
+CBUS_W = 2.0              # CB-collector buses
+LEAD_W = 2.0
+STUB_W = 0.3
+AXIS_W = 0.4
+TRACK_W = 0.5
+TRACK_PITCH = 1.0
+SPINE_W = 4.0
+LANE = 3.0                # half width of the free lane through the PMOS row
+
+# npn13G2 terminals, relative to the cell origin
+NPN_BASE = Rect(-0.975, -1.26, 0.975, -1.02)
+NPN_COLLECTOR = Rect(-0.925, 1.01, 0.925, 1.25)
+NPN_EMITTER = Rect(-0.925, -0.785, 0.925, 0.77)
+NPN_BOX = Rect(-3.35, -3.33, 3.35, 3.78)
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_GDS = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
+KIT_LAYERS = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+
+def common_centroid(count):
+    """Side of the unit at each position 1..count right of the axis (+1 for p).
+
+    The n side mirrors the p side, so the sign of one position fixes its mirror image;
+    we take the signs whose weighted sum is smallest, with the most alternation."""
+    best = None
+    for code in range(1 << count):
+        signs = [1 if code >> k & 1 else -1 for k in range(count)]
+        if signs[0] != 1:
+            continue
+        offset = abs(sum(s * (k + 1) for k, s in enumerate(signs)))
+        repeats = sum(1 for k in range(count - 1) if signs[k] == signs[k + 1])
+        if best is None or (offset, repeats) < best[0]:
+            best = ((offset, repeats), signs)
+    return best[1]
+
+
+class Core:
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.npn = canvas.kit_cell(KIT_GDS, "npn13G2")
+        self.wires = []
+
+    def wire(self, name, layer, width, length):
+        self.wires.append((name, layer, width, length))
+
+    # stage parts
+
+    def crossed_buses(self, names, y_right, y_left, width, main, jump, x_half):
+        """Two buses that swap heights at the axis. names[0] stays on the main layer,
+        names[1] crosses over it on the jump layer."""
+        c = self.canvas
+        a_right, b_right = y_right
+        a_left, b_left = y_left
+        half = width / 2
+        gap = width + 0.6
+        c.box(main, -half, a_right - half, x_half, a_right + half)
+        c.box(main, -half, min(a_right, a_left) - half, half, max(a_right, a_left) + half)
+        c.box(main, -x_half, a_left - half, half, a_left + half)
+        c.box(main, gap - half, b_right - half, x_half, b_right + half)
+        c.box(main, -x_half, b_left - half, -gap + half, b_left + half)
+        middle = (b_right + b_left) / 2
+        c.stack(Rect(gap - half, b_right - half, gap + half, b_right + half), main, jump)
+        c.stack(Rect(-gap - half, b_left - half, -gap + half, b_left + half), main, jump)
+        c.box(jump, gap - half, min(b_right, middle) - half, gap + half, max(b_right, middle) + half)
+        c.box(jump, -gap - half, middle - half, gap + half, middle + half)
+        c.box(jump, -gap - half, min(b_left, middle) - half, -gap + half, max(b_left, middle) + half)
+        return {names[0]: (a_right, a_left), names[1]: (b_right, b_left)}, gap
+
+    def strip_via(self, x, y, width, up_to="Metal2", cuts=None):
+        """One row of vias on a 0.24 um npn terminal strip, with thin pads."""
+        c = self.canvas
+        pad = Rect(x - width / 2, y - 0.1, x + width / 2, y + 0.1)
+        count = cuts or int((width - 0.1 + 0.22) / 0.41)
+        span = count * 0.19 + (count - 1) * 0.22
+        x0 = snap(x - span / 2)
+        layers = ["Via1"] + (["Via2"] if up_to == "Metal3" else [])
+        for cut in layers:
+            for k in range(count):
+                c.box(cut, x0 + k * 0.41, y - 0.095, x0 + k * 0.41 + 0.19, y + 0.095)
+        c.rect("Metal2", pad)
+        if up_to == "Metal3":
+            c.rect("Metal3", pad.grown(0, 0.05))
+        return pad
+
+    def terminal_stack(self, x, y, top):
+        # the emitter strap is 0.24 um away, so the lower pads stay thin
+        self.strip_via(x, y, 0.8, up_to="Metal3", cuts=1)
+        self.canvas.stack(Rect(x - 0.3, y - 0.15, x + 0.3, y + 0.15), "Metal3", top)
+
+    def bus_length(self, x_lead, x_unit, rise):
+        if x_lead * x_unit > 0:
+            return abs(x_unit - x_lead)
+        return abs(x_lead) + abs(x_unit) + rise
+
+    # stage
+
+    def stage(self, tag, units, y0):
+        """One cascode stage centred on the axis, bases toward y0 and collectors away."""
+        c = self.canvas
+        slots = []
+        for k, sign in enumerate(common_centroid(units)):
+            side, other = ("p", "n") if sign > 0 else ("n", "p")
+            slots.append(((k + 1) * PITCH, side))
+            slots.append((-(k + 1) * PITCH, other))
+        slots.sort()
+        half_row = units * PITCH + NPN_BOX.x2
+
+        y_base = (y0 + 6.0, y0 + 7.5)
+        y_ce = y0 + 11.6
+        y_m = (y_ce + 4.0, y_ce + 5.3)
+        y_cb = y_ce + ROW_SPACE
+        y_c = (y_cb + 5.0, y_cb + 7.6)
+        y_top = y_cb + 10.6
+        cap_x = half_row + 3.0
+        strap_outer = cap_x + VCAS_CAP_UM + 3.2
+
+        # units, the replica on the axis; pSD fills the 0.3 um between rings
+        for x, _ in slots:
+            c.place(self.npn, x, y_ce)
+            c.place(self.npn, x, y_cb)
+        c.place(self.npn, 0, y_ce)
+        columns = sorted([x for x, _ in slots] + [0.0])
+        for y in (y_ce, y_cb):
+            for left, right in zip(columns, columns[1:]):
+                c.box("pSD", left + NPN_BOX.x2 - 0.05, y + NPN_BOX.y1, right + NPN_BOX.x1 + 0.05, y + NPN_BOX.y2)
+
+        # ground strap: the emitter metal itself, doubled on Metal3 and widened on Metal4
+        c.box("Metal2", -half_row - 2.0, y_ce + NPN_EMITTER.y1, half_row + 2.0, y_ce + NPN_EMITTER.y2)
+        c.box("Metal3", -half_row - 2.0, y_ce - 0.7, half_row + 2.0, y_ce + 0.7)
+        for x in columns:
+            c.cut_array("Metal2", Rect(x - 0.9, y_ce - 0.65, x + 0.9, y_ce + 0.65))
+        for sign in (1, -1):
+            strap = Rect(PITCH / 2 - 0.8, y_ce - 3.0, strap_outer, y_ce + 3.0)
+            c.rect("Metal4", strap if sign > 0 else strap.mirrored())
+            for x, _ in slots:
+                if x * sign > 0:
+                    c.cut_array("Metal3", Rect(x - 2.5, y_ce - 0.6, x + 2.5, y_ce + 0.6))
+            end = Rect(half_row + 0.2, y_ce - 0.6, half_row + 1.9, y_ce + 0.6)
+            c.stack(end if sign > 0 else end.mirrored(), "Metal1", "Metal4")
+            tie = c.pcell("ptap1", {"w": "1u", "l": "5u"})
+            c.place(tie, sign * (half_row + 1.05) - 0.5, y_ce - 2.5)
+
+        # base buses; p takes the lower track on the right, next to its lead
+        bases, base_gap = self.crossed_buses((f"b{tag}p", f"b{tag}n"), y_base, y_base[::-1],
+                                             BUS_W, "Metal3", "Metal4", half_row)
+        for x, side in slots:
+            y_bus = bases[f"b{tag}{side}"][0 if x > 0 else 1]
+            c.box("Metal1", x - 0.9, y_ce + NPN_BASE.y1, x + 0.9, y_ce + NPN_BASE.y2)
+            c.box("Metal2", x - 0.3, y_bus - BUS_W / 2, x + 0.3, y_ce - 1.04)
+            self.strip_via(x, y_ce + NPN_BASE.cy, 0.6)
+            c.stack(Rect(x - 0.3, y_bus - 0.3, x + 0.3, y_bus + 0.3), "Metal2", "Metal3")
+
+        # CE collectors up to the CB emitters, and the buses that join each side
+        middles, _ = self.crossed_buses((f"m{tag}p", f"m{tag}n"), y_m[::-1], y_m,
+                                        MBUS_W, "Metal4", "Metal3", half_row)
+        for x, side in slots:
+            self.strip_via(x, y_ce + NPN_COLLECTOR.cy, 1.6, up_to="Metal3")
+            c.box("Metal3", x - 0.5, y_ce + 0.98, x + 0.5, y_cb)
+            c.box("Metal3", x - 0.9, y_cb - 0.65, x + 0.9, y_cb + 0.65)
+            c.cut_array("Metal2", Rect(x - 0.9, y_cb - 0.65, x + 0.9, y_cb + 0.65))
+            y_bus = middles[f"m{tag}{side}"][0 if x > 0 else 1]
+            c.stack(Rect(x - 0.5, y_bus - MBUS_W / 2, x + 0.5, y_bus + MBUS_W / 2), "Metal3", "Metal4")
+
+        # vcas bar under the CB bases
+        bar = Rect(-half_row - 1.6, y_cb - 3.0, half_row + 1.6, y_cb - 1.04)
+        c.rect("Metal2", bar)
+        for x, _ in slots:
+            c.box("Metal1", x + NPN_BASE.x1, y_cb + NPN_BASE.y1, x + NPN_BASE.x2, y_cb + NPN_BASE.y2)
+            self.strip_via(x, y_cb + NPN_BASE.cy, 1.8)
+
+        # vcas bypass beside each side's CB bases, its bottom plate on the ground strap
+        cap = c.pcell("cmim", {"w": f"{VCAS_CAP_UM}u", "l": f"{VCAS_CAP_UM}u"})
+        feed = Rect(half_row + 0.3, y_cb - 2.84, half_row + 1.94, y_cb - 1.2)
+        plate = Rect(cap_x - 0.6, y_cb - VCAS_CAP_UM / 2 - 0.6, cap_x + VCAS_CAP_UM + 0.6, y_cb + VCAS_CAP_UM / 2 + 0.6)
+        top_strap = Rect(feed.x1, feed.y1, cap_x + 1.5, feed.y2)
+        tab = Rect(plate.x2, plate.y1, strap_outer, plate.y2)
+        for sign in (1, -1):
+            mirror = (lambda r: r) if sign > 0 else (lambda r: r.mirrored())
+            if sign > 0:
+                c.place(cap, cap_x, y_cb - VCAS_CAP_UM / 2)
+            else:
+                c.place(cap, -cap_x, y_cb - VCAS_CAP_UM / 2, mirror=True, rotation=2)
+            c.stack(mirror(feed), "Metal2", "TopMetal1")
+            c.rect("TopMetal1", mirror(top_strap))
+            c.rect("Metal5", mirror(tab))
+            c.cut_array("Metal4", mirror(Rect(tab.x1 + 0.1, max(plate.y1, y_ce - 3.0) + 0.1, tab.x2 - 0.1, y_ce + 2.9)))
+
+        # CB collector buses; p takes the upper track on the right, next to its lead
+        collectors, collector_gap = self.crossed_buses((f"c{tag}p", f"c{tag}n"), y_c[::-1], y_c,
+                                                       CBUS_W, "Metal3", "Metal4", half_row)
+        for x, side in slots:
+            self.strip_via(x, y_cb + NPN_COLLECTOR.cy, 1.6)
+            y_bus = collectors[f"c{tag}{side}"][0 if x > 0 else 1]
+            c.box("Metal2", x - 0.8, y_cb + 1.03, x + 0.8, y_bus + 0.7)
+            c.cut_array("Metal2", Rect(x - 0.8, y_bus - 0.6, x + 0.8, y_bus + 0.6))
+
+        # leads to the coil pins
+        pins = {}
+        for sign, side in ((1, "p"), (-1, "n")):
+            x = sign * PITCH
+            pins[f"b{tag}{side}"] = c.box("Metal3", x - LEAD_W / 2, y0, x + LEAD_W / 2, y_base[0])
+            pins[f"c{tag}{side}"] = c.box("Metal3", x - LEAD_W / 2, y_c[1], x + LEAD_W / 2, y_top)
+
+        # drawn wires, for the wire-inductance bench; n crosses p on the upper metal at the axis
+        for sign, side in ((1, "p"), (-1, "n")):
+            own = [x for x, s in slots if s == side]
+            lead_x = sign * PITCH
+            for kind, width, rise, gap, lead in (("b", BUS_W, y_base[1] - y_base[0], base_gap, y_base[0] - y0),
+                                                 ("c", CBUS_W, y_c[1] - y_c[0], collector_gap, y_top - y_c[1])):
+                net = f"{kind}{tag}{side}"
+                self.wire(f"{net} lead", "Metal3", LEAD_W, lead)
+                for x in own:
+                    across = x * sign < 0
+                    layer = "Metal3" + (f", {2 * gap + rise:.1f} um of it on Metal4" if across and side == "n" else "")
+                    self.wire(f"{net} bus to the unit at x={x:+.0f}", layer, width, self.bus_length(lead_x, x, rise))
+            y_bus = bases[f"b{tag}{side}"][0 if sign > 0 else 1]
+            self.wire(f"b{tag}{side} stub, each unit", "Metal2", 0.6, (y_ce - 1.04) - y_bus)
+            self.wire(f"c{tag}{side} stub, each unit", "Metal2", 1.6, collectors[f"c{tag}{side}"][0 if sign > 0 else 1] - (y_cb + 1.03))
+            self.wire(f"vcas{tag} {side} cap to feed stack", "TopMetal1", feed.height, cap_x + 0.33 - feed.cx)
+            for x in own:
+                self.wire(f"vcas{tag} {side} feed stack to the CB base at x={x:+.0f}", "Metal2", bar.height,
+                          abs(x - sign * feed.cx))
+            self.wire(f"e{tag}{side} emitter to strap, each unit", "Metal2 (the emitter metal is the strap)",
+                      NPN_EMITTER.height, 0.0)
+
+        return dict(pins=pins, strap_outer=strap_outer, half_row=half_row,
+                    y_ce=y_ce, y_cb=y_cb, y_top=y_top)
+
+    # bias devices
+
+    def transistor(self, kind, w, l, ng, x, y, flip=False, dummy=False, gate_ext=0.8):
+        """A MOS PCell with a contacted gate bar above the channel, a source bar below it
+        and a drain bar at mid height; flip turns it upside down."""
+        c = self.canvas
+        cell_name = {"lv_nmos": "nmos", "hv_nmos": "nmosHV", "hv_pmos": "pmosHV"}[kind]
+        cell = c.pcell(cell_name, {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)})
+        sign = -1 if flip else 1
+        c.place(cell, x, y, mirror=flip)
+        h = w / ng
+        pitch = l + 0.38
+        right = ng * pitch + 0.3
+
+        def box(layer, x1, y1, x2, y2):
+            return c.box(layer, x + x1, y + sign * y1, x + x2, y + sign * y2)
+
+        # gate
+        for j in range(ng):
+            px = 0.34 + j * pitch
+            box("GatPoly", px, h + 0.1, px + l, h + 0.75)
+            box("Cont", px + l / 2 - 0.08, h + 0.485, px + l / 2 + 0.08, h + 0.645)
+        last_finger = 0.34 + (ng - 1) * pitch + l
+        box("Metal1", 0.34 - (0 if dummy else gate_ext), h + 0.435, last_finger + (0.3 if dummy else 0), h + 0.695)
+
+        # sources
+        for i in range(0, ng + 1, 2):
+            xs = 0.15 + i * pitch
+            box("Metal1", xs - 0.08, -0.75, xs + 0.08, 0.05)
+        box("Metal1", 0.07, -0.75, right + (0.0 if dummy else 0.8), -0.45)
+
+        # drains; a dummy ties them to its gate and sources
+        drains = [0.15 + i * pitch for i in range(1, ng + 1, 2)]
+        if dummy:
+            for xs in drains:
+                box("Metal1", xs - 0.08, -0.75, xs + 0.08, h + 0.695)
+        else:
+            for xs in drains:
+                box("Metal1", xs - 0.145, h / 2 - 0.145, xs + 0.145, h / 2 + 0.145)
+                box("Via1", xs - 0.095, h / 2 - 0.095, xs + 0.095, h / 2 + 0.095)
+            box("Metal2", drains[0] - 0.145, h / 2 - 0.15, drains[-1] + 0.145, h / 2 + 0.15)
+
+        if kind.startswith("hv"):
+            box("ThickGateOx", -1.0, -1.1, right + 1.1, h + 1.1)
+        return {
+            "g": (x - 0.3, y + sign * (h + 0.565), "Metal1"),
+            "s": (x + right + 0.5, y + sign * -0.6, "Metal1"),
+            "d": (x + drains[len(drains) // 2], y + sign * h / 2, "Metal2"),
+            "gate_y": y + sign * (h + 0.565),
+            "right": x + right,
+            "top": y + sign * (h + 0.75),
+        }
+
+    def resistor(self, w, l, bends, x, y):
+        """An rppd with its body upward from y and both pins reachable from above."""
+        c = self.canvas
+        # The PCell takes the length of one stripe, and each bend adds 2 w + 0.18 um to the
+        # extracted length, so the stripes are shortened to keep the total at l.
+        stripe = (l - bends * (2 * w + 0.18)) / (bends + 1)
+        cell = c.pcell("rppd", {"w": f"{w}u", "l": f"{snap(stripe)}u", "b": str(bends)})
+        c.place(cell, x, y)
+        ends = sorted((b.moved(x, y) for b in c.shapes_of(cell, "Metal1")), key=lambda b: (b.y1, b.x1))
+        if bends % 2:
+            pins = [(b.cx, b.cy, "Metal1") for b in ends]
+            top = y + stripe + 1.0
+        else:
+            low, high = ends
+            c.box("Metal1", x - 0.75, low.y1, low.x1 + 0.1, low.y2)
+            pins = [(x - 0.45, low.cy, "Metal1"), (high.cx, high.cy, "Metal1")]
+            top = high.y2
+        return {"pins": pins, "top": top}
+
+    def lower_row(self, y):
+        """NMOS and resistors, gates and top ends toward the channel above."""
+        items = []
+        x = 0.0
+        for name in LOWER_ROW:
+            if name == "|":
+                x += 1.4
+                continue
+            items.append((name, x))
+            if name in NMOS:
+                *_, w, l, ng = NMOS[name]
+                x += ng * (l + 0.38) + 0.3 + 2.0
+            else:
+                *_, w, l, bends = RPPD[name]
+                x += (bends + 1) * w + bends * 0.18 + 2.0
+        offset = -(x - 2.0) / 2
+        pins, grounds, top = [], [], y
+        for name, x in items:
+            x += offset
+            if name in NMOS:
+                d, g, s, flavour, w, l, ng = NMOS[name]
+                found = self.transistor(f"{flavour}_nmos", w, l, ng, x, y)
+                pins += [(d, *found["d"]), (g, *found["g"])]
+                if s == "gnd":
+                    grounds.append((x + 0.07, found["right"] + 0.8))
+                else:
+                    pins.append((s, *found["s"]))
+            else:
+                a, b, w, l, bends = RPPD[name]
+                found = self.resistor(w, l, bends, x, y)
+                pins += [(net, *pin) for net, pin in zip((a, b), found["pins"])]
+            top = max(top, found["top"])
+        return pins, grounds, top, (offset - 1.5, -offset + 1.5)
+
+    def mirror_order(self):
+        counts = {name: fingers for name, (_, _, fingers) in MIRROR.items()}
+        placed = dict.fromkeys(counts, 0)
+        order = []
+        for _ in range(sum(counts.values())):
+            name = min(counts, key=lambda n: ((placed[n] + 0.5) / counts[n], -counts[n]))
+            placed[name] += 1
+            order.append(name)
+        return order
+
+    def upper_row(self, y):
+        """PMOS hung from the vcc rail: the interdigitated mirror, split by the lane on
+        the axis, with the other PMOS at both ends."""
+        c = self.canvas
+        order = self.mirror_order()
+        half = len(order) // 2
+        unit_pitch = MIRROR_L + 0.38 + 0.3 + 0.32
+        unit_w = MIRROR["xmpdio"][1] / MIRROR["xmpdio"][2]
+        left = ["dummy"] * MIRROR_DUMMIES + order[:half]
+        right = order[half:] + ["dummy"] * MIRROR_DUMMIES
+        units = [(name, -LANE - (k + 1) * unit_pitch + 0.32) for k, name in enumerate(reversed(left))]
+        units += [(name, LANE + k * unit_pitch) for k, name in enumerate(right)]
+        units.sort(key=lambda item: item[1])
+        pins, gates = [], []
+        for name, x in units:
+            found = self.transistor("hv_pmos", unit_w, MIRROR_L, 1, x, y, flip=True,
+                                    dummy=name == "dummy", gate_ext=0)
+            if name != "dummy":
+                pins.append((MIRROR[name][0], *found["d"]))
+                gates.append((x, found["gate_y"]))
+        (first, gate_y), (last, _) = gates[0], gates[-1]
+        c.box("Metal1", first + 0.34, gate_y - 0.13, last + 0.34 + MIRROR_L, gate_y + 0.13)
+        pins.append(("pgate", first + 0.34 + unit_pitch - 0.05, gate_y, "Metal1"))
+
+        x = units[0][1] - 2.0
+        for name in reversed(UPPER_LEFT):
+            d, g, w, l, ng = PMOS[name]
+            x -= ng * (l + 0.38) + 0.3 + 1.7
+            found = self.transistor("hv_pmos", w, l, ng, x, y, flip=True)
+            pins += [(d, *found["d"]), (g, *found["g"])]
+        row_left = x - 1.0
+        x = units[-1][1] + unit_pitch + 2.0
+        for name in UPPER_RIGHT:
+            d, g, w, l, ng = PMOS[name]
+            found = self.transistor("hv_pmos", w, l, ng, x, y, flip=True)
+            pins += [(d, *found["d"]), (g, *found["g"])]
+            x = found["right"] + 1.7
+        return pins, (row_left, x)
+
+    def stubs(self, pins, layer, tracks):
+        """A straight wire from each pin to its net's track, with the vias at both ends."""
+        c = self.canvas
+        drawn = []
+        for net, x, y, pin_layer in pins:
+            y_track = tracks[net]
+            c.via_at(x, y, pin_layer, layer)
+            c.vwire(layer, x, y, y_track, STUB_W)
+            c.via_at(x, y_track, layer, "Metal4")
+            drawn.append((x, min(y, y_track), max(y, y_track), net))
+        drawn.sort()
+        for (x1, low1, high1, net1), (x2, low2, high2, net2) in zip(drawn, drawn[1:]):
+            if net1 != net2 and x2 - x1 < 0.61 and low2 < high1 + 0.3 and low1 < high2 + 0.3:
+                raise RuntimeError(f"stubs of {net1} and {net2} collide at x = {x1:.2f}")
+
+    # core
+
+    def draw(self):
+        c = self.canvas
+
+        # stage 1 at the bottom, its bases toward the input coil
+        one = self.stage("1", STAGE1_UNITS, 0.0)
+
+        # lower bias row above its ground rail
+        y_low = one["y_top"] + 4.3
+        low_pins, grounds, low_top, (low_left, low_right) = self.lower_row(y_low)
+
+        # channel: one Metal4 track a net; the nets that run along the axis to stage 1
+        # take the lowest tracks and those to stage 2 the highest, so their wires never meet
+        first = ["vcas1", "repb1", "repc1"]
+        last = ["vcas2", "repb2", "repc2"]
+        used = {p[0] for p in low_pins} | {v[0] for v in MIRROR.values()} | {"pgate", "vcc"}
+        used |= {v[0] for v in PMOS.values()} | {v[1] for v in PMOS.values()}
+        nets = first + sorted(used - set(first) - set(last) - {"gnd"}) + last
+        y_track0 = low_top + 1.5
+        tracks = {net: y_track0 + k * TRACK_PITCH for k, net in enumerate(nets)}
+
+        # upper bias row below the vcc rail
+        tallest = max([MIRROR["xmpdio"][1] / MIRROR["xmpdio"][2]] + [v[2] / v[4] for v in PMOS.values()])
+        y_up = max(tracks.values()) + 1.5 + tallest + 0.75
+        up_pins, (up_left, up_right) = self.upper_row(y_up)
+        up_pins.append(("vcc", up_left - 0.8, y_up + 1.9, "Metal1"))
+
+        # stage 2 at the top, its collectors toward the output coil
+        two = self.stage("2", STAGE2_UNITS, y_up + 5.4)
+
+        # ground spines at both sides
+        reach = max(-low_left, low_right, -up_left + 1.5, up_right + 1.5, one["strap_outer"], two["strap_outer"])
+        spine = reach + 1.5 + SPINE_W / 2
+        edge = spine + SPINE_W / 2 + 2.5
+        for sign in (1, -1):
+            band = Rect(sign * (spine - SPINE_W / 2), 0, sign * (spine + SPINE_W / 2), 1)
+            c.box("Metal5", band.x1, one["y_ce"] - 3.0, band.x2, two["y_ce"] + 3.0)
+            for stage in (one, two):
+                y = stage["y_ce"]
+                c.box("Metal4", sign * stage["strap_outer"], y - 3.0, sign * (spine + SPINE_W / 2), y + 3.0)
+                c.cut_array("Metal4", Rect(band.x1, y - 2.9, band.x2, y + 2.9))
+
+        # ground rail with its substrate tie
+        rail = Rect(-spine - SPINE_W / 2, y_low - 2.8, spine + SPINE_W / 2, y_low - 1.6)
+        for layer in ("Metal1", "Metal2", "Metal3"):
+            c.rect(layer, rail)
+        for x in range(int(-spine) + 2, int(spine) - 1, 4):
+            c.cut_array("Metal1", Rect(x - 1.5, rail.y1 + 0.05, x + 1.5, rail.y2 - 0.05))
+            c.cut_array("Metal2", Rect(x - 1.5, rail.y1 + 0.05, x + 1.5, rail.y2 - 0.05))
+        tie = c.pcell("ptap1", {"w": "1u", "l": f"{snap(low_right - low_left)}u"})
+        c.place(tie, low_right, y_low - 2.7, rotation=1)
+        for sign in (1, -1):
+            c.stack(Rect(sign * (spine - SPINE_W / 2), rail.y1, sign * (spine + SPINE_W / 2), rail.y2), "Metal3", "Metal5")
+        for x1, x2 in grounds:
+            c.box("Metal1", x1, rail.y2 - 0.1, x2, y_low - 0.45)
+
+        # vcc rail with the well tie
+        c.box("Metal1", -edge, y_up + 0.45, up_right + 1.0, y_up + 3.0)
+        for layer in ("Metal2", "Metal3"):
+            c.box(layer, -edge, y_up + 1.3, up_right + 1.0, y_up + 3.0)
+        for x in range(int(up_left) + 1, int(up_right) - 1, 4):
+            c.cut_array("Metal1", Rect(x - 1.5, y_up + 1.35, x + 1.5, y_up + 2.95))
+            c.cut_array("Metal2", Rect(x - 1.5, y_up + 1.35, x + 1.5, y_up + 2.95))
+        well_tie = c.pcell("ntap1", {"w": "1u", "l": f"{snap(up_right - up_left)}u"})
+        c.place(well_tie, up_right, y_up + 1.9, rotation=1)
+        c.box("NWell", up_left - 0.6, y_up - tallest - 1.8, up_right + 0.6, y_up + 3.4)
+        c.box("ThickGateOx", up_left - 0.6, y_up - tallest - 1.8, up_right + 0.6, y_up + 1.2)
+
+        # stubs into the channel
+        self.stubs(low_pins, "Metal3", tracks)
+        self.stubs(up_pins, "Metal5", tracks)
+
+        # wires along the axis: replicas and vcas of both stages, vb1 and vb2 to their pins
+        axis = []
+        for stage, tag in ((one, "1"), (two, "2")):
+            self.terminal_stack(-0.75, stage["y_ce"] + NPN_BASE.cy, "Metal5")
+            self.terminal_stack(0.75, stage["y_ce"] + NPN_COLLECTOR.cy, "Metal5")
+            c.via_at(0, stage["y_cb"] - 2.0, "Metal2", "Metal5")
+            axis += [(f"repb{tag}", -0.75, stage["y_ce"] + NPN_BASE.cy),
+                     (f"repc{tag}", 0.75, stage["y_ce"] + NPN_COLLECTOR.cy),
+                     (f"vcas{tag}", 0.0, stage["y_cb"] - 2.0)]
+        axis += [("vb1", 1.6, 0.0), ("vb2", -1.6, one["y_top"])]
+        for net, x, y in axis:
+            c.vwire("Metal5", x, y, tracks[net], AXIS_W)
+            c.via_at(x, tracks[net], "Metal4", "Metal5")
+
+        # tracks, iref and en out to the bias edge
+        spans = {}
+        for net, x, *_ in low_pins + up_pins + axis:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        for net in ("iref", "en"):
+            spans[net] = (-edge + 0.3, spans[net][1])
+        for net, (low, high) in spans.items():
+            c.box("Metal4", low - 0.3, tracks[net] - TRACK_W / 2, high + 0.3, tracks[net] + TRACK_W / 2)
+
+        # pins: signals at the coil edges, taps where the centre taps land, the rest at the bias edge
+        for stage in (one, two):
+            for net, rect in stage["pins"].items():
+                if net.startswith("b"):
+                    c.label("Metal3", net, Rect(rect.x1, rect.y1, rect.x2, rect.y1 + 2))
+                else:
+                    c.label("Metal3", net, Rect(rect.x1, rect.y2 - 2, rect.x2, rect.y2))
+        c.label("Metal5", "vb1", Rect(1.6 - AXIS_W / 2, 0.0, 1.6 + AXIS_W / 2, 2.0))
+        c.label("Metal5", "vb2", Rect(-1.6 - AXIS_W / 2, one["y_top"], -1.6 + AXIS_W / 2, one["y_top"] + 2.0))
+        c.label("Metal3", "vcc", Rect(-1.0, y_up + 1.3, 1.0, y_up + 3.0))
+        c.label("Metal3", "vcc", Rect(-edge, y_up + 1.3, -edge + 1.5, y_up + 3.0))
+        for net in ("iref", "en"):
+            c.label("Metal4", net, Rect(-edge, tracks[net] - TRACK_W / 2, -edge + 1.5, tracks[net] + TRACK_W / 2))
+        y_mid = (y_low + y_up) / 2
+        c.label("Metal5", "gnd", Rect(-spine - SPINE_W / 2, y_mid - 1.0, -spine + SPINE_W / 2, y_mid + 1.0))
+
+        for net, x, y in axis:
+            self.wire(f"{net} axis wire", "Metal5", AXIS_W, abs(tracks[net] - y))
+        return Rect(-edge, 0.0, edge, two["y_top"])
+
+
+def build(output):
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("dband_core")
+    core = Core(Canvas(layout, top))
+    outline = core.draw()
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+    layout.write(output)
+    print(f"dband_core {outline.width:.1f} x {outline.height:.1f} um, {outline.width * outline.height:.0f} um2")
+    for name, layer, width, length in core.wires:
+        print(f"wire {name}: {layer}, {width:.2f} um wide, {length:.2f} um")
+
+
+def picture(gds, png):
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(KIT_LAYERS)
+    view.max_hier()
+    # text layers only clutter a picture of this size
+    for layer in view.each_layer():
+        if layer.source_layer in (63, 51, 52) or layer.source_datatype in (2, 25):
+            layer.visible = False
+    view.zoom_fit()
+    view.save_image(png, 1100, 900)
+
+    # note the generator in a tEXt chunk right after the header
+    data = open(png, "rb").read()
+    text = b"Comment\0Generated by make layout-png from layout/dband_core.py"
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+    with open(png, "wb") as file:
+        file.write(data[:33] + chunk + data[33:])
+
+
+if __name__ == "__main__":
+    if "png" in globals():
+        picture(globals().get("gds", "build/gds/dband_core.gds"), png)
+    else:
+        build(globals().get("output", "build/gds/dband_core.gds"))
