@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/dband_amp.toml
 CORNER ?= tt
 
-.PHONY: all setup build sim test signoff pending check budget coils crossings dr1 dr2 dr3 dr4 dr5 dr6 dr7 clean
+.PHONY: all setup build sim test signoff pending check budget coils crossings oplog dr1 dr2 dr3 dr4 dr5 dr6 dr7 clean
 
 all: sim
 
@@ -70,6 +70,17 @@ crossings:
 	    grep -E "^$$bench |^row" build/crossings/run.log | tee -a build/crossings/results.txt; \
 	  done; \
 	done
+
+# Every operating point of the last signoff run converged: a NaN from the HBT temperature limiter
+# must be followed by completed gmin stepping, and no run may fall back to a transient one.
+oplog:
+	@logs=$$(find build/signoff -name run.log); test -n "$$logs" || { echo "oplog: no run logs under build/signoff"; exit 1; }; \
+	bad=0; for log in $$logs; do \
+	  if grep -qiE "transient op|gmin stepping failed|source stepping failed|timestep too small" $$log; then echo "$$log: operating point did not converge"; bad=1; fi; \
+	  if grep -q "received NaN" $$log && ! grep -q "Dynamic gmin stepping completed" $$log; then echo "$$log: NaN with no completed gmin stepping"; bad=1; fi; \
+	done; \
+	echo "oplog: $$(echo $$logs | wc -w) run logs, $$(grep -l 'received NaN' $$logs | wc -l) with the limiter's NaN, each followed by completed gmin stepping"; \
+	exit $$bad
 
 # gain budget from a sweep of one unit at every corner
 BUDGET_RUNS = build/signoff/unit_ft.sim

@@ -1,4 +1,5 @@
 # Layout of the D-band core: both cascode stages and the bias generator
+import math
 import os
 import struct
 import sys
@@ -94,12 +95,20 @@ UPPER_RIGHT = ["xmclampc2", "xmclamp2", "xmpk2", "xmddio2", "xmdoff2"]
 
 # Geometry, um
 PITCH = 7.0               # npn unit pitch along a row
-ROW_SPACE = 9.0           # CE row to CB row
-BUS_W = 1.0               # base buses
+BUS_W = 0.3               # base buses and leads; 60 uA of base current
 MBUS_W = 0.4              # CE-collector buses; each CE feeds its own CB, so they carry little
-CBUS_W = 2.0              # CB-collector buses
-LEAD_W = 2.0
+RISER_W = 0.8             # CE collector to CB emitter, and CB collector stubs; 1.4 mA each
+CBUS_MIN_W = 0.8
+CURRENT_DENSITY = 1.8     # mA/um, under the 2 mA/um of Metal2 to Metal5
 STUB_W = 0.3
+LEAD_MIN = 0.5            # core edge to the outer track
+BASE_SPACE = 3.0          # base track to base track
+BASE_CLEAR = 0.5          # inner base track to the base strips
+M_SPACE = 3.0
+M_CLEAR = 0.5
+VCAS_CLEAR = 0.8          # upper CE-collector track to the vcas line
+COLLECTOR_SPACE = 3.0
+COLLECTOR_CLEAR = 0.6
 AXIS_W = 0.4
 TRACK_W = 0.5
 TRACK_PITCH = 1.0
@@ -145,26 +154,45 @@ class Core:
 
     # stage parts
 
-    def crossed_buses(self, names, y_right, y_left, width, main, jump, x_half):
-        """Two buses that swap heights at the axis. names[0] stays on the main layer,
-        names[1] crosses over it on the jump layer."""
+    def crossing(self, names, y_right, width, main, jump):
+        """The middle of two buses that swap tracks at the axis. names[0] stays on the main
+        layer and turns at x = 0, names[1] turns at x = +-gap and crosses on the jump layer."""
         c = self.canvas
-        a_right, b_right = y_right
-        a_left, b_left = y_left
+        (a_right, b_right), (a_left, b_left) = y_right, y_right[::-1]
         half = width / 2
-        gap = width + 0.6
-        c.box(main, -half, a_right - half, x_half, a_right + half)
+        gap = width + 0.25
         c.box(main, -half, min(a_right, a_left) - half, half, max(a_right, a_left) + half)
-        c.box(main, -x_half, a_left - half, half, a_left + half)
-        c.box(main, gap - half, b_right - half, x_half, b_right + half)
-        c.box(main, -x_half, b_left - half, -gap + half, b_left + half)
         middle = (b_right + b_left) / 2
-        c.stack(Rect(gap - half, b_right - half, gap + half, b_right + half), main, jump)
-        c.stack(Rect(-gap - half, b_left - half, -gap + half, b_left + half), main, jump)
-        c.box(jump, gap - half, min(b_right, middle) - half, gap + half, max(b_right, middle) + half)
+        for sign, y in ((1, b_right), (-1, b_left)):
+            c.stack(Rect(sign * gap - half, y - half, sign * gap + half, y + half), main, jump)
+            c.box(jump, sign * gap - half, min(y, middle) - half, sign * gap + half, max(y, middle) + half)
         c.box(jump, -gap - half, middle - half, gap + half, middle + half)
-        c.box(jump, -gap - half, min(b_left, middle) - half, -gap + half, max(b_left, middle) + half)
-        return {names[0]: (a_right, a_left), names[1]: (b_right, b_left)}, gap
+        tracks = {names[0]: (a_right, a_left), names[1]: (b_right, b_left)}
+        starts = {names[0]: 0.0, names[1]: gap}
+        return tracks, starts, gap
+
+    def bus(self, layer, y, start, lead, own, across, width_of, cap_end=0.0):
+        """One side of a bus from its start at the crossing out to its last unit. Each piece
+        is as wide as the units beyond it need; with the lead on this side, the piece inside
+        it carries the units across the axis instead."""
+        c = self.canvas
+        sign = 1 if own[0] > 0 else -1
+        points = [sign * start] + sorted(own, key=abs)
+        pieces = []
+        for k, (x1, x2) in enumerate(zip(points, points[1:])):
+            count = len(own) - k
+            if lead is not None and abs(x2) <= abs(lead):
+                count = across
+            pieces.append((x1, x2, count))
+        drawn = []
+        for k, (x1, x2, count) in enumerate(pieces):
+            width = width_of(count)
+            # the outer end covers the last via with room for the endcap rule
+            end = max(width / 2, cap_end) if k == len(pieces) - 1 else width / 2
+            c.box(layer, min(x1, x2) - (end if sign < 0 else width / 2), y - width / 2,
+                  max(x1, x2) + (end if sign > 0 else width / 2), y + width / 2)
+            drawn.append((abs(x2 - x1), width))
+        return drawn
 
     def strip_via(self, x, y, width, up_to="Metal2", cuts=None):
         """One row of vias on a 0.24 um npn terminal strip, with thin pads."""
@@ -187,11 +215,6 @@ class Core:
         self.strip_via(x, y, 0.8, up_to="Metal3", cuts=1)
         self.canvas.stack(Rect(x - 0.3, y - 0.15, x + 0.3, y + 0.15), "Metal3", top)
 
-    def bus_length(self, x_lead, x_unit, rise):
-        if x_lead * x_unit > 0:
-            return abs(x_unit - x_lead)
-        return abs(x_lead) + abs(x_unit) + rise
-
     # stage
 
     def stage(self, tag, units, y0):
@@ -204,13 +227,23 @@ class Core:
             slots.append((-(k + 1) * PITCH, other))
         slots.sort()
         half_row = units * PITCH + NPN_BOX.x2
+        unit_ma = {"1": 4.2, "2": 5.6}[tag] / units
 
-        y_base = (y0 + 6.0, y0 + 7.5)
-        y_ce = y0 + 11.6
-        y_m = (y_ce + 4.0, y_ce + 5.3)
-        y_cb = y_ce + ROW_SPACE
-        y_c = (y_cb + 5.0, y_cb + 7.6)
-        y_top = y_cb + 10.6
+        def collector_width(count):
+            # Metal2 to Metal5 carry 2 mA/um
+            return max(CBUS_MIN_W, snap(math.ceil(count * unit_ma / CURRENT_DENSITY / 0.05) * 0.05))
+
+        # tracks: p takes the outer track on the right, next to its lead
+        y_base = (y0 + LEAD_MIN + BUS_W / 2, y0 + LEAD_MIN + BUS_W / 2 + BASE_SPACE)
+        y_ce = y_base[1] + BUS_W / 2 + BASE_CLEAR - NPN_BASE.y1 + 0.02
+        y_m = (y_ce + NPN_COLLECTOR.y2 + M_CLEAR + MBUS_W / 2,
+               y_ce + NPN_COLLECTOR.y2 + M_CLEAR + MBUS_W / 2 + M_SPACE)
+        y_cb = max(y_ce + NPN_BOX.height + 0.3, y_m[1] + MBUS_W / 2 + VCAS_CLEAR - NPN_BASE.y1)
+        c_wide = collector_width(units)
+        y_c = (y_cb + NPN_COLLECTOR.y2 + COLLECTOR_CLEAR + c_wide / 2,
+               y_cb + NPN_COLLECTOR.y2 + COLLECTOR_CLEAR + c_wide / 2 + COLLECTOR_SPACE)
+        lead_w = collector_width(units)
+        y_top = y_c[1] + lead_w / 2 + LEAD_MIN
         cap_x = half_row + 3.0
         strap_outer = cap_x + VCAS_CAP_UM + 3.2
 
@@ -223,54 +256,65 @@ class Core:
         for y in (y_ce, y_cb):
             for left, right in zip(columns, columns[1:]):
                 c.box("pSD", left + NPN_BOX.x2 - 0.05, y + NPN_BOX.y1, right + NPN_BOX.x1 + 0.05, y + NPN_BOX.y2)
+        if y_cb + NPN_BOX.y1 - (y_ce + NPN_BOX.y2) < 0.31:
+            c.box("pSD", -half_row, y_ce + NPN_BOX.y2 - 0.05, half_row, y_cb + NPN_BOX.y1 + 0.05)
 
-        # ground strap: the emitter metal itself, doubled on Metal3 and widened on Metal4
+        # ground: the emitter metal, a stack on each emitter and TopMetal1 over the row,
+        # down to Metal4 at the row ends and out under the caps to the spines
         c.box("Metal2", -half_row - 2.0, y_ce + NPN_EMITTER.y1, half_row + 2.0, y_ce + NPN_EMITTER.y2)
-        c.box("Metal3", -half_row - 2.0, y_ce - 0.7, half_row + 2.0, y_ce + 0.7)
-        for x in columns:
-            c.cut_array("Metal2", Rect(x - 0.9, y_ce - 0.65, x + 0.9, y_ce + 0.65))
+        c.stack(Rect(-0.9, y_ce - 0.7, 0.9, y_ce + 0.7), "Metal2", "Metal3")
+        for x, _ in slots:
+            c.stack(Rect(x - 0.9, y_ce - 0.7, x + 0.9, y_ce + 0.7), "Metal2", "Metal4")
+            c.stack(Rect(x - 1.5, y_ce - 0.85, x + 1.5, y_ce + 0.85), "Metal4", "TopMetal1")
+        c.box("TopMetal1", -half_row - 1.3, y_ce - 0.9, half_row + 1.3, y_ce + 0.9)
         for sign in (1, -1):
-            strap = Rect(PITCH / 2 - 0.8, y_ce - 3.0, strap_outer, y_ce + 3.0)
+            end = Rect(half_row - 1.0, y_ce - 2.6, half_row + 1.3, y_ce + 0.9)
+            c.stack(end if sign > 0 else end.mirrored(), "Metal4", "TopMetal1")
+            strap = Rect(half_row - 1.0, y_ce - 3.0, strap_outer, y_ce + 3.0)
             c.rect("Metal4", strap if sign > 0 else strap.mirrored())
-            for x, _ in slots:
-                if x * sign > 0:
-                    c.cut_array("Metal3", Rect(x - 2.5, y_ce - 0.6, x + 2.5, y_ce + 0.6))
             end = Rect(half_row + 0.2, y_ce - 0.6, half_row + 1.9, y_ce + 0.6)
             c.stack(end if sign > 0 else end.mirrored(), "Metal1", "Metal4")
             tie = c.pcell("ptap1", {"w": "1u", "l": "5u"})
             c.place(tie, sign * (half_row + 1.05) - 0.5, y_ce - 2.5)
 
-        # base buses; p takes the lower track on the right, next to its lead
-        bases, base_gap = self.crossed_buses((f"b{tag}p", f"b{tag}n"), y_base, y_base[::-1],
-                                             BUS_W, "Metal3", "Metal4", half_row)
+        # base buses, a thin Metal2 stub down from each base
+        sides = {"p": [x for x, s in slots if s == "p"], "n": [x for x, s in slots if s == "n"]}
+        leads = {"p": PITCH, "n": -PITCH}
+        bases, base_starts, base_gap = self.crossing((f"b{tag}p", f"b{tag}n"), y_base, BUS_W, "Metal3", "Metal2")
+        drawn = {}
+        for side in "pn":
+            net = f"b{tag}{side}"
+            for half in (1, -1):
+                own = [x for x in sides[side] if x * half > 0]
+                lead = leads[side] if leads[side] * half > 0 else None
+                y_bus = bases[net][0 if half > 0 else 1]
+                drawn[(net, half)] = self.bus("Metal3", y_bus, base_starts[net], lead, own, 0, lambda count: BUS_W, 0.2)
         for x, side in slots:
             y_bus = bases[f"b{tag}{side}"][0 if x > 0 else 1]
-            c.box("Metal1", x - 0.9, y_ce + NPN_BASE.y1, x + 0.9, y_ce + NPN_BASE.y2)
-            c.box("Metal2", x - 0.3, y_bus - BUS_W / 2, x + 0.3, y_ce - 1.04)
             self.strip_via(x, y_ce + NPN_BASE.cy, 0.6)
-            c.stack(Rect(x - 0.3, y_bus - 0.3, x + 0.3, y_bus + 0.3), "Metal2", "Metal3")
+            c.box("Metal2", x - STUB_W / 2, y_bus - BUS_W / 2, x + STUB_W / 2, y_ce + NPN_BASE.y2 - 0.02)
+            c.cut_array("Metal2", Rect(x - STUB_W / 2, y_bus - BUS_W / 2, x + STUB_W / 2, y_bus + BUS_W / 2))
 
-        # CE collectors up to the CB emitters, and the buses that join each side
-        middles, _ = self.crossed_buses((f"m{tag}p", f"m{tag}n"), y_m[::-1], y_m,
-                                        MBUS_W, "Metal4", "Metal3", half_row)
+        # CE collectors straight up into the CB emitters, joined on each side by a thin bus
+        middles, middle_starts, _ = self.crossing((f"m{tag}p", f"m{tag}n"), y_m[::-1], MBUS_W, "Metal3", "Metal2")
+        for side in "pn":
+            net = f"m{tag}{side}"
+            for half in (1, -1):
+                own = [x for x in sides[side] if x * half > 0]
+                y_bus = middles[net][0 if half > 0 else 1]
+                drawn[(net, half)] = self.bus("Metal3", y_bus, middle_starts[net], None, own, 0, lambda count: MBUS_W, RISER_W / 2)
         for x, side in slots:
-            self.strip_via(x, y_ce + NPN_COLLECTOR.cy, 1.6, up_to="Metal3")
-            c.box("Metal3", x - 0.5, y_ce + 0.98, x + 0.5, y_cb)
-            c.box("Metal3", x - 0.9, y_cb - 0.65, x + 0.9, y_cb + 0.65)
-            c.cut_array("Metal2", Rect(x - 0.9, y_cb - 0.65, x + 0.9, y_cb + 0.65))
+            self.strip_via(x, y_ce + NPN_COLLECTOR.cy, 1.6)
+            c.box("Metal2", x - RISER_W / 2, y_ce + NPN_COLLECTOR.cy - 0.1, x + RISER_W / 2, y_cb)
             y_bus = middles[f"m{tag}{side}"][0 if x > 0 else 1]
-            c.stack(Rect(x - 0.5, y_bus - MBUS_W / 2, x + 0.5, y_bus + MBUS_W / 2), "Metal3", "Metal4")
+            c.cut_array("Metal2", Rect(x - RISER_W / 2, y_bus - MBUS_W / 2, x + RISER_W / 2, y_bus + MBUS_W / 2))
 
-        # vcas bar under the CB bases
-        bar = Rect(-half_row - 1.6, y_cb - 3.0, half_row + 1.6, y_cb - 1.04)
-        c.rect("Metal2", bar)
-        for x, _ in slots:
-            c.box("Metal1", x + NPN_BASE.x1, y_cb + NPN_BASE.y1, x + NPN_BASE.x2, y_cb + NPN_BASE.y2)
-            self.strip_via(x, y_cb + NPN_BASE.cy, 1.8)
+        # vcas along the CB base strips, out to each side's bypass
+        c.box("Metal1", -half_row - 1.94, y_cb + NPN_BASE.y1, half_row + 1.94, y_cb + NPN_BASE.y2)
 
         # vcas bypass beside each side's CB bases, its bottom plate on the ground strap
         cap = c.pcell("cmim", {"w": f"{VCAS_CAP_UM}u", "l": f"{VCAS_CAP_UM}u"})
-        feed = Rect(half_row + 0.3, y_cb - 2.84, half_row + 1.94, y_cb - 1.2)
+        feed = Rect(half_row + 0.3, y_cb + NPN_BASE.y2 - 1.64, half_row + 1.94, y_cb + NPN_BASE.y2)
         plate = Rect(cap_x - 0.6, y_cb - VCAS_CAP_UM / 2 - 0.6, cap_x + VCAS_CAP_UM + 0.6, y_cb + VCAS_CAP_UM / 2 + 0.6)
         top_strap = Rect(feed.x1, feed.y1, cap_x + 1.5, feed.y2)
         tab = Rect(plate.x2, plate.y1, strap_outer, plate.y2)
@@ -280,51 +324,84 @@ class Core:
                 c.place(cap, cap_x, y_cb - VCAS_CAP_UM / 2)
             else:
                 c.place(cap, -cap_x, y_cb - VCAS_CAP_UM / 2, mirror=True, rotation=2)
-            c.stack(mirror(feed), "Metal2", "TopMetal1")
+            c.stack(mirror(feed), "Metal1", "TopMetal1")
             c.rect("TopMetal1", mirror(top_strap))
             c.rect("Metal5", mirror(tab))
             c.cut_array("Metal4", mirror(Rect(tab.x1 + 0.1, max(plate.y1, y_ce - 3.0) + 0.1, tab.x2 - 0.1, y_ce + 2.9)))
 
-        # CB collector buses; p takes the upper track on the right, next to its lead
-        collectors, collector_gap = self.crossed_buses((f"c{tag}p", f"c{tag}n"), y_c[::-1], y_c,
-                                                       CBUS_W, "Metal3", "Metal4", half_row)
+        # CB collector buses, tapered to the current they carry
+        # Stage 1 has the bias wires on Metal5 over its crossing, so its jump goes under the
+        # bus rather than over it; on Metal4 they would load the n side alone.
+        jump = "Metal2" if tag == "1" else "Metal4"
+        collectors, collector_starts, collector_gap = self.crossing(
+            (f"c{tag}p", f"c{tag}n"), y_c[::-1], collector_width(len([x for x in sides["p"] if x < 0])), "Metal3", jump)
+        for side in "pn":
+            net = f"c{tag}{side}"
+            for half in (1, -1):
+                own = [x for x in sides[side] if x * half > 0]
+                lead = leads[side] if leads[side] * half > 0 else None
+                y_bus = collectors[net][0 if half > 0 else 1]
+                across = len([x for x in sides[side] if x * half < 0])
+                drawn[(net, half)] = self.bus("Metal3", y_bus, collector_starts[net], lead, own, across,
+                                              collector_width, RISER_W / 2)
         for x, side in slots:
             self.strip_via(x, y_cb + NPN_COLLECTOR.cy, 1.6)
             y_bus = collectors[f"c{tag}{side}"][0 if x > 0 else 1]
-            c.box("Metal2", x - 0.8, y_cb + 1.03, x + 0.8, y_bus + 0.7)
-            c.cut_array("Metal2", Rect(x - 0.8, y_bus - 0.6, x + 0.8, y_bus + 0.6))
+            width = collector_width(1)
+            c.box("Metal2", x - RISER_W / 2, y_cb + NPN_COLLECTOR.cy - 0.1, x + RISER_W / 2, y_bus + width / 2)
+            c.cut_array("Metal2", Rect(x - RISER_W / 2, y_bus - width / 2, x + RISER_W / 2, y_bus + width / 2))
 
         # leads to the coil pins
         pins = {}
         for sign, side in ((1, "p"), (-1, "n")):
             x = sign * PITCH
-            pins[f"b{tag}{side}"] = c.box("Metal3", x - LEAD_W / 2, y0, x + LEAD_W / 2, y_base[0])
-            pins[f"c{tag}{side}"] = c.box("Metal3", x - LEAD_W / 2, y_c[1], x + LEAD_W / 2, y_top)
+            y_b = bases[f"b{tag}{side}"][0 if sign > 0 else 1]
+            y_c_lead = collectors[f"c{tag}{side}"][0 if sign > 0 else 1]
+            pins[f"b{tag}{side}"] = c.box("Metal3", x - BUS_W / 2, y0, x + BUS_W / 2, y_b)
+            pins[f"c{tag}{side}"] = c.box("Metal3", x - lead_w / 2, y_c_lead, x + lead_w / 2, y_top)
 
-        # drawn wires, for the wire-inductance bench; n crosses p on the upper metal at the axis
+        # drawn wires, for the wire-inductance bench; n crosses p on the jump layer at the axis
         for sign, side in ((1, "p"), (-1, "n")):
-            own = [x for x, s in slots if s == side]
             lead_x = sign * PITCH
-            for kind, width, rise, gap, lead in (("b", BUS_W, y_base[1] - y_base[0], base_gap, y_base[0] - y0),
-                                                 ("c", CBUS_W, y_c[1] - y_c[0], collector_gap, y_top - y_c[1])):
+            for kind, tracks, lead_length, lead_width in (
+                    ("b", bases, pins[f"b{tag}{side}"].height, BUS_W),
+                    ("c", collectors, pins[f"c{tag}{side}"].height, lead_w)):
                 net = f"{kind}{tag}{side}"
-                self.wire(f"{net} lead", "Metal3", LEAD_W, lead)
-                for x in own:
-                    across = x * sign < 0
-                    layer = "Metal3" + (f", {2 * gap + rise:.1f} um of it on Metal4" if across and side == "n" else "")
-                    self.wire(f"{net} bus to the unit at x={x:+.0f}", layer, width, self.bus_length(lead_x, x, rise))
-            y_bus = bases[f"b{tag}{side}"][0 if sign > 0 else 1]
-            self.wire(f"b{tag}{side} stub, each unit", "Metal2", 0.6, (y_ce - 1.04) - y_bus)
-            self.wire(f"c{tag}{side} stub, each unit", "Metal2", 1.6, collectors[f"c{tag}{side}"][0 if sign > 0 else 1] - (y_cb + 1.03))
+                self.wire(f"{net} lead", "Metal3", lead_width, lead_length)
+                gap = base_gap if kind == "b" else collector_gap
+                rise = abs(tracks[net][0] - tracks[net][1])
+                cross = rise + (2 * gap if side == "n" else 0.0)
+                for x in sorted(sides[side], key=lambda u: (u * sign < 0, abs(u))):
+                    if x * sign > 0:
+                        length = abs(x - lead_x)
+                        layer = "Metal3"
+                    else:
+                        length = abs(lead_x) + abs(x) + cross
+                        jump_layer = "Metal4" if kind == "c" and tag == "2" else "Metal2"
+                        layer = "Metal3" + (f", {cross:.1f} um of it on {jump_layer}" if side == "n" else "")
+                    self.wire(f"{net} lead to the unit at x={x:+.0f}", layer, BUS_W if kind == "b" else collector_width(1),
+                              length)
+            y_bus = bases[f"b{tag}{side}"]
+            self.wire(f"b{tag}{side} stub to the outer track", "Metal2", STUB_W,
+                      (y_ce + NPN_BASE.y2) - min(y_bus) + BUS_W / 2)
+            self.wire(f"b{tag}{side} stub to the inner track", "Metal2", STUB_W, (y_ce + NPN_BASE.y2) - max(y_bus) + BUS_W / 2)
+            self.wire(f"m{tag}{side} riser, each unit", "Metal2", RISER_W, (y_cb + NPN_EMITTER.y1) - (y_ce + NPN_COLLECTOR.y1))
+            y_bus = collectors[f"c{tag}{side}"]
+            self.wire(f"c{tag}{side} stub to the outer track", "Metal2", RISER_W, max(y_bus) - (y_cb + NPN_COLLECTOR.y1))
+            self.wire(f"c{tag}{side} stub to the inner track", "Metal2", RISER_W, min(y_bus) - (y_cb + NPN_COLLECTOR.y1))
             self.wire(f"vcas{tag} {side} cap to feed stack", "TopMetal1", feed.height, cap_x + 0.33 - feed.cx)
-            for x in own:
-                self.wire(f"vcas{tag} {side} feed stack to the CB base at x={x:+.0f}", "Metal2", bar.height,
-                          abs(x - sign * feed.cx))
-            self.wire(f"e{tag}{side} emitter to strap, each unit", "Metal2 (the emitter metal is the strap)",
-                      NPN_EMITTER.height, 0.0)
+            own = sorted(sides[side], key=lambda u: abs(u - sign * feed.cx))
+            for x in (own[0], own[-1]):
+                self.wire(f"vcas{tag} {side} feed stack to the CB base at x={x:+.0f}", "Metal1", NPN_BASE.height,
+                          abs(x - sign * feed.cx) - NPN_BASE.width / 2)
+            nearest = min((x for x, s in slots if s != side), key=lambda u: abs(u - own[0]))
+            self.wire(f"vcas{tag} {side} CB base at x={own[0]:+.0f} to the {'n' if side == 'p' else 'p'} CB base at x={nearest:+.0f}",
+                      "Metal1", NPN_BASE.height, abs(nearest - own[0]) - NPN_BASE.width)
+            self.wire(f"e{tag}{side} emitter to the TopMetal1 strap, each unit", "Metal2 to TopMetal1 stack",
+                      1.8, 0.0)
 
         return dict(pins=pins, strap_outer=strap_outer, half_row=half_row,
-                    y_ce=y_ce, y_cb=y_cb, y_top=y_top)
+                    y_ce=y_ce, y_cb=y_cb, y_top=y_top, y_vcas=y_cb + NPN_BASE.cy)
 
     # bias devices
 
@@ -574,10 +651,10 @@ class Core:
         for stage, tag in ((one, "1"), (two, "2")):
             self.terminal_stack(-0.75, stage["y_ce"] + NPN_BASE.cy, "Metal5")
             self.terminal_stack(0.75, stage["y_ce"] + NPN_COLLECTOR.cy, "Metal5")
-            c.via_at(0, stage["y_cb"] - 2.0, "Metal2", "Metal5")
+            c.via_at(0, stage["y_vcas"], "Metal1", "Metal5")
             axis += [(f"repb{tag}", -0.75, stage["y_ce"] + NPN_BASE.cy),
                      (f"repc{tag}", 0.75, stage["y_ce"] + NPN_COLLECTOR.cy),
-                     (f"vcas{tag}", 0.0, stage["y_cb"] - 2.0)]
+                     (f"vcas{tag}", 0.0, stage["y_vcas"])]
         axis += [("vb1", 1.6, 0.0), ("vb2", -1.6, one["y_top"])]
         for net, x, y in axis:
             c.vwire("Metal5", x, y, tracks[net], AXIS_W)
@@ -596,10 +673,7 @@ class Core:
         # pins: signals at the coil edges, taps where the centre taps land, the rest at the bias edge
         for stage in (one, two):
             for net, rect in stage["pins"].items():
-                if net.startswith("b"):
-                    c.label("Metal3", net, Rect(rect.x1, rect.y1, rect.x2, rect.y1 + 2))
-                else:
-                    c.label("Metal3", net, Rect(rect.x1, rect.y2 - 2, rect.x2, rect.y2))
+                c.label("Metal3", net, rect)
         c.label("Metal5", "vb1", Rect(1.6 - AXIS_W / 2, 0.0, 1.6 + AXIS_W / 2, 2.0))
         c.label("Metal5", "vb2", Rect(-1.6 - AXIS_W / 2, one["y_top"], -1.6 + AXIS_W / 2, one["y_top"] + 2.0))
         c.label("Metal3", "vcc", Rect(-1.0, y_up + 1.3, 1.0, y_up + 3.0))
