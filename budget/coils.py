@@ -10,9 +10,9 @@ import scipy.sparse.linalg
 # targets: end-to-end inductance at 140 GHz in pH; edit and rerun after a retune
 COILS = [
     # name, primary pH, primary tapped, secondary pH, secondary tapped
-    ("balun_in", 22.24, False, 73.99, True),
-    ("interstage", 97.4, True, 28.34, True),
-    ("balun_out", 62.15, True, 14.45, False),
+    ("balun_in", 11.75, False, 63.47, True),
+    ("interstage", 91.39, True, 29.82, True),
+    ("balun_out", 58.83, True, 13.67, False),
 ]
 
 # metals (SG13G2 Process Specification rev. 1.2: sheet resistance 2.13, via resistance 2.14,
@@ -34,6 +34,7 @@ SINGLE_METAL = "TopMetal2"
 DOUBLE_METAL = "TopMetal1"
 SINGLE_WIDTH = 10.0
 DOUBLE_WIDTHS = (3.0, 4.0, 5.0, 6.0)
+SINGLE_ON_DOUBLE_WIDTHS = (4.0, 6.0, 8.0, 10.0)
 DOUBLE_SPACE = 2.0
 SINGLE_GAP = 4.0
 LEAD_WIDTH = 4.0
@@ -157,8 +158,14 @@ class Winding:
     def inductance(self, outer=None):
         return inductance_matrix(self.filaments(Filaments(), 0, outer), 2).sum()
 
+    def smallest(self):
+        return self.inductance(self.least_outer())
+
+    def least_outer(self):
+        return max(2 * self.turns * self.width + 2 * (self.turns - 1) * self.space, self.gap + 2 * self.width) + 1.0
+
     def solve(self):
-        low = max(2 * self.turns * self.width + 2 * (self.turns - 1) * self.space, self.gap + 2 * self.width) + 1.0
+        low = self.least_outer()
         high = 400.0
         if self.inductance(low) > self.target:
             raise SystemExit(f"coils: {self.target * 1e12:.1f} pH is below the smallest {self.turns}-turn coil")
@@ -339,9 +346,12 @@ def design(name, primary, primary_tapped, secondary, secondary_tapped):
                                   else (primary_tapped, secondary_tapped))
     single = Winding(small * 1e-12, small_tapped, 1, SINGLE_METAL, SINGLE_WIDTH).solve()
 
+    # below the smallest two-turn coil the larger winding is a single turn on TopMetal1 as well
+    turns = 2 if large * 1e-12 > Winding(1.0, large_tapped, 2, DOUBLE_METAL, DOUBLE_WIDTHS[0],
+                                         DOUBLE_SPACE).smallest() else 1
     best = None
-    for width in DOUBLE_WIDTHS:
-        double = Winding(large * 1e-12, large_tapped, 2, DOUBLE_METAL, width, DOUBLE_SPACE).solve()
+    for width in DOUBLE_WIDTHS if turns == 2 else SINGLE_ON_DOUBLE_WIDTHS:
+        double = Winding(large * 1e-12, large_tapped, turns, DOUBLE_METAL, width, DOUBLE_SPACE).solve()
         result = couple(single, double)
         if best is None or abs(result["k"] - TARGET_K) < abs(best[1]["k"] - TARGET_K):
             best = (double, result)

@@ -1,20 +1,20 @@
 * Output balun network
 .subckt dband_balun_out c2p c2n rfout vcc gnd
 
-* 62.1 pH centre-tapped primary on the stage-2 collectors, 14.5 pH secondary from rfout to gnd.
+* 58.8 pH centre-tapped primary on the stage-2 collectors, 13.7 pH secondary from rfout to gnd.
 * The primary is kept small because its two halves are also the collector common-mode
 * load: at 130 pH they resonated with the collector capacitance near 170 GHz, and unit
 * mismatch then gave 0.85 dB and 6 degrees of stage-2 imbalance. The rest is the drawn
 * geometry, as printed by budget/coils.py
-xt c2p vcc c2n rfout stap gnd gnd dband_xfmr lp=62.15p ls=14.45p k=0.403 kr=1.396 khp=0.263 khs=-0.115
-+ rdcp=0.907 rdcs=0.071 cee=0.19f cex=1.27f cet=1.23f cte=1.46f ctt=2.39f
+xt c2p vcc c2n rfout stap gnd gnd dband_xfmr lp=58.83p ls=13.67p k=0.394 kr=1.434 khp=0.254 khs=-0.120
++ rdcp=0.890 rdcs=0.069 cee=0.18f cex=1.24f cet=1.18f cte=1.41f ctt=2.29f
 + llp=3.69p lls=3.40p klp=0.134 kls=0.334 ltp=0.55p lts=0.48p
 
-* primary tuning, 5.7 fF across the collectors
-xcdiff c2p c2n cap_cmim w=1.95u l=1.95u
+* primary tuning, 3.1 fF across the collectors
+xcdiff c2p c2n cap_cmim w=1.43u l=1.43u
 
-* output tuning, 29.6 fF
-xctune rfout gnd cap_cmim w=4.45u l=4.45u
+* output tuning, 31.9 fF
+xctune rfout gnd cap_cmim w=4.61u l=4.61u
 
 * Balance trim, about 1 fF from c2p to gnd. It matches what the interwinding capacitance to the
 * single-ended secondary adds at c2n, which left 0.26 dB of stage-2 imbalance without mismatch.
