@@ -39,17 +39,17 @@ check: setup build test signoff pending
 CORNERS = tt slow_cold slow_hot fast_cold fast_hot
 
 # one bench run that prints its figures; a missed row is a result here, a run with no figures fails
-SIM = sh -c 'mkdir -p build && signoff sim "$$@" > build/sim.log 2>&1; cat build/sim.log; grep -q "^$$2 [a-z_0-9]" build/sim.log' sim
+SIM = sh -c 'mkdir -p build && signoff sim "$$@" > build/sim.log 2>&1; cat build/sim.log; grep -Eq "^$$2 [^:]*: [a-z_0-9]+=[-0-9.]" build/sim.log' sim
 CROSSINGS = slow_cold fast_hot_low slow_devices_fast_passives fast_devices_slow_passives
 
-# A copy of the tracked tree with one default of the coil model changed ($(1) folder, $(2) sed
-# expression); the copy must differ, so a sed that no longer matches stops the target.
+# A copy of the tracked tree and the drawn core with one default of the coil model changed ($(1)
+# folder, $(2) sed expression); the copy must differ, so a sed that no longer matches stops the target.
 define variant
-rm -rf $(1) && mkdir -p $(1) && git ls-files | tar -cf - -T - | tar -xf - -C $(1) && sed -i "$(2)" $(1)/circuits/dband_xfmr.spice && ! cmp -s circuits/dband_xfmr.spice $(1)/circuits/dband_xfmr.spice
+rm -rf $(1) && mkdir -p $(1)/build && git ls-files | tar -cf - -T - | tar -xf - -C $(1) && cp -r build/gds $(1)/build/ && sed -i "$(2)" $(1)/circuits/dband_xfmr.spice && ! cmp -s circuits/dband_xfmr.spice $(1)/circuits/dband_xfmr.spice
 endef
 
 # sparam at every corner with every coil inductance 5 percent low and 5 percent high
-coils:
+coils: layout
 	mkdir -p build/coils_runs && : > build/coils_runs/results.txt
 	for scale in 0.95 1.05; do \
 	  { $(call variant,build/coils_$$scale,s/ lscale=1 / lscale=$$scale /); } || exit 1; \
@@ -101,7 +101,7 @@ dr1: budget
 dr2:
 	for corner in tt slow_cold fast_hot; do $(SIM) $(MAIN) sparam --corner $$corner || exit 1; done
 
-dr3:
+dr3: layout
 	for corner in $(CORNERS); do $(SIM) $(MAIN) imbalance --corner $$corner --samples 20 || exit 1; done
 	$(call variant,build/dr3,s/ cscale=1$$/ cscale=1.5/)
 	cd build/dr3 && for corner in $(CORNERS); do $(SIM) $(MAIN) imbalance --corner $$corner --samples 20 || exit 1; done

@@ -32,10 +32,10 @@ let vbe = 0.88
 let error = 1
 let n = 0
 
-* base voltage for the target current, vcas riding 0.6 V above it
+* base voltage for the target current, vcas riding 0.7 V above it
 while n < 40 & abs(error) > 1e-4
   alter vbase dc = $&vbe
-  let vcas_now = vbe + 0.6
+  let vcas_now = vbe + 0.7
   alter vcas dc = $&vcas_now
   op
   let error = ln(target) - ln(i(vsense))
@@ -48,7 +48,7 @@ if abs(error) > 1e-4
   quit 1
 end
 alter vbase dc = $&vbe
-let vcas_now = vbe + 0.6
+let vcas_now = vbe + 0.7
 alter vcas dc = $&vcas_now
 
 * with and without the wires

@@ -10,35 +10,58 @@ rfin --[balun_in]-- b1p/b1n --[stage1]-- c1p/c1n --[interstage]-- b2p/b2n --[sta
          iref, en --[bias]--------+-----------------------------------+------- vb1, vb2
 ```
 
-The drawn core will be stage 1, stage 2 and the bias generator. The coils are lumped models (Q = 16 at 140 GHz, k = 0.55, half-to-half coupling 0.25, 3 fF per terminal to the shield) and stay outside the core with their tuning and bypass capacitors.
+The drawn core is stage 1, stage 2 and the bias generator, 269 by 119 um (32,113 um2 by signoff's bounding box). Each stage runs its npn13G2 units at 1.4 mA with 0.7 V across the CE units, three units a side in stage 1 and four in stage 2. The coils are lumped models outside the core, with their tuning and bypass capacitors, and every coil value comes from a drawn geometry (below). With the three coils of 25 to 39 um, 20 um of clearance round each and the bypass capacitors, the footprint is about 0.05 mm2 (an estimate from the coil table, nothing else is drawn), against 1.146 mm2 for one antenna cell.
+
+![Drawn core](doc/dband_core_layout.png)
+
+The picture is made by `make layout-png` from the GDS that `make layout` draws with `layout/dband_core.py`.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet) and from `signoff run signoff/dband_amp.toml` as run by `make check`, unless the row names another run. The worst corner is given where the row holds at every corner.
+Every figure below is from `signoff run signoff/dband_amp.toml`, as `make check` runs it, with the core extracted from its layout (capacitance only) and the coils and passive blocks as schematics, unless the row names another run. The worst corner is given where the row holds at every corner.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| S21 at 140 GHz | at least 12 dB | 20.9 dB | 9.9 dB at slow_hot | tt met, corners open |
-| -3 dB bandwidth containing 140 GHz | at least 15 GHz | 18.6 GHz (131.2 to 149.8 GHz) | 16.8 GHz at fast_cold | met |
-| S11 at 140 GHz | -8 dB or better | -22.4 dB | -15.5 dB at fast_cold | met |
-| S22 at 140 GHz | -8 dB or better | -10.8 dB | -3.7 dB at fast_cold | open |
-| mu, 1 to 300 GHz, enabled | above 1 | 1.031 | 1.031 (at 1 GHz, where the coils dominate) | met |
-| mu, 1 to 300 GHz, disabled | above 1 | 1.031 | 1.031 | met |
-| wake-up to 2 percent of every collector current, 10 pF on iref | 20 ns or less | 9.5 ns | 11.4 ns at slow_hot | met |
-| enabled power, tt | 50 mW or less | 30.6 mW | | met |
-| disabled supply current, fast_hot | 20 uA or less | | 0.0087 uA | met |
-| gain imbalance, 20 samples, tt | 0.5 dB or less | 0.27 dB | | met |
-| phase imbalance, 20 samples, tt | 5 degrees or less | 1.31 degrees | | met |
-| common-mode ringing after a centre-tap kick (own row) | 0.5 or less | 0.164 | 0.165 at fast_hot | met |
-| replica feed time constant, bias generator alone (own row) | 2 ns or less | 1.35 ns | 1.59 ns at slow_cold | met |
-| highest node on an sg13_lv terminal, bias generator alone (own row) | 1.2 V or less | 0.98 V | 1.08 V at fast_cold | met |
-| noise figure at 140 GHz (stretch, .noise estimate) | 10 dB or less | 7.3 dB | 10.3 dB at slow_hot | stretch, gates nothing |
+| S21 at 140 GHz | at least 12 dB | 22.7 dB | 11.5 dB at slow_hot | open, three attempts recorded |
+| -3 dB bandwidth containing 140 GHz | at least 15 GHz | 18.9 GHz (126.8 to 145.8 GHz) | 18.2 GHz at slow_cold | met |
+| S11 at 140 GHz | -8 dB or better | -18.4 dB | -11.7 dB at fast_hot | met |
+| S22 at 140 GHz | -8 dB or better | -10.8 dB | -6.4 dB at fast_cold | open, three attempts recorded |
+| mu, 1 to 300 GHz, enabled | above 1 | 1.0025 | 1.0025, at 1 GHz at every corner | met |
+| mu, 1 to 300 GHz, disabled | above 1 | 1.0025 | 1.0025 | met |
+| wake-up to 2 percent of each side's collector current, 10 pF on iref | 20 ns or less | 10.1 ns | 15.9 ns at fast_cold | met |
+| enabled power, tt | 50 mW or less | 43.9 mW | | met |
+| disabled supply current, fast_hot | 20 uA or less | | 0.00074 uA | met |
+| current into iref while disabled (wakeup bench) | stated, no limit | 100 uA | 100 uA | |
+| gain imbalance, 20 samples at every corner (extracted core) | 0.5 dB or less | | 0.494 dB at slow_cold | met |
+| phase imbalance, 20 samples at every corner (extracted core) | 5 degrees or less | | 2.80 degrees at slow_hot | met |
+| core area | 1,146,000 um2 or less | 32,113 um2 | | met |
+| S21, S11, S22, bandwidth and mu with the drawn wire L and R (own rows) | as above | 21.3 dB, -14.9, -8.9 dB, 18.5 GHz, 1.0025 | 9.8 dB at slow_hot, -7.0 dB S22 at slow_cold | S21 and S22 open |
+| common-mode ringing after a centre-tap kick (own row) | 0.5 or less | | 0.162 at fast_hot | met |
+| replica feed time constant, bias generator alone, schematic (own row) | 2 ns or less | | 1.19 ns at slow_cold | met |
+| highest node on an sg13_lv terminal, bias generator alone, schematic (own row) | 1.2 V or less | | 1.05 V at fast_cold | met |
+| enabled supply current of the core alone (`signoff run signoff/dband_core.toml`, own row) | 26 mA or less | 23.1 mA | 24.6 mA at fast_hot | met |
+| noise figure at 140 GHz (stretch, .noise estimate) | 10 dB or less | 8.1 dB | 11.4 dB at slow_hot | stretch, gates nothing |
 | output 1 dB compression (stretch, model) | -3 dBm or more | | | model not built |
 | model S21 against transistors | within 1 dB | | | model not built |
 | model wake-up | 20 ns or less | | | model not built |
-| core area | 1.146 mm2 or less | | | core not drawn |
 
-Every open figure and every part not built yet is listed with its reason in `signoff/pending`, which CI prints. The design failures and the attempts at missed limits are in `doc/failures.md`, and the review of the plan in `doc/design_review.rst`.
+The least mu sits at 1 GHz, where the coils make the network nearly lossless. Above 50 GHz, where the amplifier has gain, the least is 1.013 to 1.014 enabled and disabled at every corner, each time at 50 GHz itself, so mu only rises through the band (printed by the sparam benches as mu_above50_min and mu_above50_ghz). The core's own configuration, `signoff run signoff/dband_core.toml`, ends SIGNOFF PASS: DRC clean, LVS matched (84 devices, 14 ports), the supply row met and the planted layout fault caught.
+
+Every open figure and every part not built yet is listed with its reason in `signoff/pending`, which CI prints. The design failures and the attempts at missed limits are in `doc/failures.md`, and the review of the plan and its corner runs in `doc/design_review.rst`.
+
+### Coil tolerance and crossings
+
+COILS_AND_CROSSINGS
+
+## Coils
+
+Each transformer is a single turn on TopMetal2 over a one- or two-turn winding on TopMetal1, drawn against the core with 10 um end leads and the tap bypass at the tap. The values below are printed by `python3 budget/coils.py` (inductance by Greenhouse's segment method with Grover's bar formulas, interwinding capacitance by a 2-D field solve), and `doc/coils.md` gives the geometry and assumptions in full. Q is 16 at 140 GHz in every winding and rises with frequency through a skin-effect ladder.
+
+| Coil | Primary | Secondary | k | Outer side (um) | R_dc (ohm) | Interwinding C (fF) |
+|---|---|---|---|---|---|---|
+| balun_in | 11.8 pH, 1 turn (rfin) | 63.5 pH, 2 turns, tap vb1 | 0.38 | 25 and 28 | 0.06 and 1.11 | 9.1 |
+| interstage | 91.4 pH, 2 turns, tap vcc | 29.8 pH, 1 turn, tap vb2 | 0.52 | 39 and 36 | 0.90 and 0.11 | 16.3 |
+| balun_out | 58.8 pH, 2 turns, tap vcc | 13.7 pH, 1 turn (rfout) | 0.39 | 31 and 27 | 0.89 and 0.07 | 10.3 |
 
 ## Use
 
@@ -46,23 +69,25 @@ Two commands do the whole set-up on a fresh machine:
 
 ```
 make sim       # set-up, then the S-parameter bench at typical, printing the figures
-make check     # set-up, build, pytest, signoff run on each configuration in signoff/, then signoff/pending
+make check     # set-up, build (the core's GDS too), pytest, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-The project needs `signoff`, the sign-off tool of this workplace (`signoff help`), together with ngspice and the IHP SG13G2 kit under `PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what is missing and calls `make check`. Both commands first run `make setup`, which installs the measurement code's Python packages; run it once before any `signoff sim` or `signoff run` by hand.
+The project needs `signoff`, the sign-off tool of this workplace (`signoff help`), together with ngspice, KLayout, Magic, Netgen and the IHP SG13G2 kit under `PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what is missing and calls `make check`. Both commands first run `make setup`, which installs the measurement code's Python packages; run it once before any `signoff sim` or `signoff run` by hand.
 
-While designing, `signoff sim signoff/dband_amp.toml BENCH --corner CORNER` runs one bench at one corner with the same models and netlists. `make budget` runs the fT and fmax sweep of one unit at every corner and prints the gain budget. The design review runs are `make dr1` to `make dr7`.
+While designing, `signoff sim signoff/dband_amp.toml BENCH --corner CORNER` runs one bench at one corner with the same models and netlists. `make layout` draws the core into build/gds/, `make budget` runs the unit and cascode sweeps at every corner and prints the gain budget, `make coils` runs sparam with every coil 5 percent low and high, `make crossings` runs each block's shortest bench at the crossings of the ranges, and `make oplog` checks that every operating point of the last run converged. The design review runs are `make dr1` to `make dr7`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block: dband_balun_in, dband_stage1, dband_interstage, dband_stage2, dband_balun_out, dband_bias, dband_core, dband_amp, and the coil model dband_xfmr |
-| benches/ | ngspice decks: sparam, sparam_off, wakeup, imbalance, noise, cmkick (a sub-picosecond kick into each centre tap and vcas node, vcc through 100 pH), bias_alone and unit_ft |
-| dband/ | measurement code run after each bench: S-parameters, mu and bandwidth (`dband.sparam`), settling and supply figures (`dband.settle`) |
-| budget/ | the gain, loss, corner and matching budget (`gain_budget.py`) and the configuration of its unit sweep |
-| signoff/ | the sign-off configuration, the locked limits it includes, and the pending list |
+| layout/ | `dband_core.py`, the klayout.db script of the core, and its drawing helpers |
+| benches/ | ngspice decks: sparam, sparam_off, wakeup, imbalance, noise, cmkick (a sub-picosecond kick into each centre tap and vcas node, vcc through 100 pH), bias_alone, core_supply, unit_ft and cascode |
+| dband/ | measurement code: S-parameters, mu and bandwidth (`dband.sparam`), settling and supply figures (`dband.settle`), and the bench with the drawn wire inductance (`dband.wires`) |
+| budget/ | the gain budget (`gain_budget.py`), the coil geometry (`coils.py`), and the configurations of the unit sweep and of the crossing corners |
+| signoff/ | the configurations of the amplifier and of the drawn core, the locked limits, and the pending list |
 | tests/ | pytest cases with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | failures, design review, coils, and the layout picture |
 
 ## Ports
 
@@ -71,7 +96,7 @@ While designing, `signoff sim signoff/dband_amp.toml BENCH --corner CORNER` runs
 | vcc | 1.9 V (1.8 to 2.0 V) | the only supply |
 | gnd | 0 V | substrate and ground |
 | rfin, rfout | 50 ohm, DC at 0 V | each balun coil gives its port a DC path to gnd |
-| iref | 100 uA sunk | fed from the user's own rail; the reference diode conducts in both states, so the pin stays between 0.47 and 0.57 V over the corners (wakeup bench); at most 10 pF on the pin, the value the wakeup bench carries |
-| en | 1.2 V CMOS, high enables | driven with real edges |
+| iref | 100 uA sunk, in both states | fed from the user's own rail; the reference diode conducts while disabled too, so 100 uA flows into the pin beside the 0.00074 uA of disabled supply current, and the pin stays between 0.47 and 0.57 V over the corners (wakeup bench); at most 10 pF on the pin, the value the wakeup bench carries |
+| en | 1.2 V CMOS, high enables | 1.08, 1.2 and 1.32 V high at the slow, typical and fast corners, driven with real edges through 1 kohm; it drives only an sg13_hv gate |
 
 The measurement code uses scikit-rf 2.3.0 and numpy from PyPI.

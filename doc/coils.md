@@ -1,17 +1,19 @@
 # Coils
 
-Each of the three transformers is a single turn on TopMetal2 stacked over a symmetric two-turn winding on TopMetal1, so every pair is close to 2:1 in turns. The single turn is 10 um wide and overlaps both turns below it, which is what brings the coupling to 0.44 to 0.52 on coils only 27 to 39 um across. The two-turn winding has its crossover at the top, where one link drops to a Metal5 underpass, and its centre tap at the bottom of the inner turn. Every port leaves on the side facing the core: the single turn's leads on TopMetal2 at an 8 um pitch, the two-turn winding's leads on TopMetal1 at a 20 um pitch outside them, and its tap lead in between. We take 20 um of lead from every end to the core or the RF pin and 10 um from every tap to its bypass capacitor.
+Each transformer is a single turn on TopMetal2 stacked over a winding on TopMetal1. Where the larger winding is above the smallest two-turn coil it has two symmetric turns, so the pair is close to 2:1 in turns. The single turn is 10 um wide and overlaps the winding below it, which is what brings the coupling to 0.38 to 0.52 on coils only 25 to 39 um across. A two-turn winding has its crossover at the top, where one link drops to a Metal5 underpass, and its centre tap at the bottom of the inner turn.
+
+The coils sit against the core. Each end lead is 10 um long and 4 um wide, and the bypass capacitor of a centre tap sits at the tap (3 um of lead), because the common-mode inductance of the halves and leads at the stage-2 collectors decides the balance of stage 2. The balanced windings leave on the side facing the core. The single-ended winding of each balun (rfin, rfout) is turned to face its RF pad instead, so both ends of the balanced winding lie under its middle.
 
 The table below was printed by `python3 budget/coils.py`. The script starts from the end-to-end inductances at 140 GHz in a small table at its top, so after a retune that table is edited, the script is run again and the parameters it prints are copied onto the three `xt` lines.
 
 | Coil | Winding | L (pH) | Turns | Metal | Width, space (um) | Outer side (um) | Mohan L (pH) | R_dc (ohm) | kh | End lead (pH), pair k | Tap lead (pH) | k | kr | C_ps (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| balun_in | primary (no tap) | 25.7 | 1 | TopMetal2 | 10 | 33.88 | 32.3 | 0.101 | -0.076 | 9.27, 0.419 | 3.40 | 0.486 | 0.493 | 13.4 |
-|  | secondary | 65.3 | 2 | TopMetal1 | 6, 2 | 34.63 | 85.4 | 0.799 | 0.246 | 9.88, 0.190 | 3.69 |  | |  |
-| interstage | primary | 112.0 | 2 | TopMetal1 | 5, 2 | 38.90 | 140.9 | 1.129 | 0.353 | 9.88, 0.190 | 3.69 | 0.521 | 0.860 | 16.1 |
-|  | secondary | 26.6 | 1 | TopMetal2 | 10 | 34.38 | 33.3 | 0.103 | -0.074 | 9.27, 0.419 | 3.40 |  | |  |
-| balun_out | primary | 60.0 | 2 | TopMetal1 | 5, 2 | 30.80 | 80.7 | 0.896 | 0.257 | 9.88, 0.190 | 3.69 | 0.437 | 0.720 | 10.8 |
-|  | secondary (no tap) | 14.0 | 1 | TopMetal2 | 10 | 26.89 | 18.9 | 0.070 | -0.118 | 9.27, 0.419 | 3.40 |  | |  |
+| balun_in | primary (no tap) | 11.8 | 1 | TopMetal2 | 10 | 25.37 | 16.3 | 0.063 | -0.133 | 3.40, 0.334 | 0.48 | 0.379 | 1.256 | 9.1 |
+|  | secondary | 63.5 | 2 | TopMetal1 | 4, 2 | 28.24 | 85.4 | 1.107 | 0.289 | 3.69, 0.134 | 0.55 |  | |  |
+| interstage | primary | 91.4 | 2 | TopMetal1 | 6, 2 | 38.92 | 115.1 | 0.902 | 0.301 | 3.69, 0.134 | 0.55 | 0.520 | 0.637 | 16.3 |
+|  | secondary | 29.8 | 1 | TopMetal2 | 10 | 36.11 | 37.0 | 0.110 | -0.068 | 3.40, 0.334 | 0.48 |  | |  |
+| balun_out | primary | 58.8 | 2 | TopMetal1 | 5, 2 | 30.60 | 79.3 | 0.890 | 0.254 | 3.69, 0.134 | 0.55 | 0.394 | 1.434 | 10.3 |
+|  | secondary (no tap) | 13.7 | 1 | TopMetal2 | 10 | 26.67 | 18.5 | 0.069 | -0.120 | 3.40, 0.334 | 0.48 |  | |  |
 
 ## How the values are found
 
@@ -23,6 +25,6 @@ The process figures are from the SG13G2 Process Specification, rev. 1.2: sheet r
 
 ## Model
 
-`circuits/dband_xfmr.spice` keeps each winding as two coupled halves, so the taps carry the common mode. Each half has R_dc/2 in series with two R||L sections with corners at 70 and 280 GHz, sized so that Q is 16 at 140 GHz exactly. Q rises with frequency, from 0.45 to 1.8 at 1 GHz to between 20 and 22 at 300 GHz, and at DC the inductance is 7 to 9 percent above its 140 GHz value. The coupled inductors are trimmed by what the sections still hold at 140 GHz, so lp, ls and k are exact there. Each terminal keeps 3 fF to the shield wall.
+`circuits/dband_xfmr.spice` keeps each winding as two coupled halves, so the taps carry the common mode. Each half has R_dc/2 in series with two R||L sections with corners at 70 and 280 GHz, sized so that Q is 16 at 140 GHz exactly. Q rises with frequency. A check deck of each coil alone, run once on the first set of targets and not kept, gave Q of 0.45 to 1.8 at 1 GHz, 16.0 at 140 GHz and 20 to 22 at 300 GHz, with the inductance at DC 7 to 9 percent above its 140 GHz value. The coupled inductors are trimmed by what the sections still hold at 140 GHz, so lp, ls and k are exact there. Each terminal keeps 3 fF to the shield wall.
 
 The model leaves out two things of the drawn coil. The underpass (0.33 to 0.39 ohm) sits in one half of the two-turn winding, where the model splits it evenly, and the couplings are DC values, while at 140 GHz the current crowds to the inner edge of the 10 um single turn.
