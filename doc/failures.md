@@ -22,7 +22,7 @@ The first cut gave 9.9 dB at slow_hot against 20.9 dB at tt (`signoff run signof
 2. Coil model made realistic (skin-effect ladder, interwinding capacitance, leads, k of 0.40 to 0.52 from the geometry) and the whole chain retuned by a search over the five corners for the largest worst margin of every row. S21 at slow_hot is 10.6 dB on the new coils (same exploration runs). The lower coupling and the lead inductance cost about 1.2 dB against the first coil model.
 3. Vce of the CE units raised from 0.6 to 0.7 V (vcas 0.7 V above the replica node, which still leaves the CB 0.18 V of Vcb at slow_cold), then the chain searched again. S21 at slow_hot is 11.1 dB on the schematic (sparam bench at slow_hot). Going to 0.75 V gave only 0.1 dB more.
 
-Analysis: the stages reach about 10.7 dB each at slow_hot at best (cascode bench with the drawn-wire estimate), and the three networks at Q = 16 and k = 0.40 to 0.52 cost about 1.5 to 2 dB each when they also hold a 15 GHz band at every corner. That puts the schematic near 11 to 12 dB at slow_hot and the extracted core lower. The row stays on the pending list with its best figure. A third stage, which the specification names as later work, or gain boosting at the CB bases would be the next moves, and both change the architecture.
+Analysis: the stages reach about 10.7 dB each at slow_hot at best (cascode bench with the drawn-wire estimate), and the three networks at Q = 16 and k = 0.38 to 0.52 cost about 1.5 to 2 dB each when they also hold a 15 GHz band at every corner. That puts the schematic near 11 to 12 dB at slow_hot. After the core was drawn and the chain searched again on its extraction, S21 at slow_hot is 11.5 dB on the extracted core and 9.8 dB with the drawn wire inductance added (`signoff run signoff/dband_amp.toml`). The row stays on the pending list with its best figure. A third stage, which the specification names as later work, or gain boosting at the CB bases would be the next moves, and both change the architecture.
 
 ## S22 at fast_cold (row s22)
 
@@ -32,7 +32,7 @@ With the 130 pH output primary the output match reached -11.9 dB at tt but -5.7 
 2. On the geometry coil model the same search, weighted for S22, gave -7.9 dB at fast_cold with every other corner at -8.3 dB or better (sparam bench, schematic). With all coil inductances 5 percent low it falls to about -5 dB at fast_cold (same search, coils scaled).
 3. A larger output primary (80 and 90 pH) with less tuning capacitance across the collectors, to lower the transformation ratio left to the resonance, searched on the output network alone against the worst S22 over the corners and the coil tolerance: -4.7 to -5.5 dB worst, with more stage-2 imbalance (0.36 to 0.41 dB without mismatch). Rejected.
 
-Analysis: the Bode-Fano bound of the collector allows about 48 GHz below -8 dB for an ideal network, but a match with two coupled resonators gets near 25 GHz, and the corners and the coil tolerance together need more than that. The row stays on the pending list with its best figure, -7.9 dB at fast_cold on the schematic.
+Analysis: the Bode-Fano bound of the collector allows about 48 GHz below -8 dB for an ideal network, but a match with two coupled resonators gets near 25 GHz, and the corners and the coil tolerance together need more than that. On the extracted core, with the chain searched for both the capacitance-only extraction and the run with the drawn wires, S22 is -6.4 dB at fast_cold and -7.0 dB at fast_hot, and -7.0 dB at slow_cold with the wires (`signoff run signoff/dband_amp.toml`). The row stays on the pending list with its best figure.
 
 ## Stage-2 balance (rows gain_imbalance and phase_imbalance)
 
@@ -46,10 +46,22 @@ Analysis: raising the half-to-half coupling of the output coil from 0.25 to 0.6,
 
 4. Output primary reduced from 130 pH to 60 pH, tuned by 7.4 fF across the collectors, with the secondary at 14 pH and 27.5 fF, and the input balun and interstage retuned so that the chain peaks at 140 GHz again. The common-mode resonance of the coil halves moves well above the band, and the collector common mode is far lower: 0.27 dB and 1.31 degrees (`signoff run signoff/dband_amp.toml`, worst of the 20 samples at tt). Both rows are met. The cost is gain and bandwidth: S21 at tt went from 21.8 to 20.9 dB and the -3 dB band from 22.6 to 18.6 GHz, and the output match narrowed (see the S22 entry).
 
+## Stage-2 balance on the geometry coil model
+
+The first run of the geometry coil model, with 20 um end leads and 10 um tap leads, gave 0.42 dB and 7.2 degrees of stage-2 imbalance without any mismatch, and 4 of 20 seeds over 0.5 dB at tt (`signoff sim` of the imbalance bench at tt). With every interwinding capacitance set to zero it was 0.008 dB. The single-ended secondary of the output balun couples its own potential into both collectors through the winding capacitance, and the leads had raised the common-mode inductance at the collectors to about 37 pH, which resonates with the collector capacitance near 166 GHz and so turns that current into a large common-mode voltage. Capacitors from one collector to gnd or to rfout alone could not null it. The fix shortens the end leads to 10 um, puts each tap bypass at its tap, turns the single-ended winding of each balun to face its pad, and adds a 1 fF trim (two minimum MIMs in series) from c2p to gnd. Without mismatch it is now 0.01 dB and 1.2 degrees, and over 20 seeds at every corner 0.494 dB and 2.80 degrees at worst (`signoff run signoff/dband_amp.toml`).
+
+## Extracted core detuned the chain
+
+The first extraction of the drawn core put 11 to 14 fF on the base nets, 13 to 16 fF on the collector nets and 16 to 21 fF on the nets between the CE and CB units, against 3 to 6 fF of estimated wire load. The chain tuned on the schematic then peaked at 110 GHz and gave 5.5 dB at 140 GHz at tt (`signoff sim` of the sparam bench at tt). The core was redrawn with the signal buses narrower and apart from the ground metal and each CE collector rising straight into the CB emitter above it (5 to 10 fF and 9 to 12 fF now), and the chain was searched again on the extraction and on the run with the drawn wires together.
+
+## Wake-up on the extracted core
+
+On the first extraction the wake-up took 17.7 ns at slow_cold against 14.9 ns on the schematic (`signoff sim` of the wakeup bench), close to 20 ns once mismatch is added. The replica feed was made faster (R_f from 700 to 500 ohm, and the base-current compensation resistors with it), which took it to 15.6 ns, and over 20 seeds it is 11.3 to 18.9 ns at slow_cold (`make dr5`).
+
 ## Wake-up with a capacitor on iref
 
 With 2 pF on the iref pin the wake-up at slow_cold took 23.6 ns, and with 10 pF 99.9 ns, against 20 ns (`signoff sim` of the wake-up bench with the capacitor added, slow_cold). The reference line was shunted to gnd while disabled, so the 100 uA reference alone recharged the pin at every wake-up. Fix: the line shunt is removed and the reference diode conducts in both states; while disabled the NMOS mirror outputs are cut in their drains by hv cascodes driven from the vcc-level enable. The pin now stays between 0.47 and 0.57 V over the corners, and the wake-up bench carries 10 pF on iref, the maximum the interface states. The wake-up row is then met at every corner, the worst being 11.4 ns at slow_hot (`signoff run signoff/dband_amp.toml`).
 
 ## Wire inductance at the CB bases and CE emitters
 
-The schematic has no wire inductance, and extraction will add capacitance only. With the 130 pH output primary of the time, a copy of both stages was run with 10 pH and 1 ohm in series with each side's CB bases (to the shared vcas node) and 5 pH and 0.5 ohm in series with each side's CE emitters (`signoff sim` of the sparam bench with the copied stages). With one shared vcas bypass, S22 at tt fell to -5.1 dB, and at fast_cold mu dropped to -0.63, so the amplifier was potentially unstable. With the bypass split into 0.5 pF beside each side's CB bases, mu stayed at 1.06 at fast_cold, and S21 at tt was 18.3 dB instead of 21.8 dB, the loss coming mostly from the emitter inductance. The stages now carry the split bypass. The layout must keep the CE emitter connections short, and the sparam run with wire L and R from drawn lengths stays on the pending list until there is a layout.
+The schematic has no wire inductance, and extraction adds capacitance only. With the 130 pH output primary of the first cut, a copy of both stages was run with 10 pH and 1 ohm in series with each side's CB bases (to the shared vcas node) and 5 pH and 0.5 ohm in series with each side's CE emitters (`signoff sim` of the sparam bench with the copied stages). With one shared vcas bypass, S22 at tt fell to -5.1 dB, and at fast_cold mu dropped to -0.63, so the amplifier was potentially unstable. With the bypass split into 0.5 pF beside each side's CB bases, mu stayed at 1.06 at fast_cold. The stages carry the split bypass. The drawn core keeps the path from each CB base to its neighbour of the other side at 5 um and the emitter strap at 7 um between neighbours, and the sparam_wires bench puts those wires and the leads in series with the extracted core. mu holds at every corner there, while S21 and S22 lose about 1.5 dB against the capacitance-only extraction (`signoff run signoff/dband_amp.toml`).
