@@ -72,14 +72,17 @@ crossings:
 	done
 
 # Every operating point of the last signoff run converged: a NaN from the HBT temperature limiter
-# must be followed by completed gmin stepping, and no run may fall back to a transient one.
+# must be followed by completed gmin stepping, a kit resistor's vmax warning may come only from
+# the Newton steps before that stepping completes, and no run may fall back to a transient one.
 oplog:
-	@logs=$$(find build/signoff -name run.log); test -n "$$logs" || { echo "oplog: no run logs under build/signoff"; exit 1; }; \
+	@logs=$$(for config in $(CONFIGS); do name=$$(basename $$config .toml); test -d build/signoff/$$name && find build/signoff/$$name -name run.log; done); \
+	test -n "$$logs" || { echo "oplog: no run logs of signoff run under build/signoff"; exit 1; }; \
 	bad=0; for log in $$logs; do \
 	  if grep -qiE "transient op|gmin stepping failed|source stepping failed|timestep too small" $$log; then echo "$$log: operating point did not converge"; bad=1; fi; \
 	  if grep -q "received NaN" $$log && ! grep -q "Dynamic gmin stepping completed" $$log; then echo "$$log: NaN with no completed gmin stepping"; bad=1; fi; \
+	  if ! awk '/vmax/ {open = 1} /Dynamic gmin stepping completed/ {open = 0} /No. of Data Rows/ && open {exit 1}' $$log; then echo "$$log: vmax warning in an operating point that gmin stepping did not finish"; bad=1; fi; \
 	done; \
-	echo "oplog: $$(echo $$logs | wc -w) run logs, $$(grep -l 'received NaN' $$logs | wc -l) with the limiter's NaN, each followed by completed gmin stepping"; \
+	echo "oplog: $$(echo $$logs | wc -w) run logs, $$(grep -l 'received NaN' $$logs | wc -l) with the limiter's NaN and $$(grep -l vmax $$logs | wc -l) with rppd vmax warnings, each settled by completed gmin stepping"; \
 	exit $$bad
 
 # gain budget from a sweep of one unit at every corner

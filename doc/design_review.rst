@@ -18,7 +18,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - serious
      - The budget takes each corner from fT and fmax sweeps of one unit, and the typical schematic target is 20 dB.
      - ``make dr1`` (``make budget`` and sparam at slow_hot)
-     - The budget now takes its corner line from ``benches/cascode.sp`` (one side of a cascode with 10 pH and 1 ohm at the CB bases, 5 pH and 0.5 ohm at the emitters) and prints DR1_BUDGET. The extracted core gives 22.7 dB at tt and 11.5 dB at slow_hot. Open after three recorded attempts, listed in signoff/pending.
+     - The budget now takes its corner line from ``benches/cascode.sp`` (one side of a cascode with 10 pH and 1 ohm at the CB bases, 5 pH and 0.5 ohm at the emitters) and prints 16.1 dB for the extracted core at slow_hot (two cascodes at 11.05 dB with the wires, 4.95 dB for the networks and band shaping), so it closes on paper. The circuit shows the networks costing about 4.6 dB more there than the Q and k line allows, once they also hold the band at every corner. The extracted core gives 22.7 dB at tt and 11.5 dB at slow_hot. Open after three recorded attempts, listed in signoff/pending.
    * - DR2
      - Interstage sides tuned one by one to 128 and 155 GHz split into modes near 111 and 213 GHz, and the band misses 140 GHz.
      - serious
@@ -30,7 +30,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - serious
      - A small collector common mode (a small output primary, short leads, the tap bypass at the tap), half-to-half couplings from the coil geometry, and a matching line in the budget.
      - ``make dr3`` (imbalance over 20 seeds at every corner, then again with every interwinding capacitance 1.5 times larger)
-     - Over 20 seeds at every corner the worst stage-2 imbalance is 0.494 dB (slow_cold) and 2.80 degrees (slow_hot). Met. With every interwinding capacitance 1.5 times larger (``make dr3``) it is DR3_CSCALE.
+     - Over 20 seeds at every corner the worst stage-2 imbalance is 0.494 dB (slow_cold) and 2.80 degrees (slow_hot). Met. With every interwinding capacitance 1.5 times larger (``make dr3``) it is 0.49 to 0.55 dB and 2.7 to 4.5 degrees over the corners, so the gain imbalance passes 0.5 dB at tt, fast_cold and fast_hot. The 1 fF trim on c2p is set for the computed winding capacitance, and a drawn coil needs its trim set from its own field solve. Listed as balance_winding_capacitance.
    * - DR4
      - A switch that opens the iref path never conducts with its source on the reference junction, and one at gnd lets the pin rise to the bench rail.
      - serious
@@ -126,7 +126,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - minor
      - Show that every operating point converged.
      - ``make oplog``
-     - Thermal nodesets do not reach the extracted core, whose units are renumbered, so the NaN stays. It comes from the first Newton step, and every log that has it then completes dynamic gmin stepping with no transient operating point (OPLOG). The vmax lines of the rppd models appear only inside that stepping, in mismatch samples.
+     - Thermal nodesets do not reach the extracted core, whose units are renumbered, so the NaN stays. Of the 138 run logs of ``make check``, 127 have the NaN and 30 have vmax warnings from the rppd models. Both come from the first Newton steps of an operating point, each of those operating points then completes dynamic gmin stepping, and no run falls back to a transient operating point (``make oplog``).
    * - R9
      - The planted fault's text gives the wrong value.
      - minor
@@ -138,4 +138,4 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - moderate
      - Each block's shortest bench once at each crossing, outside CI.
      - ``make crossings``
-     - CROSSINGS
+     - Run once (``make crossings``, results in build/crossings/results.txt). Every block works at every crossing. S21 at 140 GHz is 17.9, 25.6, 14.9 and 29.9 dB and the band at least 16.4 GHz. S22 misses at fast, 85 C and 1.8 V (-7.5 dB) and at fast devices with slow passives (-7.3 dB), the same fault as row s22. The wake-up takes 19.1 ns with slow devices and fast passives, the closest to 20 ns of any run, and was not run over mismatch there. The bias generator alone settles within 13.4 ns and keeps every sg13_lv node at 0.99 V or less, and cm_ring stays at 0.15 to 0.16.

@@ -51,7 +51,9 @@ Every open figure and every part not built yet is listed with its reason in `sig
 
 ### Coil tolerance and crossings
 
-COILS_AND_CROSSINGS
+`make coils` runs sparam at every corner with every coil inductance 5 percent low and 5 percent high (extracted core). With the coils 5 percent low every row holds except S22 at the fast corners (-4.2 dB at fast_cold, -4.8 dB at fast_hot). With the coils 5 percent high the band moves down to 121.3 to 139.1 GHz at slow_cold and 120.5 to 139.4 GHz at slow_hot, so the bandwidth row reads 0 there, and S22 is -7.6 dB at slow_cold. The coil tolerance stands on the pending list.
+
+`make crossings` runs each block's shortest bench once at slow and cold, at fast and hot with a 1.8 V supply, and with slow devices on fast passives and the reverse. Every block works there. S22 misses at fast, 85 C and 1.8 V (-7.5 dB) and at fast devices with slow passives (-7.3 dB), like row s22, and the wake-up takes 19.1 ns with slow devices on fast passives, the closest any run comes to 20 ns. `doc/design_review.rst` gives the rest.
 
 ## Coils
 

@@ -46,6 +46,16 @@ Analysis: raising the half-to-half coupling of the output coil from 0.25 to 0.6,
 
 4. Output primary reduced from 130 pH to 60 pH, tuned by 7.4 fF across the collectors, with the secondary at 14 pH and 27.5 fF, and the input balun and interstage retuned so that the chain peaks at 140 GHz again. The common-mode resonance of the coil halves moves well above the band, and the collector common mode is far lower: 0.27 dB and 1.31 degrees (`signoff run signoff/dband_amp.toml`, worst of the 20 samples at tt). Both rows are met. The cost is gain and bandwidth: S21 at tt went from 21.8 to 20.9 dB and the -3 dB band from 22.6 to 18.6 GHz, and the output match narrowed (see the S22 entry).
 
+## Coil tolerance (make coils)
+
+The coils are not drawn, so every row should also hold with all coil inductances 5 percent low and 5 percent high. It does not yet, and the item stands on the pending list.
+
+1. The chain search of the S22 entry (attempt 2) with four extra runs in its objective (slow_hot and slow_cold 5 percent high, fast_cold and slow_hot 5 percent low): S22 stayed near -5.2 dB at fast_cold 5 percent low and -5.9 dB at slow_cold 5 percent high, while S21 at slow_hot fell 0.5 dB (exploration runs of the sparam deck, schematic core).
+2. The output-network search of the S22 entry (attempt 3), whose objective held every case of the tolerance: -4.7 to -5.5 dB worst. Rejected.
+3. The design as it stands (`make coils`, extracted core): 5 percent low gives S22 of -4.2 dB at fast_cold and -4.8 dB at fast_hot; 5 percent high moves the band to 121.3 to 139.1 GHz at slow_cold and 120.5 to 139.4 GHz at slow_hot, so the bandwidth row reads 0 there, and S22 is -7.6 dB at slow_cold. Every other row holds in both runs.
+
+Analysis: 5 percent of inductance moves every resonance by 2.5 percent, 3.5 GHz, on top of the 5 GHz that the corners move the band, and the output match is already the narrowest part of the chain. Drawing the coils and taking their inductance from a field solver would remove most of this margin.
+
 ## Stage-2 balance on the geometry coil model
 
 The first run of the geometry coil model, with 20 um end leads and 10 um tap leads, gave 0.42 dB and 7.2 degrees of stage-2 imbalance without any mismatch, and 4 of 20 seeds over 0.5 dB at tt (`signoff sim` of the imbalance bench at tt). With every interwinding capacitance set to zero it was 0.008 dB. The single-ended secondary of the output balun couples its own potential into both collectors through the winding capacitance, and the leads had raised the common-mode inductance at the collectors to about 37 pH, which resonates with the collector capacitance near 166 GHz and so turns that current into a large common-mode voltage. Capacitors from one collector to gnd or to rfout alone could not null it. The fix shortens the end leads to 10 um, puts each tap bypass at its tap, turns the single-ended winding of each balun to face its pad, and adds a 1 fF trim (two minimum MIMs in series) from c2p to gnd. Without mismatch it is now 0.01 dB and 1.2 degrees, and over 20 seeds at every corner 0.494 dB and 2.80 degrees at worst (`signoff run signoff/dband_amp.toml`).
