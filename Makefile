@@ -89,7 +89,7 @@ oplog:
 BUDGET_RUNS = build/signoff/unit_ft.sim
 budget:
 	mkdir -p build/budget
-	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
+	for corner in $(CORNERS); do \
 	  for bench in unit_ft cascode; do \
 	    signoff sim budget/unit_ft.toml $$bench --corner $$corner || exit 1; \
 	    grep -E '^[a-z_0-9]+ = ' $(BUDGET_RUNS).$$bench/spec/$$bench/$$corner/run.log > build/budget/$${bench%_ft}_$$corner.txt || exit 1; \
@@ -116,7 +116,7 @@ dr5:
 	for corner in slow_cold fast_hot; do $(SIM) $(MAIN) wakeup --corner $$corner --samples 20 || exit 1; done
 
 dr6:
-	for corner in tt slow_cold slow_hot fast_cold fast_hot; do \
+	for corner in $(CORNERS); do \
 	  $(SIM) $(MAIN) bias_alone --corner $$corner || exit 1; \
 	  $(SIM) $(MAIN) wakeup --corner $$corner || exit 1; \
 	done

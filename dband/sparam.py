@@ -33,25 +33,21 @@ def mu_factors(s):
     return mu, mu_prime
 
 
-def mu_min(s):
-    return float(np.min(np.minimum(*mu_factors(s))))
-
-
-def mu_least(frequency, s, lowest=0.0):
-    """Least of mu and mu' at or above lowest, and its frequency."""
+def mu_least(frequency, least, lowest=0.0):
+    """Least of the mu values at or above lowest, and its frequency."""
     inside = frequency >= lowest * (1 - 1e-9)
     if not inside.any():
         raise MeasurementError(f"no point at or above {lowest / 1e9:g} GHz")
-    least = np.minimum(*mu_factors(s[inside]))
-    index = int(np.argmin(least))
-    return float(least[index]), float(frequency[inside][index])
+    index = int(np.argmin(least[inside]))
+    return float(least[inside][index]), float(frequency[inside][index])
 
 
 def mu_figures(frequency, s, gain_floor):
     # At low frequency the coils make the amplifier nearly lossless and mu tends to 1 whatever
     # the transistors do, so the least mu where the amplifier has gain is given too.
-    value, where = mu_least(frequency, s)
-    value_hf, where_hf = mu_least(frequency, s, gain_floor)
+    least = np.minimum(*mu_factors(s))
+    value, where = mu_least(frequency, least)
+    value_hf, where_hf = mu_least(frequency, least, gain_floor)
     return {"mu_min": value, "mu_min_ghz": where / 1e9,
             "mu_above50_min": value_hf, "mu_above50_ghz": where_hf / 1e9}
 

@@ -15,6 +15,8 @@ from pathlib import Path
 from dband.io import MeasurementError, read_touchstone, report
 from dband.sparam import measure
 
+ROOT = Path(__file__).resolve().parent.parent
+
 # Drawn wires from layout/dband_core.py as (length um, width um, metal) pieces in series. The
 # emitter and CB-base wires carry the differential current to the neighbouring unit of the other
 # side, where the virtual ground is. A lead runs from the core edge onto its bus, and each piece
@@ -103,6 +105,13 @@ def leads():
 
 
 def deck(header, netlist):
+    """The sparam bench around the amplifier with the wired core."""
+    bench = (ROOT / "benches/sparam.sp").read_text()
+    amplifier = "xamp rfin rfout vcc 0 iref en dband_amp\n"
+    if amplifier not in bench:
+        raise MeasurementError("benches/sparam.sp has no line 'xamp rfin rfout vcc 0 iref en dband_amp'")
+    bench = re.sub(r"^\.include circuits/.*\n", "", bench, flags=re.M)
+    bench = bench.split("\n", 1)[1].replace(amplifier, "xamp rfin rfout vcc 0 iref en dband_amp_wires\n")
     return f"""* amplifier with the drawn core wires
 .include {header}
 .include {netlist}
@@ -113,23 +122,7 @@ xis c1p c1n b2p b2n vcc vb2 gnd dband_interstage
 xout c2p c2n rfout vcc gnd dband_balun_out
 {leads()}xcore kb1p kb1n kc1p kc1n kb2p kb2n kc2p kc2n vb1 vb2 iref en vcc gnd dband_core_wires
 .ends dband_amp_wires
-xamp rfin rfout vcc 0 iref en dband_amp_wires
-vdd vcc 0 {{vdd}}
-vrail rail 0 1.5
-iiref rail iref 100u
-ven ensrc 0 {{ven}}
-ren ensrc en 1k
-vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-.options method=gear reltol=1e-4
-.control
-op
-sp lin 300 1e9 300e9
-let Rbase = 50
-wrs2p sparam_wires.s2p
-.endc
-.end
-"""
+{bench}"""
 
 
 def main(arguments):
@@ -142,7 +135,7 @@ def main(arguments):
     (folder / "wires.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"^Error", run.stdout + run.stderr, re.M):
         raise MeasurementError(f"ngspice failed on the wired deck; see {folder / 'wires.log'}")
-    return measure(read_touchstone(folder / "sparam_wires.s2p"), 140e9, 1e9, 300e9)
+    return measure(read_touchstone(folder / "sparam.s2p"), 140e9, 1e9, 300e9)
 
 
 if __name__ == "__main__":
