@@ -10,7 +10,7 @@ rfin --[balun_in]-- b1p/b1n --[stage1]-- c1p/c1n --[interstage]-- b2p/b2n --[sta
          iref, en --[bias]--------+-----------------------------------+------- vb1, vb2
 ```
 
-The drawn core is stage 1, stage 2 and the bias generator, 269 by 119 um (32,113 um2 by signoff's bounding box). Each stage runs its npn13G2 units at 1.4 mA with 0.7 V across the CE units, three units a side in stage 1 and four in stage 2. The coils are lumped models outside the core, with their tuning and bypass capacitors, and every coil value comes from a drawn geometry (below). With the three coils of 25 to 39 um, 20 um of clearance round each and the bypass capacitors, the footprint is about 0.05 mm2 (an estimate from the coil table, nothing else is drawn), against 1.146 mm2 for one antenna cell.
+The drawn core is stage 1, stage 2 and the bias generator, 269 by 119 um (32,113 um2 by the bounding box in `signoff run signoff/dband_core.toml`). Each stage runs its npn13G2 units at 1.4 mA with 0.7 V across the CE units, three units a side in stage 1 and four in stage 2. The coils are lumped models outside the core, with their tuning and bypass capacitors, and every coil value comes from a drawn geometry (below). With the three coils of 25 to 39 um, 20 um of clearance round each and the bypass capacitors, the footprint is about 0.05 mm2 (an estimate from the coil table, nothing else is drawn), against 1.146 mm2 for one antenna cell.
 
 ![Drawn core](doc/dband_core_layout.png)
 
@@ -18,7 +18,7 @@ The picture is made by `make layout-png` from the GDS that `make layout` draws w
 
 ## Results
 
-Every figure below is from `signoff run signoff/dband_amp.toml`, as `make check` runs it, with the core extracted from its layout (capacitance only) and the coils and passive blocks as schematics, unless the row names another run. The worst corner is given where the row holds at every corner.
+Every figure below is from `signoff run signoff/dband_amp.toml`, as `make check` runs it, with the core extracted from its layout (capacitance only) and the coils and passive blocks as schematics, unless the row names another run. The worst corner is given where the row holds at every corner. Signoff's own table marks these rows "on the schematic" because the passive blocks with the coils stay schematics; the core in every one of them is its extraction.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ Every open figure and every part not built yet is listed with its reason in `sig
 
 `make coils` runs sparam at every corner with every coil inductance 5 percent low and 5 percent high (extracted core). With the coils 5 percent low every row holds except S22 at the fast corners (-4.2 dB at fast_cold, -4.8 dB at fast_hot). With the coils 5 percent high the band moves down to 121.3 to 139.1 GHz at slow_cold and 120.5 to 139.4 GHz at slow_hot, so the bandwidth row reads 0 there, and S22 is -7.6 dB at slow_cold. The coil tolerance stands on the pending list.
 
-`make crossings` runs each block's shortest bench once at slow and cold, at fast and hot with a 1.8 V supply, and with slow devices on fast passives and the reverse. Every block works there. S22 misses at fast, 85 C and 1.8 V (-7.5 dB) and at fast devices with slow passives (-7.3 dB), like row s22, and the wake-up takes 19.1 ns with slow devices on fast passives, the closest any run comes to 20 ns. `doc/design_review.rst` gives the rest.
+`make crossings` runs each block's shortest bench once, on the extracted core, at slow and cold, at fast and hot with a 1.8 V supply, and with slow devices on fast passives and the reverse. Every block works there. S22 misses at fast, 85 C and 1.8 V (-7.5 dB) and at fast devices with slow passives (-7.3 dB), like row s22, and the wake-up takes 19.1 ns with slow devices on fast passives, the closest any run comes to 20 ns. `doc/design_review.rst` gives the rest.
 
 ## Coils
 
