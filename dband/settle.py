@@ -59,12 +59,15 @@ def settle_time(time, currents, finals, start, stop, band, label):
     error = np.array([(currents[name][first:last + 1] - finals[name]) / abs(finals[name]) for name in names])
     outside = np.abs(error) > band
 
+    # A current still outside the band when the window closes has not settled, so the window's
+    # length is only a lower bound; it is returned as the figure and said so.
     worst = int(np.argmax(np.abs(error[:, -1])))
     if outside[worst, -1]:
         name = names[worst]
-        raise MeasurementError(
-            f"{label}: {name} ends at {currents[name][last]:.6g} A, {100 * error[worst, -1]:+.2f}% from its "
-            f"final {finals[name]:.6g} A (band {100 * band:g}%), so it does not settle")
+        print(f"note: {label}: {name} ends at {currents[name][last]:.6g} A, {100 * error[worst, -1]:+.2f}% from its "
+              f"final {finals[name]:.6g} A (band {100 * band:g}%), so it does not settle; the window's length "
+              f"{(time[last] - start) * 1e9:.4g} ns is a lower bound", file=sys.stderr)
+        return time[last] - start
 
     outside_anywhere = np.flatnonzero(outside.any(axis=0))
     if outside_anywhere.size == 0:

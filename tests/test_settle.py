@@ -69,11 +69,15 @@ def test_falling_edge_is_not_an_enable_edge():
     assert "no rising edge" in result.stderr
 
 
-def test_wrong_final_value_fails():
+def test_wrong_final_value_gives_the_window_as_lower_bound():
+    # ic_stage2 ends 2.78% from the wrong final value, so neither window settles
     result = run(*case("wakeup_tran.txt", "wakeup_wrong_final.txt"))
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "ic_stage2" in result.stderr and "-2.78%" in result.stderr
+    assert result.returncode == 0
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["settle_window1_ns"]) == pytest.approx(49.96, abs=0.01)
+    assert float(values["settle_window2_ns"]) == pytest.approx(49.95, abs=0.01)
+    assert float(values["settle_ns"]) > 20
+    assert "ic_stage2" in result.stderr and "-2.78%" in result.stderr and "lower bound" in result.stderr
 
 
 @pytest.mark.parametrize("tran", ["wakeup_garbled_tran.txt", "wakeup_short_row_tran.txt"])

@@ -1,0 +1,311 @@
+"""Block runs that the model is fitted from, and the whole amplifier that it is compared with."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from dband.io import MeasurementError, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FREQUENCY = 140e9
+
+# AC grid of the fit, 0.5 GHz steps with 140 GHz on it
+SWEEP = "ac lin 161 100e9 180e9"
+
+# bias turn-on windows after the EN edge; each run has the same number of steps
+BIAS_WINDOWS = [200e-9, 2e-6, 20e-6]
+BIAS_STEPS = 2000
+BIAS_EDGE = 100e-9
+
+# stage-2 drive: periods a step, periods read at its end
+LARGE_STEP_PERIODS = 16
+LARGE_FIT_PERIODS = 6
+
+# Gear at 40 steps a period damps the 140 GHz tanks by about 0.5 dB, at 80 by 0.1 dB
+LARGE_STEPS = 80
+
+SUPPLY = """\
+vdd vcc 0 {vdd}
+vrail rail 0 1.5
+iiref rail iref 100u
+cref iref 0 10p
+vlevel ensrc 0 {ven}
+ren ensrc en 1k
+"""
+
+CORE = "xcore b1p b1n c1p c1n b2p b2n c2p c2n vb1 vb2 iref en vcc 0 dband_core\n"
+
+
+def run(folder, name, text):
+    """Write and run one deck; an ngspice error or a missing output fails the bench."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", log, re.M | re.I):
+        raise MeasurementError(f"ngspice failed on {deck}; see {name}.log")
+    return log
+
+
+def head(title, header, netlist):
+    return f"* {title}\n.include {header}\n.include {netlist}\n"
+
+
+def complex_columns(path, *names):
+    """Complex vectors from a table written as NAME_re NAME_im columns."""
+    columns, data = read_table(path)
+    values = []
+    for name in names:
+        if f"{name}_re" not in columns or f"{name}_im" not in columns:
+            raise MeasurementError(f"{path}: no columns {name}_re and {name}_im")
+        values.append(data[:, columns.index(f"{name}_re")] + 1j * data[:, columns.index(f"{name}_im")])
+    return data[:, 0], values
+
+
+def write_complex(vectors, table):
+    lets = "".join(f"let {name}_re = real({expression})\nlet {name}_im = imag({expression})\n"
+                   for name, expression in vectors.items())
+    columns = " ".join(f"{name}_re {name}_im" for name in vectors)
+    return f"{lets}wrdata {table} {columns}\n"
+
+
+CONTROL = """.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+
+
+def stage1(folder, header, netlist):
+    """Stage 1 with the input network: input impedance and the stage-1 collector current per volt at rfin.
+
+    The collectors sit on vcc through ammeters, so the current is the stage's short-circuit current.
+    Stage 2 rests with its bases on vb2 and its collectors on vcc.
+    """
+    text = head("Stage 1 with its input network", header, netlist) + f"""\
+xin rfin b1p b1n vb1 0 dband_balun_in
+{CORE}vc1p vcc c1p 0
+vc1n vcc c1n 0
+vb2p vb2 b2p 0
+vb2n vb2 b2n 0
+vc2p vcc c2p 0
+vc2n vcc c2n 0
+{SUPPLY}
+vsource source 0 dc 0 ac 1
+rsource source rfin 50
+{CONTROL}op
+{SWEEP}
+{write_complex({"vin": "v(rfin)", "iin": "i(vsource)", "id": "(i(vc1p) - i(vc1n)) / 2"}, "stage1.txt")}.endc
+.end
+"""
+    run(folder, "stage1", text)
+    frequency, (vin, iin, current) = complex_columns(Path(folder) / "stage1.txt", "vin", "iin", "id")
+
+    # i(vsource) is the current into its plus node, which comes back out of rfin
+    zin = -vin / iin
+    return {"frequency": frequency, "zin": zin, "transfer": current / vin, "vin_per_source": vin}
+
+
+STAGE2_NETWORK = f"""\
+xis c1p c1n b2p b2n vcc vb2 0 dband_interstage
+xout c2p c2n rfout vcc 0 dband_balun_out
+{CORE}vb1p vb1 b1p 0
+vb1n vb1 b1n 0
+{SUPPLY}"""
+
+
+def stage2(folder, header, netlist):
+    """Interstage, stage 2 and output network: rfout per unit of differential pull current at the
+    stage-1 collectors, and the output impedance.
+
+    Stage 1 rests with its bases on vb1, so its collector admittance loads the interstage as in the
+    amplifier. The drive pulls 1 A out of c1p and pushes 1 A into c1n.
+    """
+    text = head("Interstage, stage 2 and output network", header, netlist) + f"""\
+{STAGE2_NETWORK}
+ipullp c1p 0 dc 0 ac 1
+ipulln c1n 0 dc 0 ac -1
+rload rfout 0 50
+{CONTROL}op
+{SWEEP}
+{write_complex({"vout": "v(rfout)"}, "stage2.txt")}.endc
+.end
+"""
+    run(folder, "stage2", text)
+    frequency, (vout,) = complex_columns(Path(folder) / "stage2.txt", "vout")
+
+    # a second run drives rfout from a 1 A source to read the output impedance
+    text = head("Output impedance of the interstage, stage 2 and output network", header, netlist) + f"""\
+{STAGE2_NETWORK}
+itest 0 rfout dc 0 ac 1
+{CONTROL}op
+{SWEEP}
+{write_complex({"zout": "v(rfout)"}, "output.txt")}.endc
+.end
+"""
+    run(folder, "output", text)
+    _, (zout,) = complex_columns(Path(folder) / "output.txt", "zout")
+    return {"frequency": frequency, "transfer": vout, "zout": zout}
+
+
+def bypass_lines(netlist_text, cell, tap, suffix):
+    """The instances of a passive block that hang off its bias tap: everything reached from the tap
+    through nodes other than gnd, without passing through the transformer."""
+    match = re.search(rf"^\.subckt {cell} (.*?)$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise MeasurementError(f"no subcircuit {cell} in the block netlist")
+    ports = match.group(1).split()
+    if tap not in ports or "gnd" not in ports:
+        raise MeasurementError(f"{cell} has no port {tap} or gnd")
+    instances = []
+    for line in match.group(2).replace("\n+", " ").splitlines():
+        fields = line.split()
+        if not fields or fields[0][0].lower() != "x":
+            continue
+        named = [field for field in fields if "=" not in field]
+        if named[-1].lower() != "dband_xfmr":
+            instances.append((fields, named[1:-1]))
+
+    reached, found, frontier = {tap}, [], [tap]
+    while frontier:
+        node = frontier.pop()
+        for fields, nodes in instances:
+            if node in nodes and (fields, nodes) not in found:
+                found.append((fields, nodes))
+                for other in nodes:
+                    if other not in reached and other != "gnd":
+                        reached.add(other)
+                        frontier.append(other)
+    if not found:
+        raise MeasurementError(f"{cell}: nothing hangs off {tap}")
+
+    def rename(node):
+        return {"gnd": "0", tap: tap}.get(node, f"{node}_{suffix}")
+
+    return [" ".join([f"{fields[0]}_{suffix}"] + [rename(node) for node in nodes] + fields[1 + len(nodes):])
+            for fields, nodes in found]
+
+
+def bias(folder, header, netlist):
+    """Turn-on of the bias generator with the base bypass capacitors of the passive blocks.
+
+    The stages are its load, with their bases on vb1 and vb2 and their collectors on vcc through
+    ammeters. Returns the EN-high operating point's collector currents and, for the first window
+    that ends with the gain proxy within 0.5 dB of final, time from the EN edge and the gain proxy: the product
+    of the two stages' currents over their final values, since each stage's gain follows its gm.
+    """
+    text = Path(netlist).read_text()
+    bypass = bypass_lines(text, "dband_balun_in", "vb1", "in") + bypass_lines(text, "dband_interstage", "vb2", "is")
+    for window in BIAS_WINDOWS:
+        step = window / BIAS_STEPS
+        stop = BIAS_EDGE + window
+        deck = head("Bias turn-on with the base bypass capacitors", header, netlist) + f"""\
+{chr(10).join(bypass)}
+{CORE}vb1p vb1 b1p 0
+vb1n vb1 b1n 0
+vb2p vb2 b2p 0
+vb2n vb2 b2n 0
+vc1p vcc c1p 0
+vc1n vcc c1n 0
+vc2p vcc c2p 0
+vc2n vcc c2n 0
+
+* supply ramp with EN low; vddop and venop lift the supply and EN for the final operating point
+vdd vramp 0 pwl(0 0 20n {{vdd}})
+vddop vcc vramp 0
+vsupply supply 0 {{vdd}}
+rsupply supply 0 1meg
+vrail rail 0 1.5
+iiref rail iref 100u
+cref iref 0 10p
+vlevel level 0 {{ven}}
+rlevel level 0 1meg
+ven ensrc 0 pwl(0 0 {BIAS_EDGE:.6g} 0 {BIAS_EDGE + 0.1e-9:.6g} {{ven}})
+venop ensrc2 ensrc 0
+ren ensrc2 en 1k
+{CONTROL}op
+let en_level = v(level)
+let vdd_level = v(supply)
+alter venop dc = $&en_level
+alter vddop dc = $&vdd_level
+op
+let stage1 = i(vc1p) + i(vc1n)
+let stage2 = i(vc2p) + i(vc2n)
+wrdata bias_final.txt stage1 stage2
+alter venop dc = 0
+alter vddop dc = 0
+tran {step:.6g} {stop:.10g} 0 {step:.6g}
+let stage1 = i(vc1p) + i(vc1n)
+let stage2 = i(vc2p) + i(vc2n)
+wrdata bias_tran.txt v(en) stage1 stage2
+.endc
+.end
+"""
+        run(folder, "bias", deck)
+        names, final = read_table(Path(folder) / "bias_final.txt")
+        finals = np.array([final[-1, names.index(stage)] for stage in ("stage1", "stage2")])
+        if np.any(finals == 0):
+            raise MeasurementError("bias_final.txt: a stage's final current is zero")
+        names, data = read_table(Path(folder) / "bias_tran.txt")
+        time, en = data[:, 0], data[:, names.index("v(en)")]
+        high = np.flatnonzero(en >= 0.5 * en.max())
+        if high.size == 0:
+            raise MeasurementError("bias_tran.txt: EN never goes high")
+        edge = time[high[0]]
+        after = time >= edge
+        proxy = (data[after, names.index("stage1")] / finals[0]) * (data[after, names.index("stage2")] / finals[1])
+        if abs(20 * math.log10(max(proxy[-1], 1e-12))) < 0.5:
+            return {"time": time[after] - edge, "proxy": proxy, "window": window, "finals": finals}
+    raise MeasurementError(f"the gain proxy is not within 0.5 dB of its final value after {BIAS_WINDOWS[-1] * 1e9:g} ns of the "
+                           "longest bias window, so no turn-on time constant can be fitted")
+
+
+def large_signal(folder, header, netlist, amplitudes):
+    """Stage 2 with its networks driven with a 140 GHz pull current stepped through amplitudes;
+    returns the fundamental of rfout at the end of each step."""
+    from dband.tone import fundamental
+
+    period = 1 / FREQUENCY
+    length = LARGE_STEP_PERIODS * period
+    points = " ".join(f"{index * length:.6g} {amplitude:.6g} {(index + 1) * length - 1e-15:.6g} {amplitude:.6g}"
+                      for index, amplitude in enumerate(amplitudes))
+    stop = len(amplitudes) * length
+    text = head("Stage 2 with its networks, large signal", header, netlist) + f"""\
+{STAGE2_NETWORK}
+* each step starts at a zero crossing of the tone
+bpullp c1p 0 i = pwl(time, {points.replace(' ', ', ')}) * sin(2 * pi * {FREQUENCY:.6g} * time)
+bpulln c1n 0 i = -pwl(time, {points.replace(' ', ', ')}) * sin(2 * pi * {FREQUENCY:.6g} * time)
+rload rfout 0 50
+{CONTROL}tran {period / LARGE_STEPS:.6g} {stop:.10g} 0 {period / LARGE_STEPS:.6g}
+wrdata large.txt v(rfout)
+.endc
+.end
+"""
+    run(folder, "large", text)
+    names, data = read_table(Path(folder) / "large.txt")
+    time, vout = data[:, 0], data[:, 1]
+    return np.array([abs(fundamental(time, vout, FREQUENCY, (index + 1) * length - LARGE_FIT_PERIODS * period,
+                                     LARGE_FIT_PERIODS)) for index in range(len(amplitudes))])
+
+
+def whole_s21(folder, header, netlist):
+    """S21 of the whole amplifier at 140 GHz from the project's sparam bench, which is rerun here."""
+    bench = (ROOT / "benches/sparam.sp").read_text()
+    if "wrs2p sparam.s2p" not in bench:
+        raise MeasurementError("benches/sparam.sp does not write sparam.s2p")
+    bench = re.sub(r"^\.include circuits/dband_core\.spice\n", "", bench, flags=re.M)
+    bench = bench.replace(".include circuits/dband_amp.spice", f".include {ROOT / 'circuits/dband_amp.spice'}")
+    text = f"* whole amplifier, S-parameters\n.include {header}\n.include {netlist}\n" + bench.split("\n", 1)[1]
+    run(folder, "whole", text)
+    from dband.io import read_touchstone
+    network = read_touchstone(Path(folder) / "sparam.s2p")
+    index = int(np.argmin(np.abs(network.f - FREQUENCY)))
+    if abs(network.f[index] - FREQUENCY) > 1e6:
+        raise MeasurementError(f"sparam.s2p has no point at {FREQUENCY / 1e9:g} GHz")
+    return network

@@ -75,3 +75,15 @@ With 2 pF on the iref pin the wake-up at slow_cold took 23.6 ns, and with 10 pF 
 ## Wire inductance at the CB bases and CE emitters
 
 The schematic has no wire inductance, and extraction adds capacitance only. With the 130 pH output primary of the first cut, a copy of both stages was run with 10 pH and 1 ohm in series with each side's CB bases (to the shared vcas node) and 5 pH and 0.5 ohm in series with each side's CE emitters (`signoff sim` of the sparam bench with the copied stages). With one shared vcas bypass, S22 at tt fell to -5.1 dB, and at fast_cold mu dropped to -0.63, so the amplifier was potentially unstable. With the bypass split into 0.5 pF beside each side's CB bases, mu stayed at 1.06 at fast_cold. The stages carry the split bypass. The drawn core keeps the path from each CB base to its neighbour of the other side at 5 um and the emitter strap at 7 um between neighbours, and the sparam_wires bench puts those wires and the leads in series with the extracted core. mu holds at every corner there, while S21 and S22 lose about 1.5 dB against the capacitance-only extraction (`signoff run signoff/dband_amp.toml`).
+
+## Model turn-on fitted by least squares
+
+The first fit of the model's bias time constant was a least-squares single pole over the 200 ns after the EN edge of the bias run. The bias generator's enable path holds the stage currents near zero for about 6 ns and then they rise within 2 ns and overshoot by 3 percent, which no single pole follows. The fitted pole was 7.9 ns, so the model came within 1 dB of its gain 17.5 ns after the edge, while the block's gain proxy did so at 9.1 ns (model bench at tt, scratch run). The fit now sets the pole so that it comes within 1 dB exactly when the block's gain proxy last does, and the model gives 9.15 ns at tt.
+
+## Stage-2 block with stage 1 on its input network
+
+Stage 1 is part of the extracted core, so it sits in the stage-2 block run as the interstage's source. With its bases on the input network and a 50 ohm termination the composed S21 equals the whole amplifier's within 0.01 dB at tt, because the two block runs are then an exact Norton split of the same netlist and the comparison tells nothing about the model. The stage-2 run puts the stage-1 bases on vb1 instead. The model then reads 0.53 to 0.57 dB above the transistors at every corner (`signoff sim signoff/dband_amp.toml model`, one corner a run), which is the effect of the input network on stage 1's collector admittance.
+
+## Wake-up bench stopped on a fault
+
+With the bypass capacitor fault the collector currents are still far from their final values when each 200 ns enable window closes, and the settling script stopped with an error. A stopped bench is no catch for a planted fault, and it gave no figure either. The script now gives the window's length as the settling time with a note that it is a lower bound, so the row fails on a figure (199.96 ns at tt with the fault, `signoff sim` in a patched copy). The model bench does the same when its 60 ns tone run ends outside 1 dB (59.93 ns at tt with the fault, fitted pole 1.89 us).
