@@ -41,11 +41,16 @@ Every figure below is from `signoff run signoff/dband_amp.toml`, as `make check`
 | highest node on an sg13_lv terminal, bias generator alone, schematic (own row) | 1.2 V or less | | 1.05 V at fast_cold | met |
 | enabled supply current of the core alone (`signoff run signoff/dband_core.toml`, own row) | 26 mA or less | 23.1 mA | 24.6 mA at fast_hot | met |
 | noise figure at 140 GHz (stretch, .noise estimate) | 10 dB or less | 8.1 dB | 11.4 dB at slow_hot | stretch, gates nothing |
-| output 1 dB compression (stretch, model) | -3 dBm or more | | | model not built |
-| model S21 against transistors | within 1 dB | | | model not built |
-| model wake-up | 20 ns or less | | | model not built |
+| output 1 dB compression at 140 GHz (stretch, model) | -3 dBm or more | 3.9 dBm | 1.1 dBm at slow_hot | stretch, met |
+| output 1 dB compression at 140 GHz, transistors at tt (`make compression`, outside CI) | stated, no limit | 3.8 dBm | | |
+| model S21 against the transistors at 140 GHz, same corner | within 1 dB | 0.54 dB | 0.57 dB at slow_cold | met |
+| model wake-up to the 140 GHz tone within 1 dB of steady state | 20 ns or less | 9.2 ns | 11.1 ns at slow_hot | met |
 
 The least mu sits at 1 GHz, where the coils make the network nearly lossless. Above 50 GHz, where the amplifier has gain, the least is 1.013 to 1.014 enabled and disabled at every corner, each time at 50 GHz itself, so mu only rises through the band (printed by the sparam benches as mu_above50_min and mu_above50_ghz). The core's own configuration, `signoff run signoff/dband_core.toml`, ends SIGNOFF PASS: DRC clean, LVS matched (84 devices, 14 ports), the supply row met and the planted layout fault caught.
+
+The planted faults are all caught at every corner in the same run: the interstage tuning capacitor with a wrong SI prefix fails s21_tt, and the input balun's vb1 bypass capacitor with a wrong SI prefix (about 2 nF) fails wakeup on the transistors (at least 200 ns, the length of the enable window) and model_wakeup through the fitted turn-on pole (at least 60 ns, the length of the model's tone run).
+
+The datasheet, `doc/datasheet.md`, gives these figures as min, typ and max over the corners with their sources, the pins and operating conditions, the power-down behaviour, the plots and the behavioural model with its parameters at each corner.
 
 Every open figure and every part not built yet is listed with its reason in `signoff/pending`, which CI prints. The design failures and the attempts at missed limits are in `doc/failures.md`, and the review of the plan and its corner runs in `doc/design_review.rst`.
 
@@ -74,9 +79,9 @@ make sim       # set-up, then the S-parameter bench at typical, printing the fig
 make check     # set-up, build (the core's GDS too), pytest, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-The project needs `signoff`, the sign-off tool of this workplace (`signoff help`), together with ngspice, KLayout, Magic, Netgen and the IHP SG13G2 kit under `PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what is missing and calls `make check`. Both commands first run `make setup`, which installs the measurement code's Python packages; run it once before any `signoff sim` or `signoff run` by hand.
+The project needs `signoff`, the sign-off tool of this workplace (`signoff help`), together with ngspice, OpenVAF, KLayout, Magic, Netgen and the IHP SG13G2 kit under `PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what is missing and calls `make check`. Both commands first run `make setup`, which installs the measurement code's Python packages; run it once before any `signoff sim` or `signoff run` by hand.
 
-While designing, `signoff sim signoff/dband_amp.toml BENCH --corner CORNER` runs one bench at one corner with the same models and netlists. `make layout` draws the core into build/gds/, `make budget` runs the unit and cascode sweeps at every corner and prints the gain budget, `make coils` runs sparam with every coil 5 percent low and high, `make crossings` runs each block's shortest bench at the crossings of the ranges, and `make oplog` checks that every operating point of the last run converged. The design review runs are `make dr1` to `make dr7`.
+While designing, `signoff sim signoff/dband_amp.toml BENCH --corner CORNER` runs one bench at one corner with the same models and netlists. `make layout` draws the core into build/gds/, `make budget` runs the unit and cascode sweeps at every corner and prints the gain budget, `make coils` runs sparam with every coil 5 percent low and high, `make crossings` runs each block's shortest bench at the crossings of the ranges, `make oplog` checks that every operating point of the last run converged, `make compression` runs the transistor compression sweep at tt (about 10 minutes), and `make datasheet` draws the datasheet's plots and writes the model cards from the last `signoff run` and compression run. The design review runs are `make dr1` to `make dr7`.
 
 ## Files
 
@@ -84,12 +89,13 @@ While designing, `signoff sim signoff/dband_amp.toml BENCH --corner CORNER` runs
 |---|---|
 | circuits/ | one SPICE subcircuit per block: dband_balun_in, dband_stage1, dband_interstage, dband_stage2, dband_balun_out, dband_bias, dband_core, dband_amp, and the coil model dband_xfmr |
 | layout/ | `dband_core.py`, the klayout.db script of the core, and its drawing helpers |
-| benches/ | ngspice decks: sparam, sparam_off, wakeup, imbalance, noise, cmkick (a sub-picosecond kick into each centre tap and vcas node, vcc through 100 pH), bias_alone, core_supply, unit_ft and cascode |
-| dband/ | measurement code: S-parameters, mu and bandwidth (`dband.sparam`), settling and supply figures (`dband.settle`), and the bench with the drawn wire inductance (`dband.wires`) |
-| budget/ | the gain budget (`gain_budget.py`), the coil geometry (`coils.py`), and the configurations of the unit sweep and of the crossing corners |
+| benches/ | ngspice decks: sparam, sparam_off, wakeup, imbalance, noise, cmkick (a sub-picosecond kick into each centre tap and vcas node, vcc through 100 pH), bias_alone, core_supply, compression, unit_ft and cascode |
+| model/ | the Verilog-A model `dband_amp.va`, its block runs, fit and bench (`python3 -m model.bench`, the bench model), and the parameter cards of each corner in model/cards/ (written by `make datasheet`) |
+| dband/ | measurement code: S-parameters, mu and bandwidth (`dband.sparam`), settling and supply figures (`dband.settle`), the bench with the drawn wire inductance (`dband.wires`), tone fundamentals (`dband.tone`), compression points (`dband.compression`) and the datasheet plots and tables (`dband.datasheet`) |
+| budget/ | the gain budget (`gain_budget.py`), the coil geometry (`coils.py`), and the configurations of the unit sweep, the crossing corners and the compression sweep |
 | signoff/ | the configurations of the amplifier and of the drawn core, the locked limits, and the pending list |
 | tests/ | pytest cases with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | failures, design review, coils, and the layout picture |
+| doc/ | the datasheet with its plots in doc/plots/ (written by `make datasheet`), failures, design review, coils, and the layout picture |
 
 ## Ports
 
@@ -101,4 +107,4 @@ While designing, `signoff sim signoff/dband_amp.toml BENCH --corner CORNER` runs
 | iref | 100 uA sunk, in both states | fed from the user's own rail; the reference diode conducts while disabled too, so 100 uA flows into the pin beside the 0.00074 uA of disabled supply current, and the pin stays between 0.47 and 0.57 V over the corners (wakeup bench); at most 10 pF on the pin, the value the wakeup bench carries |
 | en | 1.2 V CMOS, high enables | 1.08, 1.2 and 1.32 V high at the slow, typical and fast corners, driven with real edges through 1 kohm; it drives only an sg13_hv gate |
 
-The measurement code uses scikit-rf 2.3.0 and numpy from PyPI.
+The measurement code uses scikit-rf 2.3.0, numpy, scipy and matplotlib from PyPI.
