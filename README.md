@@ -39,7 +39,7 @@ Every figure below is from `signoff run signoff/dband_amp.toml`, as `make check`
 | common-mode ringing after a centre-tap kick (own row) | 0.5 or less | | 0.162 at fast_hot | met |
 | replica feed time constant, bias generator alone, schematic (own row) | 2 ns or less | | 1.19 ns at slow_cold | met |
 | highest node on an sg13_lv terminal, bias generator alone, schematic (own row) | 1.2 V or less | | 1.05 V at fast_cold | met |
-| enabled supply current of the core alone (`signoff run signoff/dband_core.toml`, own row) | 26 mA or less | 23.1 mA | 24.6 mA at fast_hot | met |
+| enabled supply current of the core alone (`signoff run signoff/dband_core.toml`, own row) | 26 mA or less | 23.1 mA | 24.7 mA at fast_hot | met |
 | noise figure at 140 GHz (stretch, .noise estimate) | 10 dB or less | 8.1 dB | 11.4 dB at slow_hot | stretch, gates nothing |
 | output 1 dB compression at 140 GHz (stretch, model) | -3 dBm or more | 3.9 dBm | 1.1 dBm at slow_hot | stretch, met |
 | output 1 dB compression at 140 GHz, transistors at tt (`make compression`, outside CI) | stated, no limit | 3.8 dBm | | |

@@ -65,11 +65,11 @@ Every figure below comes from one run of `signoff run signoff/dband_amp.toml` (t
 | Common-mode ringing | late over first swing after a 2 fC kick into each tap | 0.14 | 0.16 | 0.16 | at most 0.5 | | extracted core |
 | Replica feed time constant | 10 mV step at each base node | 0.83 | 0.99 | 1.19 | at most 2 | ns | schematic |
 | Highest node on an sg13_lv terminal | over the wake-up run | 0.87 | 0.95 | 1.05 | at most 1.2 | V | schematic |
-| Core supply current, enabled | `signoff run signoff/dband_core.toml` | 21.1 | 23.1 | 24.6 | at most 26 | mA | extracted core |
+| Core supply current, enabled | `signoff run signoff/dband_core.toml` | 21.1 | 23.1 | 24.7 | at most 26 | mA | extracted core |
 
 The imbalance rows are over 100 samples (20 at each corner), and their typ is the mean of the 20 tt samples. The least mu lies at 1 GHz, where the coils make the network nearly lossless. Above 50 GHz it is 1.013 to 1.014 at every corner, enabled and disabled. The same S-parameter rows with the series inductance and resistance of the drawn core wires added (bench sparam_wires) give S21 of 9.8 to 30.6 dB, S11 of -16.2 to -10.5 dB, S22 of -10.2 to -7.0 dB, a bandwidth of 17.7 to 19.3 GHz and a least mu of 1.0025.
 
-The transistor compression point comes from `make compression` at tt, a sweep of 22 input levels of a 140 GHz tone on the whole amplifier with the extracted core. Each level is read over the last 8 periods of a 350 ps tone, started from the enabled operating point. In longer 3 ns tones near compression the bias feed lowers the gain by another 0.06 dB, which puts the steady-state point at about 3.6 dBm. At tt the model's point is 3.9 dBm.
+The transistor compression point comes from `make compression` at tt, a sweep of 22 input levels of a 140 GHz tone on the whole amplifier with the extracted core. Each level is read over the last 8 periods of a 350 ps tone, started from the enabled operating point. Tones of 3 ns at four levels near compression (exploration runs of the same deck, not kept) lost another 0.06 dB of gain while the bias feed settled, which puts the steady-state point at about 3.6 dBm. At tt the model's point is 3.9 dBm.
 
 ## Plots
 
