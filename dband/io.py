@@ -2,6 +2,8 @@
 
 import math
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -133,6 +135,18 @@ def mean_between(time, values, start, stop):
     points = np.concatenate(([start], time[inside], [stop]))
     samples = np.interp(points, time, values)
     return np.trapezoid(samples, points) / (stop - start)
+
+
+def run_deck(folder, name, text):
+    """Write NAME.sp in folder and run it in ngspice; an error, an aborted run or a stalled step fails."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", log, re.M | re.I):
+        raise MeasurementError(f"ngspice failed on {deck}; see {name}.log")
+    return log
 
 
 def report(main):

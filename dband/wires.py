@@ -8,11 +8,10 @@ inductance from its length, and the figures are those of dband.sparam.
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from dband.io import MeasurementError, read_touchstone, report
+from dband.io import MeasurementError, read_touchstone, report, run_deck
 from dband.sparam import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -104,14 +103,21 @@ def leads():
     return text
 
 
+AMPLIFIER = "xamp rfin rfout vcc 0 iref en dband_amp\n"
+
+
+def sparam_bench():
+    """benches/sparam.sp without its title and its includes of the circuits."""
+    bench = (ROOT / "benches/sparam.sp").read_text()
+    for line in (AMPLIFIER, "wrs2p sparam.s2p\n"):
+        if line not in bench:
+            raise MeasurementError(f"benches/sparam.sp has no line '{line.strip()}'")
+    return re.sub(r"^\.include circuits/.*\n", "", bench.split("\n", 1)[1], flags=re.M)
+
+
 def deck(header, netlist):
     """The sparam bench around the amplifier with the wired core."""
-    bench = (ROOT / "benches/sparam.sp").read_text()
-    amplifier = "xamp rfin rfout vcc 0 iref en dband_amp\n"
-    if amplifier not in bench:
-        raise MeasurementError("benches/sparam.sp has no line 'xamp rfin rfout vcc 0 iref en dband_amp'")
-    bench = re.sub(r"^\.include circuits/.*\n", "", bench, flags=re.M)
-    bench = bench.split("\n", 1)[1].replace(amplifier, "xamp rfin rfout vcc 0 iref en dband_amp_wires\n")
+    bench = sparam_bench().replace(AMPLIFIER, "xamp rfin rfout vcc 0 iref en dband_amp_wires\n")
     return f"""* amplifier with the drawn core wires
 .include {header}
 .include {netlist}
@@ -130,11 +136,7 @@ def main(arguments):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not folder.is_dir() or not header or not netlist:
         raise MeasurementError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set by the bench")
-    (folder / "wires.sp").write_text(deck(header, netlist))
-    run = subprocess.run(["ngspice", "-b", "wires.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "wires.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^Error", run.stdout + run.stderr, re.M):
-        raise MeasurementError(f"ngspice failed on the wired deck; see {folder / 'wires.log'}")
+    run_deck(folder, "wires", deck(header, netlist))
     return measure(read_touchstone(folder / "sparam.s2p"), 140e9, 1e9, 300e9)
 
 

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from dband.compression import compression_point
-from dband.io import MeasurementError, read_table, read_touchstone, report
-from dband.tone import dbm, fundamental
+from dband.io import MeasurementError, read_table, read_touchstone, report, run_deck
+from dband.tone import dbm, fundamental, peak, step_fundamentals, stepped
 from model import blocks, fit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,12 +23,13 @@ PERIOD = 1 / FREQUENCY
 # stage-2 drive, as linear output power into 50 ohm
 LARGE_DBM = np.arange(-12.0, 12.01, 2.0)
 
-# model wake-up: tone level, EN edge and run after the edge
 # Gear needs about 160 steps a period at 140 GHz; at 32 it damps the resonators by 0.75 dB.
+STEPS_PER_PERIOD = 160
+
+# model wake-up: tone level, EN edge and run after the edge
 WAKE_TONE_DBM = -40.0
 WAKE_EDGE = 1e-9
 WAKE_RUN = 60e-9
-STEPS_PER_PERIOD = 160
 
 # model compression: available input power steps, periods a step, periods read at its end
 SWEEP_DBM = np.arange(-40.0, 6.01, 1.0)
@@ -65,7 +66,7 @@ set wr_vecnames
 
 def source_amplitude(available_dbm):
     """Open-circuit amplitude of a 50 ohm source with this available power."""
-    return math.sqrt(8 * fit.REFERENCE * 1e-3 * 10 ** (available_dbm / 10))
+    return 2 * peak(available_dbm, fit.REFERENCE)
 
 
 def model_sparameters(folder, header, osdi, card):
@@ -74,7 +75,7 @@ ren ensrc en 1k
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50"""
     control = "op\nsp lin 300 1e9 300e9\nlet Rbase = 50\nwrs2p model.s2p"
-    blocks.run(folder, "model_sparam", model_deck(header, "Model S-parameters", osdi, card, body, control))
+    run_deck(folder, "model_sparam", model_deck(header, "Model S-parameters", osdi, card, body, control))
     return read_touchstone(Path(folder) / "model.s2p")
 
 
@@ -95,7 +96,7 @@ rload rfout 0 50"""
     # steady state: EN high from the start
     body = f"ven ensrc 0 {{ven}}\nren ensrc en 1k\n{tone}"
     control = f"tran {step:.6g} {40 * PERIOD:.10g} 0 {step:.6g}\nwrdata steady.txt v(rfout)"
-    blocks.run(folder, "model_steady", model_deck(header, "Model tone, EN high", osdi, card, body, control))
+    run_deck(folder, "model_steady", model_deck(header, "Model tone, EN high", osdi, card, body, control))
     _, data = read_table(Path(folder) / "steady.txt")
     steady = abs(fundamental(data[:, 0], data[:, 1], FREQUENCY, 20 * PERIOD, 20))
 
@@ -103,7 +104,7 @@ rload rfout 0 50"""
     body = (f"ven ensrc 0 pwl(0 0 {WAKE_EDGE:.6g} 0 {WAKE_EDGE + 100e-12:.6g} {{ven}})\n"
             f"ren ensrc en 1k\n{tone}")
     control = f"tran {step:.6g} {stop:.10g} 0 {step:.6g}\nwrdata wake.txt v(en) v(rfout)"
-    blocks.run(folder, "model_wake", model_deck(header, "Model wake-up with a 140 GHz tone", osdi, card, body, control))
+    run_deck(folder, "model_wake", model_deck(header, "Model wake-up with a 140 GHz tone", osdi, card, body, control))
     _, data = read_table(Path(folder) / "wake.txt")
     time, en, output = data[:, 0], data[:, 1], data[:, 2]
     high = np.flatnonzero(en >= 0.5 * en.max())
@@ -121,27 +122,23 @@ rload rfout 0 50"""
         # the tone is still outside at the end, so the run's length is a lower bound
         print(f"note: the model's tone is {error_db[-1]:.2f} dB from steady state when the run ends "
               f"{(time[-1] - edge) * 1e9:.4g} ns after the EN edge; wakeup_ns is a lower bound", file=sys.stderr)
-        return (time[-1] - edge) * 1e9, steady
-    return (0.0 if outside.size == 0 else (outside[-1] + 1) * PERIOD * 1e9), steady
+        return (time[-1] - edge) * 1e9
+    return 0.0 if outside.size == 0 else (outside[-1] + 1) * PERIOD * 1e9
 
 
 def model_compression(folder, header, osdi, card):
     """Output power against available input power, a step each, and the output 1 dB point."""
-    length = SWEEP_PERIODS * PERIOD
-    amplitudes = [source_amplitude(level) for level in SWEEP_DBM]
-    points = ", ".join(f"{index * length:.6g}, {value:.6g}, {(index + 1) * length - 1e-15:.6g}, {value:.6g}"
-                       for index, value in enumerate(amplitudes))
+    tone, length = stepped([source_amplitude(level) for level in SWEEP_DBM], FREQUENCY, SWEEP_PERIODS)
     body = f"""ven ensrc 0 {{ven}}
 ren ensrc en 1k
-bsource source 0 v = pwl(time, {points}) * sin(2 * pi * {FREQUENCY:.6g} * time)
+bsource source 0 v = {tone}
 rsource source rfin 50
 rload rfout 0 50"""
     step = PERIOD / STEPS_PER_PERIOD
-    control = f"tran {step:.6g} {len(amplitudes) * length:.10g} 0 {step:.6g}\nwrdata sweep.txt v(rfout)"
-    blocks.run(folder, "model_sweep", model_deck(header, "Model compression sweep at 140 GHz", osdi, card, body, control))
+    control = f"tran {step:.6g} {len(SWEEP_DBM) * length:.10g} 0 {step:.6g}\nwrdata sweep.txt v(rfout)"
+    run_deck(folder, "model_sweep", model_deck(header, "Model compression sweep at 140 GHz", osdi, card, body, control))
     _, data = read_table(Path(folder) / "sweep.txt")
-    outputs = [abs(fundamental(data[:, 0], data[:, 1], FREQUENCY, (index + 1) * length - SWEEP_READ * PERIOD,
-                               SWEEP_READ)) for index in range(len(amplitudes))]
+    outputs = step_fundamentals(data[:, 0], data[:, 1], FREQUENCY, length, len(SWEEP_DBM), SWEEP_READ)
     output_dbm = np.array([dbm(value) for value in outputs])
     np.savetxt(Path(folder) / "model_compression.csv", np.column_stack([SWEEP_DBM, output_dbm, output_dbm - SWEEP_DBM]),
                delimiter=",", header="pin_dbm,pout_dbm,gain_db", comments="")
@@ -162,7 +159,7 @@ def main(arguments):
     stage2 = blocks.stage2(folder, header, netlist)
     bias = blocks.bias(folder, header, netlist)
     small_signal = abs(fit.at(stage2["frequency"], stage2["transfer"]))
-    pulls = np.array([math.sqrt(2 * fit.REFERENCE * 1e-3 * 10 ** (level / 10)) / small_signal for level in LARGE_DBM])
+    pulls = np.array([peak(level, fit.REFERENCE) / small_signal for level in LARGE_DBM])
     large = {"pulls": pulls, "outputs": blocks.large_signal(folder, header, netlist, pulls)}
 
     # fit and the parameter set
@@ -179,7 +176,7 @@ def main(arguments):
     whole = blocks.whole_s21(folder, header, netlist)
     s21_model = 20 * math.log10(abs(fit.at(model.f, model.s[:, 1, 0])))
     s21_whole = 20 * math.log10(abs(fit.at(whole.f, whole.s[:, 1, 0])))
-    wakeup, _ = model_wakeup(folder, header, osdi, card)
+    wakeup = model_wakeup(folder, header, osdi, card)
     op1db, ip1db = model_compression(folder, header, osdi, card)
 
     figures = {"s21_error_db": abs(s21_model - s21_whole), "wakeup_ns": wakeup, "op1db_dbm": op1db,

@@ -2,12 +2,13 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from dband.io import MeasurementError, read_table
+from dband.io import MeasurementError, read_table, read_touchstone, run_deck
+from dband.tone import stepped, step_fundamentals
+from dband.wires import sparam_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,18 +39,6 @@ ren ensrc en 1k
 """
 
 CORE = "xcore b1p b1n c1p c1n b2p b2n c2p c2n vb1 vb2 iref en vcc 0 dband_core\n"
-
-
-def run(folder, name, text):
-    """Write and run one deck; an ngspice error or a missing output fails the bench."""
-    deck = Path(folder) / f"{name}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", log, re.M | re.I):
-        raise MeasurementError(f"ngspice failed on {deck}; see {name}.log")
-    return log
 
 
 def head(title, header, netlist):
@@ -104,7 +93,7 @@ rsource source rfin 50
 {write_complex({"vin": "v(rfin)", "iin": "i(vsource)", "id": "(i(vc1p) - i(vc1n)) / 2"}, "stage1.txt")}.endc
 .end
 """
-    run(folder, "stage1", text)
+    run_deck(folder, "stage1", text)
     frequency, (vin, iin, current) = complex_columns(Path(folder) / "stage1.txt", "vin", "iin", "id")
 
     # i(vsource) is the current into its plus node, which comes back out of rfin
@@ -122,7 +111,7 @@ vb1n vb1 b1n 0
 
 def stage2(folder, header, netlist):
     """Interstage, stage 2 and output network: rfout per unit of differential pull current at the
-    stage-1 collectors, and the output impedance.
+    stage-1 collectors, and then the output impedance with the drive and the load taken off.
 
     Stage 1 rests with its bases on vb1, so its collector admittance loads the interstage as in the
     amplifier. The drive pulls 1 A out of c1p and pushes 1 A into c1n.
@@ -132,25 +121,23 @@ def stage2(folder, header, netlist):
 ipullp c1p 0 dc 0 ac 1
 ipulln c1n 0 dc 0 ac -1
 rload rfout 0 50
+itest 0 rfout dc 0 ac 0
 {CONTROL}op
 {SWEEP}
-{write_complex({"vout": "v(rfout)"}, "stage2.txt")}.endc
-.end
-"""
-    run(folder, "stage2", text)
-    frequency, (vout,) = complex_columns(Path(folder) / "stage2.txt", "vout")
-
-    # a second run drives rfout from a 1 A source to read the output impedance
-    text = head("Output impedance of the interstage, stage 2 and output network", header, netlist) + f"""\
-{STAGE2_NETWORK}
-itest 0 rfout dc 0 ac 1
-{CONTROL}op
+{write_complex({"vout": "v(rfout)"}, "stage2.txt")}
+alter @ipullp[acmag] = 0
+alter @ipulln[acmag] = 0
+alter @itest[acmag] = 1
+alter @rload[resistance] = 1e12
 {SWEEP}
 {write_complex({"zout": "v(rfout)"}, "output.txt")}.endc
 .end
 """
-    run(folder, "output", text)
-    _, (zout,) = complex_columns(Path(folder) / "output.txt", "zout")
+    run_deck(folder, "stage2", text)
+    frequency, (vout,) = complex_columns(Path(folder) / "stage2.txt", "vout")
+    output_frequency, (zout,) = complex_columns(Path(folder) / "output.txt", "zout")
+    if not np.array_equal(frequency, output_frequency):
+        raise MeasurementError("stage2.txt and output.txt have different frequency grids")
     return {"frequency": frequency, "transfer": vout, "zout": zout}
 
 
@@ -247,7 +234,7 @@ wrdata bias_tran.txt v(en) stage1 stage2
 .endc
 .end
 """
-        run(folder, "bias", deck)
+        run_deck(folder, "bias", deck)
         names, final = read_table(Path(folder) / "bias_final.txt")
         finals = np.array([final[-1, names.index(stage)] for stage in ("stage1", "stage2")])
         if np.any(finals == 0):
@@ -269,43 +256,26 @@ wrdata bias_tran.txt v(en) stage1 stage2
 def large_signal(folder, header, netlist, amplitudes):
     """Stage 2 with its networks driven with a 140 GHz pull current stepped through amplitudes;
     returns the fundamental of rfout at the end of each step."""
-    from dband.tone import fundamental
-
+    tone, length = stepped(amplitudes, FREQUENCY, LARGE_STEP_PERIODS)
     period = 1 / FREQUENCY
-    length = LARGE_STEP_PERIODS * period
-    points = " ".join(f"{index * length:.6g} {amplitude:.6g} {(index + 1) * length - 1e-15:.6g} {amplitude:.6g}"
-                      for index, amplitude in enumerate(amplitudes))
-    stop = len(amplitudes) * length
     text = head("Stage 2 with its networks, large signal", header, netlist) + f"""\
 {STAGE2_NETWORK}
-* each step starts at a zero crossing of the tone
-bpullp c1p 0 i = pwl(time, {points.replace(' ', ', ')}) * sin(2 * pi * {FREQUENCY:.6g} * time)
-bpulln c1n 0 i = -pwl(time, {points.replace(' ', ', ')}) * sin(2 * pi * {FREQUENCY:.6g} * time)
+bpullp c1p 0 i = {tone}
+bpulln c1n 0 i = -{tone}
 rload rfout 0 50
-{CONTROL}tran {period / LARGE_STEPS:.6g} {stop:.10g} 0 {period / LARGE_STEPS:.6g}
+{CONTROL}tran {period / LARGE_STEPS:.6g} {len(amplitudes) * length:.10g} 0 {period / LARGE_STEPS:.6g}
 wrdata large.txt v(rfout)
 .endc
 .end
 """
-    run(folder, "large", text)
-    names, data = read_table(Path(folder) / "large.txt")
-    time, vout = data[:, 0], data[:, 1]
-    return np.array([abs(fundamental(time, vout, FREQUENCY, (index + 1) * length - LARGE_FIT_PERIODS * period,
-                                     LARGE_FIT_PERIODS)) for index in range(len(amplitudes))])
+    run_deck(folder, "large", text)
+    _, data = read_table(Path(folder) / "large.txt")
+    return step_fundamentals(data[:, 0], data[:, 1], FREQUENCY, length, len(amplitudes), LARGE_FIT_PERIODS)
 
 
 def whole_s21(folder, header, netlist):
-    """S21 of the whole amplifier at 140 GHz from the project's sparam bench, which is rerun here."""
-    bench = (ROOT / "benches/sparam.sp").read_text()
-    if "wrs2p sparam.s2p" not in bench:
-        raise MeasurementError("benches/sparam.sp does not write sparam.s2p")
-    bench = re.sub(r"^\.include circuits/dband_core\.spice\n", "", bench, flags=re.M)
-    bench = bench.replace(".include circuits/dband_amp.spice", f".include {ROOT / 'circuits/dband_amp.spice'}")
-    text = f"* whole amplifier, S-parameters\n.include {header}\n.include {netlist}\n" + bench.split("\n", 1)[1]
-    run(folder, "whole", text)
-    from dband.io import read_touchstone
-    network = read_touchstone(Path(folder) / "sparam.s2p")
-    index = int(np.argmin(np.abs(network.f - FREQUENCY)))
-    if abs(network.f[index] - FREQUENCY) > 1e6:
-        raise MeasurementError(f"sparam.s2p has no point at {FREQUENCY / 1e9:g} GHz")
-    return network
+    """S-parameters of the whole amplifier from the project's sparam bench, which is rerun here."""
+    text = (f"* whole amplifier, S-parameters\n.include {header}\n.include {netlist}\n"
+            f".include {ROOT / 'circuits/dband_amp.spice'}\n{sparam_bench()}")
+    run_deck(folder, "whole", text)
+    return read_touchstone(Path(folder) / "sparam.s2p")

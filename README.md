@@ -43,8 +43,8 @@ Every figure below is from `signoff run signoff/dband_amp.toml`, as `make check`
 | noise figure at 140 GHz (stretch, .noise estimate) | 10 dB or less | 8.1 dB | 11.4 dB at slow_hot | stretch, gates nothing |
 | output 1 dB compression at 140 GHz (stretch, model) | -3 dBm or more | 3.9 dBm | 1.1 dBm at slow_hot | stretch, met |
 | output 1 dB compression at 140 GHz, transistors at tt (`make compression`, outside CI) | stated, no limit | 3.8 dBm | | |
-| model S21 against the transistors at 140 GHz, same corner | within 1 dB | 0.54 dB | 0.57 dB at slow_cold | met |
-| model wake-up to the 140 GHz tone within 1 dB of steady state | 20 ns or less | 9.2 ns | 11.1 ns at slow_hot | met |
+| model S21 against the transistors at 140 GHz, same corner (model and extracted core) | within 1 dB | 0.54 dB | 0.57 dB at slow_cold | met |
+| model wake-up to the 140 GHz tone within 1 dB of steady state (model) | 20 ns or less | 9.2 ns | 11.1 ns at slow_hot | met |
 
 The least mu sits at 1 GHz, where the coils make the network nearly lossless. Above 50 GHz, where the amplifier has gain, the least is 1.013 to 1.014 enabled and disabled at every corner, each time at 50 GHz itself, so mu only rises through the band (printed by the sparam benches as mu_above50_min and mu_above50_ghz). The core's own configuration, `signoff run signoff/dband_core.toml`, ends SIGNOFF PASS: DRC clean, LVS matched (84 devices, 14 ports), the supply row met and the planted layout fault caught.
 

@@ -37,7 +37,7 @@ The five corners are tt (typical devices, 1.9 V, 27 C), slow_cold and slow_hot (
 
 ## Electrical characteristics
 
-Every figure below comes from one run of `signoff run signoff/dband_amp.toml` (the run that `make check` makes), except where the run column names another. Min and max are taken over the five corners, and typ is the tt value. The source column says what was simulated:
+Every figure below comes from one run of `signoff run signoff/dband_amp.toml` (the run that `make check` makes), except where the condition column names another run. Min and max are taken over the five corners, and typ is the tt value. The source column says what was simulated:
 
 - extracted core: the core as extracted from its layout (capacitance only) with the transformers and the other passive blocks as schematics,
 - schematic: the bias generator's own schematic with load transistors in the testbench,
@@ -93,7 +93,7 @@ Compression at 140 GHz, the model at every corner and the transistors at tt:
 
 ## Area
 
-The drawn core measures 269 by 119 um, 32,113 um2 by its bounding box. With the three coils (25 to 39 um outer side), 20 um of clearance round each and the bypass capacitors, the amplifier is estimated to take about 0.05 mm2. That estimate comes from the coil table, because only the core is drawn. One antenna cell, a half-wavelength square at 140 GHz, is 1.146 mm2, so the amplifier takes under 5 percent of it.
+The drawn core measures 269 by 119 um, 32,113 um2 by its bounding box in `signoff run signoff/dband_core.toml`. With the three coils (25 to 39 um outer side), 20 um of clearance round each and the bypass capacitors, the amplifier is estimated to take about 0.05 mm2. That estimate comes from the coil table, because only the core is drawn. One antenna cell, a half-wavelength square at 140 GHz, is 1.146 mm2, so the amplifier takes under 5 percent of it.
 
 ![Drawn core](dband_core_layout.png)
 
@@ -101,7 +101,7 @@ The drawn core measures 269 by 119 um, 32,113 um2 by its bounding box. With the 
 
 While EN is low the stages and the bias generator draw 0.00074 uA from vcc at fast_hot, the leakiest corner. The reference diode keeps conducting, so the 100 uA into iref flows in both states and the iref line stays at its enabled level (0.47 to 0.57 V over the corners). This keeps the line's 10 pF from having to be recharged at each wake-up.
 
-After the EN edge the collector currents stay near zero for 5 to 8 ns, depending on the corner, and then rise within about 2 ns as the clamps charge both base nodes. They overshoot by about 2 percent and are within 2 percent of final after 10.1 ns at tt and 15.9 ns at worst (fast_cold). Over 20 mismatch samples at slow_cold the worst wake-up is 18.9 ns (`make dr5`). The model's output tone comes within 1 dB after 9.2 ns at tt and 11.1 ns at worst (slow_hot).
+After the EN edge the collector currents stay near zero for 5 to 8 ns, depending on the corner, and then rise within about 2 ns as the clamps charge both base nodes. They overshoot by about 2 percent and are within 2 percent of final after 10.1 ns at tt and 15.9 ns at worst (fast_cold). Over 20 mismatch samples at slow_cold the worst wake-up is 18.9 ns (`make dr5`, extracted core). The model's output tone comes within 1 dB after 9.2 ns at tt and 11.1 ns at worst (slow_hot).
 
 ![Wake-up](plots/wakeup.png)
 
