@@ -20,7 +20,8 @@ build: layout
 	$(PYTHON) -m compileall -q dband budget model
 	mkdir -p build/model && openvaf model/dband_amp.va -o build/model/dband_amp.osdi
 
-sim: setup
+# the configuration simulates the drawn core, so it is drawn first
+sim: setup layout
 	signoff sim $(MAIN) sparam --corner $(CORNER)
 
 test:

@@ -49,6 +49,28 @@ def parse_number(cell, where):
     return value
 
 
+def check_option_line(line, where):
+    """Units, format and reference of a Touchstone option line that holds S-parameters."""
+    cells = line[1:].split()
+    index = 0
+    while index < len(cells):
+        cell = cells[index].lower()
+        if cell == "r":
+            if index + 1 == len(cells):
+                raise MeasurementError(f"{where}: option line ends at R with no reference impedance")
+            parse_number(cells[index + 1], where)
+            index += 2
+            continue
+
+        # scikit-rf scales Y and Z numbers by the reference impedance as it reads them, so an amplifier's
+        # gain comes out as a loss; the benches write S alone, and any other parameter is refused
+        if cell in ("y", "z", "h", "g"):
+            raise MeasurementError(f"{where}: {cell.upper()}-parameters, but only S-parameters are read")
+        if cell not in ("hz", "khz", "mhz", "ghz", "s", "db", "ma", "ri"):
+            raise MeasurementError(f"{where}: '{cells[index]}' is not a Touchstone option")
+        index += 1
+
+
 def read_touchstone(path, least_points=5, impedance=50.0):
     text = read_text(path)
 
@@ -63,6 +85,7 @@ def read_touchstone(path, least_points=5, impedance=50.0):
             option_lines += 1
             if frequencies:
                 raise MeasurementError(f"{path}:{number}: option line after data")
+            check_option_line(line, f"{path}:{number}")
             continue
         cells = line.split()
         if len(cells) != 9:
@@ -156,6 +179,8 @@ def report(main):
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+
+    # every digit, since a rounded figure can land on its limit (mu 0.9999996 printed as 1)
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {float(value)!r}")
     return 0

@@ -1,6 +1,7 @@
 """Wake-up settling of the collector currents after each enable edge, and supply figures."""
 
 import argparse
+import math
 import os
 import sys
 
@@ -20,10 +21,12 @@ def crossings(time, values, level):
     return rising, falling
 
 
-def edge_begin(moments, after, edge):
-    """Where an edge leaves its old level: the last crossing of that level between after and edge."""
+def edge_begin(time, moments, after, edge):
+    """Where an edge leaves its old level: the sample at or before the last crossing of that level
+    between after and edge."""
     earlier = [moment for moment in moments if after < moment <= edge]
-    return earlier[-1] if earlier else edge
+    moment = earlier[-1] if earlier else edge
+    return float(time[np.searchsorted(time, moment, side="right") - 1])
 
 
 def enable_windows(time, en):
@@ -33,18 +36,20 @@ def enable_windows(time, en):
     if not rising:
         return [], []
 
-    # windows and stretches stop where EN leaves its old level, before the circuit follows the edge
-    leaves_low, _ = crossings(time, en, 0.1 * level)
-    _, leaves_high = crossings(time, en, 0.9 * level)
+    # Windows and stretches stop at the last sample before EN has moved 1% of the way. The supply
+    # current jumps by microamperes in the first picoseconds of an edge, and an average that reaches
+    # the 10% point of EN takes in enough of it to move a nanoampere disabled reading by several nA.
+    leaves_low, _ = crossings(time, en, 0.01 * level)
+    _, leaves_high = crossings(time, en, 0.99 * level)
     windows = []
     for start in rising:
         stops = [moment for moment in falling if moment > start]
-        windows.append((start, edge_begin(leaves_high, start, stops[0]) if stops else float(time[-1])))
+        windows.append((start, edge_begin(time, leaves_high, start, stops[0]) if stops else float(time[-1])))
     stretches = []
     for begin in ([float(time[0])] if en[0] < 0.5 * level else []) + falling:
         ends = [moment for moment in rising if moment > begin]
         if ends:
-            stretches.append((begin, edge_begin(leaves_low, begin, ends[0])))
+            stretches.append((begin, edge_begin(time, leaves_low, begin, ends[0])))
     return windows, stretches
 
 
@@ -59,14 +64,21 @@ def settle_time(time, currents, finals, start, stop, band, label):
     error = np.array([(currents[name][first:last + 1] - finals[name]) / abs(finals[name]) for name in names])
     outside = np.abs(error) > band
 
-    # A current still outside the band when the window closes has not settled, so the window's
-    # length is only a lower bound; it is returned as the figure and said so.
+    # A current still outside the band when EN falls has not settled, so the window's length is
+    # only a lower bound; it is returned as the figure and said so. Where the run itself ends first,
+    # that bound says nothing about the circuit, so the figure is infinite and the bound is noted.
     worst = int(np.argmax(np.abs(error[:, -1])))
     if outside[worst, -1]:
         name = names[worst]
+        length = (time[last] - start) * 1e9
+        closed_by = "the run ends" if stop >= time[-1] else "EN falls"
         print(f"note: {label}: {name} ends at {currents[name][last]:.6g} A, {100 * error[worst, -1]:+.2f}% from its "
-              f"final {finals[name]:.6g} A (band {100 * band:g}%), so it does not settle; the window's length "
-              f"{(time[last] - start) * 1e9:.4g} ns is a lower bound", file=sys.stderr)
+              f"final {finals[name]:.6g} A (band {100 * band:g}%), so it does not settle before {closed_by}; "
+              f"the window's length {length:.4g} ns is a lower bound", file=sys.stderr)
+        if stop >= time[-1]:
+            print(f"note: {label}: the settling time is given as inf, since the run ends {length:.4g} ns after "
+                  f"the edge with {name} still moving", file=sys.stderr)
+            return math.inf
         return time[last] - start
 
     outside_anywhere = np.flatnonzero(outside.any(axis=0))
@@ -84,13 +96,32 @@ def settle_time(time, currents, finals, start, stop, band, label):
     return max(latest - start, 0.0)
 
 
-def supply_figures(time, supply, vdd, windows, stretches):
-    def mean_of_last_tenth(begin, end):
-        return abs(mean_between(time, supply, end - 0.1 * (end - begin), end))
+def settled_mean(time, supply, begin, end, band, label):
+    """Mean over the last tenth of begin to end, whose two halves must agree within band."""
+    start = end - 0.1 * (end - begin)
+    middle = (start + end) / 2
+    first = mean_between(time, supply, start, middle)
+    second = mean_between(time, supply, middle, end)
+    mean = (first + second) / 2
+    if not abs(second - first) <= band * abs(mean):
+        raise MeasurementError(
+            f"{label} supply current is not settled: {first:.6g} A then {second:.6g} A over the halves of "
+            f"{start * 1e9:.6g} to {end * 1e9:.6g} ns, more than {100 * band:g}% apart")
+    return mean
 
-    enabled = mean_of_last_tenth(*windows[-1])
-    disabled = mean_of_last_tenth(*max(stretches, key=lambda stretch: stretch[1] - stretch[0]))
-    return {"enabled_mw": enabled * vdd * 1e3, "disabled_ua": disabled * 1e6}
+
+def supply_figures(time, supply, vdd, windows, stretches, band):
+    if not stretches:
+        raise MeasurementError("no disabled stretch before an enable edge, so no disabled current")
+    longest = max(stretches, key=lambda stretch: stretch[1] - stretch[0])
+    enabled = settled_mean(time, supply, *windows[-1], band, "enabled")
+    disabled = settled_mean(time, supply, *longest, band, "disabled")
+
+    # magnitudes are printed, so a disabled reading of the other sign would pass unseen
+    if enabled * disabled < 0:
+        raise MeasurementError(f"disabled supply current {disabled:.6g} A flows the other way from the "
+                               f"enabled {enabled:.6g} A")
+    return {"enabled_mw": abs(enabled) * vdd * 1e3, "disabled_ua": abs(disabled) * 1e6}
 
 
 def collector_columns(names, prefix, path):
@@ -142,8 +173,10 @@ def measure(tran_path, final_path, en_name, prefix, band, supply_name=None, vdd=
             raise MeasurementError(f"{tran_path}: no column {supply_name}")
         if vdd is None:
             raise MeasurementError("--supply needs the supply voltage from --vdd or SIGNOFF_VDD")
+        if not (math.isfinite(vdd) and vdd > 0):
+            raise MeasurementError(f"supply voltage {vdd:g} V is not positive, so it gives no power")
         supply = data[:, names.index(supply_name)]
-        figures.update(supply_figures(time, supply, vdd, windows, stretches))
+        figures.update(supply_figures(time, supply, vdd, windows, stretches, band))
     return figures
 
 

@@ -1,12 +1,13 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from dband.io import MeasurementError
+from dband.io import MeasurementError, read_table
 from dband.settle import measure
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,6 +19,9 @@ WINDOW1_NS = max(1 + 2 * LN50, 0.5 + 1.5 * LN50)
 WINDOW2_NS = max(0.5 + 1 * LN50, 1 + 1.5 * LN50)
 ENABLED_MW = (5e-6 + 1e-3 + 2 * (3e-3 + 3.5e-3)) * 1.9 * 1e3
 DISABLED_UA = 5.0
+
+# the slow second window of make_cases.py: ic_stage1 in 1 ns + 4 ns ln(1/0.02)
+LATE_WINDOW2_NS = 1 + 4 * LN50
 
 
 def run(*arguments, env=None):
@@ -70,14 +74,17 @@ def test_falling_edge_is_not_an_enable_edge():
 
 
 def test_wrong_final_value_gives_the_window_as_lower_bound():
-    # ic_stage2 ends 2.78% from the wrong final value, so neither window settles
+    # ic_stage2 ends 2.78% from the wrong final value, so neither window settles; the first closes
+    # at the last sample before EN falls (70 ns), the second with the run
     result = run(*case("wakeup_tran.txt", "wakeup_wrong_final.txt"))
     assert result.returncode == 0
-    values = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(values["settle_window1_ns"]) == pytest.approx(49.96, abs=0.01)
-    assert float(values["settle_window2_ns"]) == pytest.approx(49.95, abs=0.01)
-    assert float(values["settle_ns"]) > 20
+    values = figures(result.stdout)
+    assert values["settle_window1_ns"] == pytest.approx(70 - 20.05, abs=1e-6)
+    assert values["settle_window2_ns"] == math.inf
+    assert values["settle_ns"] == math.inf
     assert "ic_stage2" in result.stderr and "-2.78%" in result.stderr and "lower bound" in result.stderr
+    assert "before EN falls; the window's length 49.95 ns" in result.stderr
+    assert "before the run ends; the window's length 49.95 ns" in result.stderr
 
 
 @pytest.mark.parametrize("tran", ["wakeup_garbled_tran.txt", "wakeup_short_row_tran.txt"])
@@ -134,3 +141,75 @@ def test_missing_files_fail(tmp_path):
     result = run(*case("wakeup_tran.txt"), "--supply", "i(vdd)",
                  env={key: value for key, value in os.environ.items() if key != "SIGNOFF_VDD"})
     assert result.returncode != 0 and result.stdout == "" and "SIGNOFF_VDD" in result.stderr
+
+
+def test_worst_settling_in_the_second_window():
+    result = run(*case("wakeup_late_tran.txt"), "--supply", "i(vdd)", "--vdd", "1.9")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["settle_window1_ns"] == pytest.approx(WINDOW1_NS, abs=2e-3)
+    assert values["settle_window2_ns"] == pytest.approx(LATE_WINDOW2_NS, abs=2e-3)
+    assert values["settle_ns"] == pytest.approx(LATE_WINDOW2_NS, abs=2e-3)
+    assert values["enabled_mw"] == pytest.approx(ENABLED_MW, rel=1e-5)
+
+
+def test_run_ending_before_the_currents_settle_fails_the_row():
+    # the slow case cut 10 ns after the second edge, with ic_stage1 still 10.67% low (exp(-8.95 / 4))
+    result = run(*case("wakeup_cut_tran.txt"), "--supply", "i(vdd)", "--vdd", "1.9")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["settle_window1_ns"] == pytest.approx(WINDOW1_NS, abs=2e-3)
+    assert values["settle_window2_ns"] == math.inf
+    assert values["settle_ns"] > 20
+    assert "ic_stage1" in result.stderr and "-10.67%" in result.stderr
+    assert "before the run ends; the window's length 9.95 ns is a lower bound" in result.stderr
+
+
+def test_edge_kick_stays_out_of_the_supply_readings():
+    # 12 mA through 1 pF while EN moves, from the first sample after each ramp starts
+    names, data = read_table(CASES / "wakeup_kick_tran.txt")
+    supply = dict(zip(data[:, 0].round(15), data[:, names.index("i(vdd)")]))
+    assert supply[100.005e-9] == pytest.approx(-12e-3 - 5e-6, rel=1e-6)
+    assert supply[100e-9] == pytest.approx(-5e-6, rel=1e-6)
+
+    result = run(*case("wakeup_kick_tran.txt"), "--supply", "i(vdd)", "--vdd", "1.9")
+    assert result.returncode == 0, result.stderr
+    check_known_answer(figures(result.stdout))
+
+
+def test_disabled_current_still_moving_fails():
+    # the leak climbs 5 uA every 3 ns after 70 ns, so the halves of 97.0 to 100 ns differ by 2.5 uA
+    result = run(*case("wakeup_drifting_tran.txt"), "--supply", "i(vdd)", "--vdd", "1.9")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    found = re.search(r"disabled supply current is not settled: (\S+) A then (\S+) A", result.stderr)
+    assert found, result.stderr
+    assert float(found[1]) == pytest.approx(-5e-6 * (1 + (97.7537 - 70) / 3), rel=1e-4)
+    assert float(found[2]) == pytest.approx(-5e-6 * (1 + (99.2512 - 70) / 3), rel=1e-4)
+
+    # the settling figures alone do not read the supply
+    values = measure(CASES / "wakeup_drifting_tran.txt", CASES / "wakeup_final.txt", "v(en)", "ic_", 0.02)
+    assert values["settle_ns"] == pytest.approx(WINDOW1_NS, abs=2e-3)
+
+
+@pytest.mark.parametrize("vdd", ["0", "-1.9"])
+def test_supply_not_positive_fails(vdd):
+    env = dict(os.environ, SIGNOFF_DIR=str(CASES), SIGNOFF_VDD=vdd)
+    result = run("--supply", "i(vdd)", env=env)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert f"supply voltage {vdd} V is not positive" in result.stderr
+    with pytest.raises(MeasurementError, match="is not positive"):
+        measure(CASES / "wakeup_tran.txt", CASES / "wakeup_final.txt", "v(en)", "ic_", 0.02, "i(vdd)", float(vdd))
+
+
+def test_disabled_current_of_the_other_sign_fails(tmp_path):
+    (tmp_path / "tran.txt").write_text(""" time v(en) ic_a i(vdd)
+ 0 0 0 1e-9
+ 1e-9 0 0 1e-9
+ 2e-9 1 1e-3 -1e-3
+ 3e-9 1 1e-3 -1e-3
+""")
+    (tmp_path / "final.txt").write_text(FINAL)
+    with pytest.raises(MeasurementError, match="flows the other way"):
+        measure(tmp_path / "tran.txt", tmp_path / "final.txt", "v(en)", "ic_", 0.02, "i(vdd)", 1.9)

@@ -1,3 +1,4 @@
+import cmath
 import math
 import os
 import shutil
@@ -300,3 +301,69 @@ def test_least_mu_and_its_frequency(swap):
     assert values["mu_min_ghz"] == 5
     assert values["mu_above50_min"] == pytest.approx(1 / 0.9)
     assert values["mu_above50_ghz"] == 80
+
+
+# fixed S of make_cases.py with unlike ports, so an exchange of S11 and S22 or of S21 and S12 is seen
+AMPLIFIER = {"s11": cmath.rect(0.2, math.radians(60)), "s21": cmath.rect(10, math.radians(150)),
+             "s12": cmath.rect(0.01, math.radians(30)), "s22": cmath.rect(0.5, math.radians(-45))}
+
+
+def test_unlike_ports_known_answer():
+    result = run("--file", str(CASES / "amplifier.s2p"))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["s21_db"] == pytest.approx(20.0, abs=1e-5)
+    assert values["s11_db"] == pytest.approx(-13.9794, abs=1e-4)
+    assert values["s22_db"] == pytest.approx(-6.0206, abs=1e-4)
+    mu, mu_prime = mu_by_hand(AMPLIFIER["s11"], AMPLIFIER["s12"], AMPLIFIER["s21"], AMPLIFIER["s22"])
+    assert mu != pytest.approx(mu_prime, rel=0.01)
+    assert values["mu_min"] == pytest.approx(min(mu, mu_prime), rel=1e-5)
+
+
+def test_y_parameters_read_by_scikit_rf_alone_turn_gain_into_loss():
+    network = skrf.Network(str(CASES / "amplifier_y.s2p"))
+    assert decibels(network.s[:, 1, 0]).max() < 0
+
+
+def test_y_parameter_file_fails():
+    with pytest.raises(MeasurementError, match="Y-parameters, but only S-parameters are read"):
+        read_touchstone(CASES / "amplifier_y.s2p")
+    result = run("--file", str(CASES / "amplifier_y.s2p"))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "amplifier_y.s2p:4: Y-parameters" in result.stderr
+
+
+def option_line(tmp_path, line):
+    lines = (CASES / "amplifier.s2p").read_text().splitlines(keepends=True)
+    path = tmp_path / "options.s2p"
+    path.write_text("".join(line + "\n" if text.startswith("#") else text for text in lines))
+    return path
+
+
+@pytest.mark.parametrize("line, message", [
+    ("# Hz Z RI R 50", "Z-parameters"),
+    ("# Hz H RI R 50", "H-parameters"),
+    ("# Hz g RI R 50", "G-parameters"),
+    ("# Hz y RI R 50", "Y-parameters"),
+    ("# Hz S RI R 50 T", "'T' is not a Touchstone option"),
+    ("# Hz S RI R", "R with no reference impedance"),
+], ids=["z", "h", "g", "y_lower_case", "unknown", "no_impedance"])
+def test_option_line_fails(tmp_path, line, message):
+    with pytest.raises(MeasurementError, match=message):
+        read_touchstone(option_line(tmp_path, line))
+
+
+def test_option_line_in_lower_case_passes(tmp_path):
+    network = read_touchstone(option_line(tmp_path, "# hz s ri r 50"))
+    assert decibels(network.s[:, 1, 0]) == pytest.approx(20.0, abs=1e-5)
+
+
+def test_mu_just_below_one_shows_the_miss():
+    # |S12 S21| = 1.0000004 with matched ports, so mu = mu' = 0.9999996 at every point
+    result = run("--file", str(CASES / "mu_miss.s2p"), "--only-mu")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["mu_min"] == pytest.approx(1 / 1.0000004, rel=1e-12)
+    assert values["mu_min"] < 1
+    assert values["mu_above50_min"] < 1

@@ -18,6 +18,13 @@ SHUNT_R = 100.0
 SHUNT_C = 400e-15
 SHUNT_L = 1 / ((2 * math.pi * 140e9) ** 2 * SHUNT_C)
 
+# amplifier of fixed S with unlike ports: 20 dB forward, -40 dB reverse, S11 -13.98 dB, S22 -6.02 dB
+AMPLIFIER = {"s11": 0.2 * np.exp(1j * np.radians(60)), "s21": 10 * np.exp(1j * np.radians(150)),
+             "s12": 0.01 * np.exp(1j * np.radians(30)), "s22": 0.5 * np.exp(-1j * np.radians(45))}
+
+# matched two-port with |S12 S21| just above 1, so mu = mu' = 1 / 1.0000004 = 0.9999996
+MU_MISS = {"s11": 0, "s21": 2.0, "s12": 0.5000002, "s22": 0}
+
 # transistor-like two-ports from Y: input, feedback and output capacitance, gm
 STABLE = dict(g_in=1 / 50, c_in=30e-15, c_feedback=2e-15, gm=0.03, g_out=1 / 100, c_out=20e-15)
 UNSTABLE = dict(g_in=1 / 2000, c_in=30e-15, c_feedback=8e-15, gm=0.1, g_out=1 / 2000, c_out=20e-15)
@@ -32,15 +39,25 @@ STOP_PS = 150000
 FINAL = {"ic_stage1": 3e-3, "ic_stage2": 3.5e-3}
 APPROACH = [{"ic_stage1": (1e-9, 2e-9), "ic_stage2": (0.5e-9, 1.5e-9)},
             {"ic_stage1": (0.5e-9, 1e-9), "ic_stage2": (1e-9, 1.5e-9)}]
+
+# the second window slowest (ic_stage1 in 1 + 4 ln 50 = 16.65 ns), and the same run cut 10 ns after its edge
+APPROACH_LATE = [APPROACH[0], dict(APPROACH[1], ic_stage1=(1e-9, 4e-9))]
+CUT_PS = RISE_PS[1] + 10000
 TAU_OFF = 1e-9
 LEAK = 5e-6
 BIAS = 1e-3
 
+# supply kick of an edge through 1 pF (12 mA while EN moves), and a leak that climbs 5 uA every 3 ns after 70 ns
+KICK_C = 1e-12
+DRIFT_START = 70e-9
+DRIFT_TIME = 3e-9
 
-def write_touchstone(name, s, title, frequency=FREQUENCY, impedance=Z0):
-    lines = ["!2-port S-parameter file", f"!Title: {title}", f"!{GENERATED}", f"# Hz S RI R {impedance:g}",
-              "!freq" + " " * 11 + "".join(f"{column:<15}" for column in
-                                          ["ReS11", "ImS11", "ReS21", "ImS21", "ReS12", "ImS12", "ReS22", "ImS22"])]
+
+def write_touchstone(name, s, title, frequency=FREQUENCY, impedance=Z0, parameter="S"):
+    columns = [f"{part}{parameter}{ports}" for ports in ["11", "21", "12", "22"] for part in ["Re", "Im"]]
+    lines = ["!2-port S-parameter file".replace("S-", f"{parameter}-"), f"!Title: {title}", f"!{GENERATED}",
+             f"# Hz {parameter} RI R {impedance:g}",
+             "!freq" + " " * 11 + "".join(f"{column:<15}" for column in columns)]
     for f, matrix in zip(frequency, s):
         values = [matrix[0, 0], matrix[1, 0], matrix[0, 1], matrix[1, 1]]
         cells = [part for value in values for part in (value.real, value.imag)]
@@ -48,6 +65,17 @@ def write_touchstone(name, s, title, frequency=FREQUENCY, impedance=Z0):
     text = "\n".join(lines) + "\n"
     (CASES / name).write_text(text)
     return text
+
+
+def fixed_s(s11, s21, s12, s22, frequency=FREQUENCY):
+    s = np.empty((len(frequency), 2, 2), complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = s11, s21, s12, s22
+    return s
+
+
+def normalised_y(s):
+    unit = np.eye(2)
+    return (unit - s) @ np.linalg.inv(unit + s)
 
 
 def shunt_s(frequency=FREQUENCY):
@@ -129,11 +157,18 @@ def reader_cases():
     coarse = np.arange(1, 302, 2) * 1e9
     write_touchstone("rlc_2ghz.s2p", shunt_s(coarse), "parallel RLC shunt, 2 GHz steps", coarse)
 
+    # the amplifier in S, and as Touchstone Y-parameters normalised to 50 ohm
+    amplifier = fixed_s(**AMPLIFIER)
+    write_touchstone("amplifier.s2p", amplifier, "amplifier of fixed S, unlike ports")
+    write_touchstone("amplifier_y.s2p", normalised_y(amplifier), "amplifier of fixed S, unlike ports, as Y",
+                     parameter="Y")
+    write_touchstone("mu_miss.s2p", fixed_s(**MU_MISS), "matched two-port, mu 0.9999996")
 
-def time_grid():
+
+def time_grid(dense_ps=15000):
     picoseconds = set(range(0, STOP_PS + 1, 500))
     for edge in RISE_PS + FALL_PS:
-        picoseconds.update(range(edge - 1000, min(edge + 15000, STOP_PS) + 1, 50))
+        picoseconds.update(range(edge - 1000, min(edge + dense_ps, STOP_PS) + 1, 50))
         picoseconds.update(range(edge, edge + EDGE_PS, 5))
     return np.array(sorted(picoseconds)) * 1e-12
 
@@ -148,12 +183,22 @@ def enable(time, inverted=False):
     return VEN - level if inverted else level
 
 
-def collector(time, name, overshoot=False):
+def kick(time):
+    """C dEN/dt of the enable ramps; zero at the sample where a ramp starts."""
+    slope = VEN / (EDGE_PS * 1e-12)
+    current = np.zeros_like(time)
+    for edge, sign in [(edge, 1.0) for edge in RISE_PS] + [(edge, -1.0) for edge in FALL_PS]:
+        start = edge * 1e-12
+        current[(time > start) & (time <= start + EDGE_PS * 1e-12)] += sign * KICK_C * slope
+    return current
+
+
+def collector(time, name, overshoot=False, approaches=APPROACH):
     current = np.zeros_like(time)
     middles = [(edge + EDGE_PS / 2) * 1e-12 for edge in RISE_PS]
     falls = [(edge + EDGE_PS / 2) * 1e-12 for edge in FALL_PS] + [math.inf]
     final = FINAL[name]
-    for middle, fall, approach in zip(middles, falls, APPROACH):
+    for middle, fall, approach in zip(middles, falls, approaches):
         delay, tau = approach[name]
         since = time - middle - delay
         sign = 1 if overshoot else -1
@@ -177,15 +222,20 @@ def write_table(name, names, columns):
 
 
 def settle_cases():
-    time = time_grid()
     names = ["time", "v(en)", "ic_stage1", "ic_stage2", "i(vdd)"]
 
-    def table(name, overshoot=False, inverted=False, stop=math.inf):
-        currents = [collector(time, current, overshoot) for current in FINAL]
+    def table(name, overshoot=False, inverted=False, stop=math.inf, approaches=APPROACH, dense_ps=15000,
+              kicked=False, drifting=False):
+        time = time_grid(dense_ps)
+        currents = [collector(time, current, overshoot, approaches) for current in FINAL]
         en = enable(time, inverted)
         leak = LEAK * np.minimum(time / 20e-9, 1)
+        if drifting:
+            leak += LEAK * np.maximum(time - DRIFT_START, 0) / DRIFT_TIME
         bias = BIAS * np.clip((en / VEN - 0.25) / 0.75, 0, 1)
         supply = -(leak + bias + 2 * sum(currents))
+        if kicked:
+            supply -= kick(time)
         keep = time <= stop
         columns = [column[keep] for column in [time, en, *currents, supply]]
         return write_table(name, names, columns)
@@ -193,6 +243,10 @@ def settle_cases():
     text = table("wakeup_tran.txt")
     table("wakeup_overshoot_tran.txt", overshoot=True)
     table("wakeup_falling_tran.txt", inverted=True, stop=60e-9)
+    table("wakeup_late_tran.txt", approaches=APPROACH_LATE, dense_ps=25000)
+    table("wakeup_cut_tran.txt", approaches=APPROACH_LATE, dense_ps=25000, stop=CUT_PS * 1e-12)
+    table("wakeup_kick_tran.txt", kicked=True)
+    table("wakeup_drifting_tran.txt", drifting=True)
     write_table("wakeup_final.txt", ["en", *FINAL], [[VEN], *[[value] for value in FINAL.values()]])
     wrong = dict(FINAL, ic_stage2=3.6e-3)
     write_table("wakeup_wrong_final.txt", ["en", *wrong], [[VEN], *[[value] for value in wrong.values()]])
