@@ -22,14 +22,16 @@ ROOT = Path(__file__).resolve().parent.parent
 # of bus counts with the square of the share of the units beyond it, as its stored energy does:
 # stage 1 feeds one unit at the lead, one 7 um to one side and one 31 um to the other, which
 # makes 4.2 um; stage 2 feeds units at 0 and 21 um one way and 24 and 31 um the other, 7.75 um.
+# The stage-1 collector leads and the stage-2 base leads cross the bias strip between their
+# stage and the interstage keep-out, so they start 5.5 and 3.5 um further out.
 WIRES = {
     "emitter1": [(7.0, 1.8, "TopMetal1")],
     "emitter2": [(7.0, 1.8, "TopMetal1")],
     "cbbase1": [(5.05, 0.24, "Metal1")],
     "cbbase2": [(5.05, 0.24, "Metal1")],
     "lead_b1": [(0.65, 0.3, "Metal3"), (4.2, 0.3, "Metal3")],
-    "lead_c1": [(1.68, 2.35, "Metal3"), (4.2, 0.8, "Metal3")],
-    "lead_b2": [(0.65, 0.3, "Metal3"), (7.75, 0.3, "Metal3")],
+    "lead_c1": [(7.18, 2.35, "Metal3"), (4.2, 0.8, "Metal3")],
+    "lead_b2": [(4.15, 0.3, "Metal3"), (7.75, 0.3, "Metal3")],
     "lead_c2": [(2.08, 3.15, "Metal3"), (7.75, 1.2, "Metal3")],
 }
 

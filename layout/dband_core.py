@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import pya
 
+import floorplan
 from sg13g2_shapes import Canvas, Rect, snap
 
 # Stage sizing
@@ -113,7 +114,10 @@ AXIS_W = 0.4
 TRACK_W = 0.5
 TRACK_PITCH = 1.0
 SPINE_W = 4.0
-LANE = 3.0                # half width of the free lane through the PMOS row
+VCC_BAR_A = 4.0           # TopMetal2 vcc bars in the strips and up the stage-2 axis
+VCC_BAR_B = 3.0
+VCC_AXIS_W = 4.0
+LANE = 0.16               # the two halves of the mirror row meet at the unit pitch
 
 # npn13G2 terminals, relative to the cell origin
 NPN_BASE = Rect(-0.975, -1.26, 0.975, -1.02)
@@ -217,8 +221,9 @@ class Core:
 
     # stage
 
-    def stage(self, tag, units, y0):
-        """One cascode stage centred on the axis, bases toward y0 and collectors away."""
+    def stage(self, tag, units, y0, base_strip=0.0, collector_strip=0.0):
+        """One cascode stage centred on the axis, bases toward y0 and collectors away. The
+        leads run on across the bias strips to the core edges that face the coils."""
         c = self.canvas
         slots = []
         for k, sign in enumerate(common_centroid(units)):
@@ -357,8 +362,10 @@ class Core:
             x = sign * PITCH
             y_b = bases[f"b{tag}{side}"][0 if sign > 0 else 1]
             y_c_lead = collectors[f"c{tag}{side}"][0 if sign > 0 else 1]
-            pins[f"b{tag}{side}"] = c.box("Metal3", x - BUS_W / 2, y0, x + BUS_W / 2, y_b)
-            pins[f"c{tag}{side}"] = c.box("Metal3", x - lead_w / 2, y_c_lead, x + lead_w / 2, y_top)
+            y_in = y0 - base_strip
+            y_out = y_top + collector_strip
+            pins[f"b{tag}{side}"] = c.box("Metal3", x - BUS_W / 2, y_in, x + BUS_W / 2, y_b)
+            pins[f"c{tag}{side}"] = c.box("Metal3", x - lead_w / 2, y_c_lead, x + lead_w / 2, y_out)
 
         # drawn wires, for the wire-inductance bench; n crosses p on the jump layer at the axis
         for sign, side in ((1, "p"), (-1, "n")):
@@ -401,7 +408,8 @@ class Core:
                       1.8, 0.0)
 
         return dict(pins=pins, strap_outer=strap_outer, half_row=half_row,
-                    y_ce=y_ce, y_cb=y_cb, y_top=y_top, y_vcas=y_cb + NPN_BASE.cy)
+                    y_ce=y_ce, y_cb=y_cb, y_top=y_top, y_vcas=y_cb + NPN_BASE.cy,
+                    y_in=y0 - base_strip, y_out=y_top + collector_strip)
 
     # bias devices
 
@@ -573,20 +581,19 @@ class Core:
             if net1 != net2 and x2 - x1 < 0.61 and low2 < high1 + 0.3 and low1 < high2 + 0.3:
                 raise RuntimeError(f"stubs of {net1} and {net2} collide at x = {x1:.2f}")
 
-    # core
+    # bias generator
 
-    def draw(self):
+    def bias(self, riser_nets):
+        """The bias generator in its own frame: lower row on its ground rail at y = 0, the
+        channel, the upper row under the vcc rail. Nets in riser_nets get their channel track
+        carried to the left end, where the risers to the stages start."""
         c = self.canvas
 
-        # stage 1 at the bottom, its bases toward the input coil
-        one = self.stage("1", STAGE1_UNITS, 0.0)
-
-        # lower bias row above its ground rail
-        y_low = one["y_top"] + 4.3
+        # lower row above its ground rail
+        y_low = 2.8
         low_pins, grounds, low_top, (low_left, low_right) = self.lower_row(y_low)
 
-        # channel: one Metal4 track a net; the nets that run along the axis to stage 1
-        # take the lowest tracks and those to stage 2 the highest, so their wires never meet
+        # channel: one Metal4 track a net
         first = ["vcas1", "repb1", "repc1"]
         last = ["vcas2", "repb2", "repc2"]
         used = {p[0] for p in low_pins} | {v[0] for v in MIRROR.values()} | {"pgate", "vcc"}
@@ -595,19 +602,108 @@ class Core:
         y_track0 = low_top + 1.5
         tracks = {net: y_track0 + k * TRACK_PITCH for k, net in enumerate(nets)}
 
-        # upper bias row below the vcc rail
+        # upper row below the vcc rail
         tallest = max([MIRROR["xmpdio"][1] / MIRROR["xmpdio"][2]] + [v[2] / v[4] for v in PMOS.values()])
         y_up = max(tracks.values()) + 1.5 + tallest + 0.75
         up_pins, (up_left, up_right) = self.upper_row(y_up)
         up_pins.append(("vcc", up_left - 0.8, y_up + 1.9, "Metal1"))
+        left = min(low_left, up_left) - 2.0
+        right = max(low_right, up_right) + 2.0
 
-        # stage 2 at the top, its collectors toward the output coil
-        two = self.stage("2", STAGE2_UNITS, y_up + 5.4)
+        # ground rail with its substrate tie
+        rail = Rect(left, 0.0, right, 1.2)
+        for layer in ("Metal1", "Metal2", "Metal3"):
+            c.rect(layer, rail)
+        for x in range(int(left) + 2, int(right) - 1, 4):
+            c.cut_array("Metal1", Rect(x - 1.5, rail.y1 + 0.05, x + 1.5, rail.y2 - 0.05))
+            c.cut_array("Metal2", Rect(x - 1.5, rail.y1 + 0.05, x + 1.5, rail.y2 - 0.05))
+        tie = c.pcell("ptap1", {"w": "1u", "l": f"{snap(low_right - low_left)}u"})
+        c.place(tie, low_right, y_low - 2.7, rotation=1)
+        for x1, x2 in grounds:
+            c.box("Metal1", x1, rail.y2 - 0.1, x2, y_low - 0.45)
 
-        # ground spines at both sides
-        reach = max(-low_left, low_right, -up_left + 1.5, up_right + 1.5, one["strap_outer"], two["strap_outer"])
+        # vcc rail with the well tie, and a stack up to TopMetal2 at its right end
+        c.box("Metal1", left, y_up + 0.45, up_right + 1.0, y_up + 3.0)
+        for layer in ("Metal2", "Metal3"):
+            c.box(layer, left, y_up + 1.3, right + 4.0, y_up + 3.0)
+        for x in range(int(up_left) + 1, int(up_right) - 1, 4):
+            c.cut_array("Metal1", Rect(x - 1.5, y_up + 1.35, x + 1.5, y_up + 2.95))
+            c.cut_array("Metal2", Rect(x - 1.5, y_up + 1.35, x + 1.5, y_up + 2.95))
+        well_tie = c.pcell("ntap1", {"w": "1u", "l": f"{snap(up_right - up_left)}u"})
+        c.place(well_tie, up_right, y_up + 1.9, rotation=1)
+        c.box("NWell", up_left - 0.6, y_up - tallest - 1.8, up_right + 0.6, y_up + 3.4)
+        c.box("ThickGateOx", up_left - 0.6, y_up - tallest - 1.8, up_right + 0.6, y_up + 1.2)
+        vcc_stack = c.stack(Rect(right + 0.5, y_up - 0.2, right + 4.0, y_up + 3.3), "Metal3", "TopMetal2")
+
+        # stubs into the channel
+        self.stubs(low_pins, "Metal3", tracks)
+        self.stubs(up_pins, "Metal5", tracks)
+
+        # tracks; iref and en run out to the right edge, the stage nets to the left end
+        spans = {}
+        for net, x, *_ in low_pins + up_pins:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        for net in ("iref", "en"):
+            spans[net] = (spans[net][0], right + 4.0)
+        risers = {}
+        for k, net in enumerate(riser_nets):
+            risers[net] = left - 1.0 - k * TRACK_PITCH
+            spans[net] = (risers[net], spans[net][1])
+        for net, (low, high) in spans.items():
+            c.box("Metal4", low - 0.3, tracks[net] - TRACK_W / 2, high + 0.3, tracks[net] + TRACK_W / 2)
+
+        # pins at the right edge
+        for net in ("iref", "en"):
+            c.label("Metal4", net, Rect(right + 2.5, tracks[net] - TRACK_W / 2, right + 4.0, tracks[net] + TRACK_W / 2))
+        c.label("Metal3", "vcc", Rect(right + 2.5, y_up + 1.3, right + 4.0, y_up + 3.0))
+        return dict(tracks=tracks, risers=risers, rail=rail, vcc_stack=vcc_stack,
+                    left=min(risers.values()) - 1.0, right=right + 4.0, top=y_up + 3.4)
+
+    def bias_frame(self, riser_nets):
+        """The extent of the bias generator in its own frame, from a drawing on scratch."""
+        scratch = pya.Layout()
+        scratch.dbu = 0.001
+        scratch.technology_name = "sg13g2"
+        saved = self.canvas, self.wires
+        self.canvas, self.wires = Canvas(scratch, scratch.create_cell("scratch")), []
+        try:
+            return self.bias(riser_nets)
+        finally:
+            self.canvas, self.wires = saved
+
+    # strips between a stage and the interstage keep-out
+
+    def strip(self, nets, y, step, x_left, x_right):
+        """Metal4 tracks from x_left to x_right, the first net nearest y and the rest stepping
+        away from it. They run past the far lead as far as past the near one, so both sides
+        see the same crossings."""
+        c = self.canvas
+        tracks = {}
+        for k, net in enumerate(nets):
+            y_track = y + step * (0.75 + k * TRACK_PITCH)
+            c.box("Metal4", x_left, y_track - TRACK_W / 2, x_right[net], y_track + TRACK_W / 2)
+            tracks[net] = y_track
+        return tracks
+
+    # core
+
+    def draw(self):
+        c = self.canvas
+        marks = floorplan.COILS
+
+        # stage 1 at the bottom, its bases toward the input coil; strip A above its collectors
+        stage1_nets = ["vcas1", "repb1", "repc1", "vb1", "vb2"]
+        stage2_nets = ["vcas2", "repb2", "repc2"]
+        one = self.stage("1", STAGE1_UNITS, 0.0, collector_strip=len(stage1_nets) * TRACK_PITCH + 0.5)
+        y_a = one["y_out"]
+        y_b = y_a + marks["interstage"]["side"] + 2 * floorplan.KEEP_OUT
+        strip_b = len(stage2_nets) * TRACK_PITCH + 0.5
+        two = self.stage("2", STAGE2_UNITS, y_b + strip_b, base_strip=strip_b)
+
+        # ground spines at both sides, outside the interstage keep-out
+        reach = max(one["strap_outer"], two["strap_outer"])
         spine = reach + 1.5 + SPINE_W / 2
-        edge = spine + SPINE_W / 2 + 2.5
         for sign in (1, -1):
             band = Rect(sign * (spine - SPINE_W / 2), 0, sign * (spine + SPINE_W / 2), 1)
             c.box("Metal5", band.x1, one["y_ce"] - 3.0, band.x2, two["y_ce"] + 3.0)
@@ -616,37 +712,36 @@ class Core:
                 c.box("Metal4", sign * stage["strap_outer"], y - 3.0, sign * (spine + SPINE_W / 2), y + 3.0)
                 c.cut_array("Metal4", Rect(band.x1, y - 2.9, band.x2, y + 2.9))
 
-        # ground rail with its substrate tie
-        rail = Rect(-spine - SPINE_W / 2, y_low - 2.8, spine + SPINE_W / 2, y_low - 1.6)
+        # bias generator beside the interstage keep-out, its risers between it and the spine
+        riser_nets = stage1_nets + stage2_nets
+        x_riser = spine + SPINE_W / 2 + 1.5
+        y_bias = y_a + 1.5
+        frame = self.bias_frame(riser_nets)
+        x_bias = x_riser + len(riser_nets) * TRACK_PITCH + 1.0 - frame["left"]
+        with c.shifted(x_bias, y_bias):
+            bias = self.bias(riser_nets)
+        bias_tracks = {net: y + y_bias for net, y in bias["tracks"].items()}
+        risers = {net: x + x_bias for net, x in bias["risers"].items()}
+
+        # ground rail of the bias generator out to the right spine
+        rail = bias["rail"].moved(x_bias, y_bias)
         for layer in ("Metal1", "Metal2", "Metal3"):
-            c.rect(layer, rail)
-        for x in range(int(-spine) + 2, int(spine) - 1, 4):
-            c.cut_array("Metal1", Rect(x - 1.5, rail.y1 + 0.05, x + 1.5, rail.y2 - 0.05))
-            c.cut_array("Metal2", Rect(x - 1.5, rail.y1 + 0.05, x + 1.5, rail.y2 - 0.05))
-        tie = c.pcell("ptap1", {"w": "1u", "l": f"{snap(low_right - low_left)}u"})
-        c.place(tie, low_right, y_low - 2.7, rotation=1)
-        for sign in (1, -1):
-            c.stack(Rect(sign * (spine - SPINE_W / 2), rail.y1, sign * (spine + SPINE_W / 2), rail.y2), "Metal3", "Metal5")
-        for x1, x2 in grounds:
-            c.box("Metal1", x1, rail.y2 - 0.1, x2, y_low - 0.45)
+            c.box(layer, spine - SPINE_W / 2, rail.y1, rail.x1 + 0.5, rail.y2)
+        c.stack(Rect(spine - SPINE_W / 2, rail.y1, spine + SPINE_W / 2, rail.y2), "Metal3", "Metal5")
 
-        # vcc rail with the well tie
-        c.box("Metal1", -edge, y_up + 0.45, up_right + 1.0, y_up + 3.0)
-        for layer in ("Metal2", "Metal3"):
-            c.box(layer, -edge, y_up + 1.3, up_right + 1.0, y_up + 3.0)
-        for x in range(int(up_left) + 1, int(up_right) - 1, 4):
-            c.cut_array("Metal1", Rect(x - 1.5, y_up + 1.35, x + 1.5, y_up + 2.95))
-            c.cut_array("Metal2", Rect(x - 1.5, y_up + 1.35, x + 1.5, y_up + 2.95))
-        well_tie = c.pcell("ntap1", {"w": "1u", "l": f"{snap(up_right - up_left)}u"})
-        c.place(well_tie, up_right, y_up + 1.9, rotation=1)
-        c.box("NWell", up_left - 0.6, y_up - tallest - 1.8, up_right + 0.6, y_up + 3.4)
-        c.box("ThickGateOx", up_left - 0.6, y_up - tallest - 1.8, up_right + 0.6, y_up + 1.2)
+        # strips: stage-1 nets below the keep-out, stage-2 nets above it
+        axis_reach = 10.0
+        tracks = self.strip(stage1_nets[::-1], y_a, -1, -axis_reach, risers)
+        tracks.update(self.strip(stage2_nets, y_b, 1, -axis_reach, risers))
+        for net in riser_nets:
+            x = risers[net]
+            c.via_at(x, tracks[net], "Metal4", "Metal5")
+            c.vwire("Metal5", x, tracks[net], bias_tracks[net], AXIS_W)
+            c.via_at(x, bias_tracks[net], "Metal4", "Metal5")
+            self.wire(f"{net} riser", "Metal5", AXIS_W, abs(bias_tracks[net] - tracks[net]))
+            self.wire(f"{net} strip to the axis", "Metal4", TRACK_W, x)
 
-        # stubs into the channel
-        self.stubs(low_pins, "Metal3", tracks)
-        self.stubs(up_pins, "Metal5", tracks)
-
-        # wires along the axis: replicas and vcas of both stages, vb1 and vb2 to their pins
+        # wires along the axis: replicas and vcas of both stages, vb1 to its pin on both sides of it
         axis = []
         for stage, tag in ((one, "1"), (two, "2")):
             self.terminal_stack(-0.75, stage["y_ce"] + NPN_BASE.cy, "Metal5")
@@ -655,37 +750,51 @@ class Core:
             axis += [(f"repb{tag}", -0.75, stage["y_ce"] + NPN_BASE.cy),
                      (f"repc{tag}", 0.75, stage["y_ce"] + NPN_COLLECTOR.cy),
                      (f"vcas{tag}", 0.0, stage["y_vcas"])]
-        axis += [("vb1", 1.6, 0.0), ("vb2", -1.6, one["y_top"])]
+        axis += [("vb1", 1.6, 0.0), ("vb1", -1.6, 0.0)]
         for net, x, y in axis:
             c.vwire("Metal5", x, y, tracks[net], AXIS_W)
             c.via_at(x, tracks[net], "Metal4", "Metal5")
+            self.wire(f"{net} axis wire at x={x:+.2f}", "Metal5", AXIS_W, abs(tracks[net] - y))
+        c.box("Metal5", -1.6 - AXIS_W / 2, 0.0, 1.6 + AXIS_W / 2, AXIS_W)
 
-        # tracks, iref and en out to the bias edge
-        spans = {}
-        for net, x, *_ in low_pins + up_pins + axis:
-            low, high = spans.get(net, (x, x))
-            spans[net] = (min(low, x), max(high, x))
-        for net in ("iref", "en"):
-            spans[net] = (-edge + 0.3, spans[net][1])
-        for net, (low, high) in spans.items():
-            c.box("Metal4", low - 0.3, tracks[net] - TRACK_W / 2, high + 0.3, tracks[net] + TRACK_W / 2)
+        # vcc on TopMetal2: a trunk from the bias generator's rail to a bar in each strip,
+        # and up the stage-2 axis to the output coil's tap
+        stack = bias["vcc_stack"].moved(x_bias, y_bias)
+        bar_a = Rect(-axis_reach, y_a - VCC_BAR_A, stack.x2, y_a)
+        bar_b = Rect(-axis_reach, y_b, stack.x2, y_b + VCC_BAR_B)
+        c.rect("TopMetal2", bar_a)
+        c.rect("TopMetal2", bar_b)
+        c.box("TopMetal2", stack.x1, bar_a.y1, stack.x2, bar_b.y2)
+        c.box("TopMetal2", -VCC_AXIS_W / 2, bar_b.y1, VCC_AXIS_W / 2, two["y_top"])
 
-        # pins: signals at the coil edges, taps where the centre taps land, the rest at the bias edge
+        # pins at the edges that face the coils, each tap between its coil's end pins
         for stage in (one, two):
             for net, rect in stage["pins"].items():
                 c.label("Metal3", net, rect)
-        c.label("Metal5", "vb1", Rect(1.6 - AXIS_W / 2, 0.0, 1.6 + AXIS_W / 2, 2.0))
-        c.label("Metal5", "vb2", Rect(-1.6 - AXIS_W / 2, one["y_top"], -1.6 + AXIS_W / 2, one["y_top"] + 2.0))
-        c.label("Metal3", "vcc", Rect(-1.0, y_up + 1.3, 1.0, y_up + 3.0))
-        c.label("Metal3", "vcc", Rect(-edge, y_up + 1.3, -edge + 1.5, y_up + 3.0))
-        for net in ("iref", "en"):
-            c.label("Metal4", net, Rect(-edge, tracks[net] - TRACK_W / 2, -edge + 1.5, tracks[net] + TRACK_W / 2))
-        y_mid = (y_low + y_up) / 2
-        c.label("Metal5", "gnd", Rect(-spine - SPINE_W / 2, y_mid - 1.0, -spine + SPINE_W / 2, y_mid + 1.0))
+        c.label("Metal5", "vb1", Rect(-1.6 - AXIS_W / 2, 0.0, 1.6 + AXIS_W / 2, AXIS_W))
+        c.label("Metal4", "vb2", Rect(-0.5, tracks["vb2"] - TRACK_W / 2, 0.5, y_a))
+        c.label("TopMetal2", "vcc", Rect(-VCC_AXIS_W / 2, y_a - VCC_BAR_A, VCC_AXIS_W / 2, y_a))
+        c.label("TopMetal2", "vcc", Rect(-VCC_AXIS_W / 2, two["y_top"] - 2.0, VCC_AXIS_W / 2, two["y_top"]))
+        y_mid = (y_a + y_b) / 2
+        c.label("Metal5", "gnd", Rect(spine - SPINE_W / 2, y_mid - 1.0, spine + SPINE_W / 2, y_mid + 1.0))
 
-        for net, x, y in axis:
-            self.wire(f"{net} axis wire", "Metal5", AXIS_W, abs(tracks[net] - y))
-        return Rect(-edge, 0.0, edge, two["y_top"])
+        # coil outlines and keep-outs
+        for coil in marks.values():
+            outline = Rect(*floorplan.outline(coil))
+            for rect, width in ((outline, 0.5), (outline.grown(floorplan.KEEP_OUT), 0.25)):
+                for side in (Rect(rect.x1, rect.y1, rect.x2, rect.y1 + width), Rect(rect.x1, rect.y2 - width, rect.x2, rect.y2),
+                             Rect(rect.x1, rect.y1, rect.x1 + width, rect.y2), Rect(rect.x2 - width, rect.y1, rect.x2, rect.y2)):
+                    c.rect("CoilMark", side)
+
+        # the pins must be where the floor plan puts them
+        drawn = {net: (rect.cx, rect.y1 if net.startswith("b") else rect.y2) for stage in (one, two) for net, rect in stage["pins"].items()}
+        drawn.update(vb1=(0.0, 0.0), vb2=(0.0, y_a), vcc_interstage=(0.0, y_a), vcc_output=(0.0, two["y_top"]))
+        floorplan.check(drawn)
+
+        edge = spine + SPINE_W / 2 + 2.5
+        self.blocks = {"stage 1": (0.0, one["y_ce"]), "stage 2": (0.0, two["y_ce"]),
+                       "bias": (x_bias + (frame["left"] + frame["right"]) / 2, y_bias + frame["top"] / 2)}
+        return Rect(-edge, 0.0, x_bias + bias["right"], two["y_top"])
 
 
 def build(output):
@@ -703,16 +812,61 @@ def build(output):
 
 
 def picture(gds, png):
+    # names of the blocks from a scratch drawing, of the pins from their labels
+    scratch = pya.Layout()
+    scratch.dbu = 0.001
+    scratch.technology_name = "sg13g2"
+    core = Core(Canvas(scratch, scratch.create_cell("dband_core")))
+    core.draw()
+
     view = pya.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(KIT_LAYERS)
     view.max_hier()
+    layout = view.cellview(0).layout()
+    top = layout.top_cell()
+    names = layout.layer(250, 0)
+    font = pya.TextGenerator.default_generator()
+
+    def write(text, x, y, height):
+        region = font.text(text, layout.dbu, height / font.dheight())
+        box = region.bbox()
+        region.move(round(x / layout.dbu) - box.center().x, round(y / layout.dbu) - box.center().y)
+        top.shapes(names).insert(region)
+
+    for name, (x, y) in core.blocks.items():
+        write(name, x, y, 6.0)
+    for name, coil in floorplan.COILS.items():
+        x1, y1, x2, y2 = floorplan.outline(coil)
+        write(name, (x1 + x2) / 2, (y1 + y2) / 2, 5.0)
+    placed = set()
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype != 2:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text() and shape.text_string not in ("gnd",):
+                point = shape.text_dtrans.disp
+                key = (shape.text_string, round(point.x), round(point.y))
+                if key in placed:
+                    continue
+                placed.add(key)
+                at_bottom = point.y < 5.0 or abs(point.y - floorplan.STAGE2_BASES) < 5.0
+                write(shape.text_string, point.x + (3.5 if abs(point.x) < 3 and "vb2" in shape.text_string else 0.0),
+                      point.y + (-3.0 if at_bottom else 3.0), 2.0)
+
     # text layers only clutter a picture of this size
     for layer in view.each_layer():
         if layer.source_layer in (63, 51, 52) or layer.source_datatype in (2, 25):
             layer.visible = False
+    for source, colour in (("189/4", 0x00ffff), ("250/0", 0xffffff)):
+        props = pya.LayerPropertiesNode()
+        props.source = source
+        props.frame_color = props.fill_color = colour
+        props.dither_pattern = 0
+        props.width = 1
+        view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
-    view.save_image(png, 1100, 900)
+    view.save_image(png, 1400, 1100)
 
     # note the generator in a tEXt chunk right after the header
     data = open(png, "rb").read()

@@ -1,4 +1,5 @@
 # Drawing primitives on SG13G2 for the core script
+import contextlib
 import math
 
 import pya
@@ -12,6 +13,8 @@ LAYERS = {
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
     "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    # coil outlines and keep-outs; neither the DRC deck nor Magic reads this layer
+    "CoilMark": (189, 4),
 }
 PIN_LAYERS = {
     "Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2),
@@ -82,15 +85,27 @@ class Canvas:
         self.pin_index = {name: layout.layer(*spec) for name, spec in PIN_LAYERS.items()}
         self.kit_cells = {}
         self.pcells = {}
+        self.dx = self.dy = 0.0
+
+    @contextlib.contextmanager
+    def shifted(self, dx, dy):
+        """Draw in a frame moved by (dx, dy); keep the move on the grid so the cuts stay on it."""
+        old = self.dx, self.dy
+        self.dx, self.dy = old[0] + snap(dx), old[1] + snap(dy)
+        try:
+            yield
+        finally:
+            self.dx, self.dy = old
 
     # plain shapes
 
     def box(self, layer, x1, y1, x2, y2):
+        x1, x2, y1, y2 = x1 + self.dx, x2 + self.dx, y1 + self.dy, y2 + self.dy
         rect = Rect(snap(x1), snap(y1), snap(x2), snap(y2))
         if rect.width <= 0 or rect.height <= 0:
             raise ValueError(f"empty {layer} box {rect}")
         self.cell.shapes(self.index[layer]).insert(pya.DBox(rect.x1, rect.y1, rect.x2, rect.y2))
-        return rect
+        return rect.moved(-self.dx, -self.dy)
 
     def rect(self, layer, rect):
         return self.box(layer, rect.x1, rect.y1, rect.x2, rect.y2)
@@ -100,6 +115,7 @@ class Canvas:
 
     def label(self, layer, name, rect):
         self.rect(layer, rect)
+        rect = rect.moved(self.dx, self.dy)
         pin = self.pin_index[layer]
         self.cell.shapes(pin).insert(pya.DBox(snap(rect.x1), snap(rect.y1), snap(rect.x2), snap(rect.y2)))
         text = pya.DText(name, pya.DTrans(snap(rect.cx), snap(rect.cy)))
@@ -162,7 +178,7 @@ class Canvas:
         return self.kit_cells[name]
 
     def place(self, cell, x, y, mirror=False, rotation=0):
-        trans = pya.DTrans(rotation, mirror, snap(x), snap(y))
+        trans = pya.DTrans(rotation, mirror, snap(x + self.dx), snap(y + self.dy))
         return self.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
 
     def pcell(self, name, params):
