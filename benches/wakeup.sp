@@ -20,8 +20,9 @@ vsupply supply 0 {vdd}
 rsupply supply 0 1meg
 
 * reference from the bench's own rail, with the largest allowed decoupling and an ammeter at the pin
+.param iref=100u
 vrail rail 0 1.5
-iiref rail irefsrc 100u
+iiref rail irefsrc {iref}
 cref irefsrc 0 10p
 vmeteriref irefsrc iref 0
 
@@ -39,6 +40,8 @@ rload rfout 0 50
 
 .options method=gear reltol=1e-4
 .save v(en) i(vmeter) i(vmeteriref) i(vc1p) i(vc1n) i(vc2p) i(vc2n) v(iref) v(vb1) v(vb2) v(level) v(supply)
+.save v(c1p) v(c1n) v(c2p) v(c2n) v(xcore.vcas1) v(xcore.vcas2)
+.save v(xcore.xs1.m1p) v(xcore.xs1.m1n) v(xcore.xs2.m2p) v(xcore.xs2.m2n)
 
 .control
 set wr_singlescale
@@ -56,6 +59,16 @@ let ic_c1n = i(vc1n)
 let ic_c2p = i(vc2p)
 let ic_c2n = i(vc2n)
 wrdata wakeup_final.txt ic_c1p ic_c1n ic_c2p ic_c2n
+
+* cascode headroom at the final operating point, the lower side of each pair
+let vcb1_v = min(v(c1p), v(c1n)) - v(xcore.vcas1)
+let vcb2_v = min(v(c2p), v(c2n)) - v(xcore.vcas2)
+let vce1_v = min(v(xcore.xs1.m1p), v(xcore.xs1.m1n))
+let vce2_v = min(v(xcore.xs2.m2p), v(xcore.xs2.m2n))
+echo "vcb1_v = $&vcb1_v"
+echo "vcb2_v = $&vcb2_v"
+echo "vce1_v = $&vce1_v"
+echo "vce2_v = $&vce2_v"
 alter venop dc = 0
 alter vddop dc = 0
 

@@ -37,16 +37,23 @@ xmofs1 ofs1 iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.
 xmofs2 ofs2 iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * PMOS mirror
-* 31 uA per 10u finger at about 0.25 V overdrive, so the vcas outputs stay saturated
-* with 0.25 V at slow_cold; 1 mA diode, roughly 1 pF on pgate
+* 31 uA per 10u finger at about 0.25 V overdrive; the vcas outputs run at the edge of
+* saturation at slow_cold (0.19 V). 1 mA diode, about 2.6 pF on pgate
 xmpdio pgate pgate vcc vcc sg13_hv_pmos w=320u l=0.5u ng=32 as=57p ad=61p ps=396u pd=344u
-* stage 1: 0.9 mA to the replica node and 0.53 mA through rv1 into it
+* stage 1: 0.9 mA to the replica node and 0.5 mA through rv1 into it
 xmprep1 rep1 pgate vcc vcc sg13_hv_pmos w=290u l=0.5u ng=29 as=55p ad=55p ps=337u pd=337u
 xmpcas1 vcas1 pgate vcc vcc sg13_hv_pmos w=170u l=0.5u ng=17 as=30p ad=33p ps=211u pd=183u
-* stage 2: 0.84 and 0.59 mA
+* stage 2: 0.85 and 0.56 mA
 xmprep2 rep2 pgate vcc vcc sg13_hv_pmos w=270u l=0.5u ng=27 as=51p ad=51p ps=315u pd=315u
 xmpcas2 vcas2 pgate vcc vcc sg13_hv_pmos w=190u l=0.5u ng=19 as=33p ad=36p ps=236u pd=204u
 xmpoff pgate enh vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Charge return to the reference line
+* At enable the mirror outputs leave triode as their cascodes open and give about 25 fC
+* back into the reference line, which lifts the collector currents by about 1 percent for
+* some 10 ns. pgate falls about 1 V at the same moment, so 31 fF from it takes that charge
+* back. Wiring that runs beside the reference line adds to the kick.
+xcret iref pgate cap_cmim w=4.5u l=4.5u
 
 * Stage 1 replica
 * One unit at 1.4 mA. rcol1 brings its Vce down to that of the RF CE units, about 0.7 V,
@@ -56,10 +63,9 @@ xqrep1 repc1 repb1 gnd gnd npn13G2 Nx=1
 xrcol1 rep1 repc1 gnd rppd w=4u l=2.1u
 * 6 times rf1 matches the drop of the 6 CE base currents
 xrbase1 rep1 repb1 gnd rppd w=1u l=11.4u
-* 700 ohm, 1.7 ns with 2.2 pF at wcs
+* 500 ohm, 1.0 ns with the 2.0 pF base bypass, 1.2 ns at wcs
 xrf1 rep1 vb1 gnd rppd w=2u l=3.7u
-* vcas1 = replica node + 0.7 V, which leaves the CB 0.15 V of Vcb at slow_cold;
-* its current goes on into the replica
+* vcas1 about 0.7 V above the replica node; its current goes on into the replica
 xrv1 vcas1 rep1 gnd rppd w=2u l=11u
 
 * Stage 2 replica
@@ -70,6 +76,14 @@ xrcol2 rep2 repc2 gnd rppd w=4u l=2.1u
 xrbase2 rep2 repb2 gnd rppd w=1u l=15.3u
 xrf2 rep2 vb2 gnd rppd w=2u l=3.7u
 xrv2 vcas2 rep2 gnd rppd w=2u l=9.63u
+
+* vcas clamps
+* With the rv offset alone, which follows iref, 10 percent more iref leaves the CB barely
+* 0.15 V of Vcb at slow_cold. Each PMOS sits on the mirror gate with its source at vcas and
+* conducts once Vcb falls to about the mirror overdrive, so vcas stops following iref there.
+* Its current goes to the replica node like that of rv, so the replica current is unchanged.
+xmvcl1 rep1 pgate vcas1 vcc sg13_hv_pmos w=120u l=0.5u ng=12 as=23.5p ad=22.8p ps=163u pd=129u
+xmvcl2 rep2 pgate vcas2 vcc sg13_hv_pmos w=120u l=0.5u ng=12 as=23.5p ad=22.8p ps=163u pd=129u
 
 * Stage 1 clamp
 * ofs1 sits about 54 mV below the replica node, 46 mV below the final vb1. mpk1 sources

@@ -104,7 +104,7 @@ While designing, `signoff sim signoff/dband_amp.toml BENCH --corner CORNER` runs
 | vcc | 1.9 V (1.8 to 2.0 V) | the only supply |
 | gnd | 0 V | substrate and ground |
 | rfin, rfout | 50 ohm, DC at 0 V | each balun coil gives its port a DC path to gnd |
-| iref | 100 uA sunk, in both states | fed from the user's own rail; the reference diode conducts while disabled too, so 100 uA flows into the pin beside the 0.00074 uA of disabled supply current, and the pin stays between 0.47 and 0.57 V over the corners (wakeup bench); at most 10 pF on the pin, the value the wakeup bench carries |
+| iref | 100 uA sunk, in both states, within plus and minus 10 percent | the wake-up and the cascode headroom are held at 90 and 110 uA as well (wakeup bench); fed from the user's own rail; the reference diode conducts while disabled too, so 100 uA flows into the pin beside the 0.00074 uA of disabled supply current, and the pin stays between 0.47 and 0.57 V over the corners (wakeup bench); at most 10 pF on the pin, the value the wakeup bench carries |
 | en | 1.2 V CMOS, high enables | 1.08, 1.2 and 1.32 V high at the slow, typical and fast corners, driven with real edges through 1 kohm; it drives only an sg13_hv gate |
 
 The measurement code uses scikit-rf 2.3.0, numpy, scipy and matplotlib from PyPI.
