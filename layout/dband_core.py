@@ -18,20 +18,22 @@ STAGE2_UNITS = 4
 VCAS_CAP_UM = 18.3        # side of each vcas bypass cap_cmim
 
 # Bias generator, as in its schematic
-# PMOS: drain, gate, w, l, ng; every source and bulk is vcc
+# PMOS: drain, gate, source, w, l, ng; every bulk is vcc
 PMOS = {
-    "xminvp": ("enh", "enb", 8, 0.45, 1),
-    "xmpoff": ("pgate", "enh", 2, 0.45, 1),
-    "xmpk1": ("det1", "pgate", 16, 0.5, 2),
-    "xmddio1": ("det1", "det1", 3, 0.5, 1),
-    "xmclamp1": ("vb1", "det1", 30, 0.5, 4),
-    "xmclampc1": ("vcas1", "det1", 10, 0.5, 1),
-    "xmdoff1": ("det1", "enh", 1, 0.45, 1),
-    "xmpk2": ("det2", "pgate", 16, 0.5, 2),
-    "xmddio2": ("det2", "det2", 3, 0.5, 1),
-    "xmclamp2": ("vb2", "det2", 30, 0.5, 4),
-    "xmclampc2": ("vcas2", "det2", 10, 0.5, 1),
-    "xmdoff2": ("det2", "enh", 1, 0.45, 1),
+    "xminvp": ("enh", "enb", "vcc", 8, 0.45, 1),
+    "xmpoff": ("pgate", "enh", "vcc", 2, 0.45, 1),
+    "xmpk1": ("det1", "pgate", "vcc", 16, 0.5, 2),
+    "xmddio1": ("det1", "det1", "vcc", 3, 0.5, 1),
+    "xmclamp1": ("vb1", "det1", "vcc", 30, 0.5, 4),
+    "xmclampc1": ("vcas1", "det1", "vcc", 10, 0.5, 1),
+    "xmdoff1": ("det1", "enh", "vcc", 1, 0.45, 1),
+    "xmvcl1": ("rep1", "pgate", "vcas1", 120, 0.5, 12),
+    "xmpk2": ("det2", "pgate", "vcc", 16, 0.5, 2),
+    "xmddio2": ("det2", "det2", "vcc", 3, 0.5, 1),
+    "xmclamp2": ("vb2", "det2", "vcc", 30, 0.5, 4),
+    "xmclampc2": ("vcas2", "det2", "vcc", 10, 0.5, 1),
+    "xmdoff2": ("det2", "enh", "vcc", 1, 0.45, 1),
+    "xmvcl2": ("rep2", "pgate", "vcas2", 120, 0.5, 12),
 }
 # PMOS mirror on pgate: drain, w, ng, drawn as ng units of one finger
 MIRROR = {
@@ -82,17 +84,21 @@ RPPD = {
     "xrv2": ("vcas2", "rep2", 2, 9.63, 0),
     "xrofs2": ("rep2", "ofs2", 1, 25, 0),
 }
+# cap_cmim: top plate, bottom plate, w, l
+CMIM = {
+    "xcret": ("iref", "pgate", 4.5, 4.5),
+}
 
 # Row order, left to right; "|" separates the hv and lv groups
 LOWER_ROW = [
     "xrenb", "xmenb", "xminvn", "xmpull1", "xmpull2", "xrcg", "xmcgh", "xmdcin1", "xmdcref1",
     "|", "xmcgl", "xmdin1", "xmdref1", "xmtail1", "xmofs1", "xmref", "xmgain",
     "xmofs2", "xmtail2", "xmdref2", "xmdin2",
-    "|", "xmdcref2", "xmdcin2", "xmcasc",
+    "|", "xmdcref2", "xmdcin2", "xmcasc", "xcret",
     "|", "xrofs1", "xrbase1", "xrcol1", "xrf1", "xrv1", "xrv2", "xrf2", "xrcol2", "xrbase2", "xrofs2",
 ]
-UPPER_LEFT = ["xminvp", "xmpoff", "xmdoff1", "xmddio1", "xmpk1", "xmclamp1", "xmclampc1"]
-UPPER_RIGHT = ["xmclampc2", "xmclamp2", "xmpk2", "xmddio2", "xmdoff2"]
+UPPER_LEFT = ["xminvp", "xmpoff", "xmdoff1", "xmddio1", "xmpk1", "xmclamp1", "xmclampc1", "xmvcl1"]
+UPPER_RIGHT = ["xmvcl2", "xmclampc2", "xmclamp2", "xmpk2", "xmddio2", "xmdoff2"]
 
 # Geometry, um
 PITCH = 7.0               # npn unit pitch along a row
@@ -483,8 +489,30 @@ class Core:
             top = high.y2
         return {"pins": pins, "top": top}
 
+    def capacitor(self, w, l, x, top):
+        """A cap_cmim with both plates taken up to Metal3 pads at its top edge, which is
+        at top; x is the left edge of the bottom plate."""
+        c = self.canvas
+        cell = c.pcell("cmim", {"w": f"{w}u", "l": f"{l}u"})
+        pad = 1.64                # TopMetal1 width rule
+        y_pad = top - pad
+        y = y_pad - 0.7 - 0.6 - l
+        x += 0.6
+        c.place(cell, x, y)
+
+        # top plate: a TopMetal1 strap up to a stack beside the bottom plate
+        top_pad = Rect(x + 0.36, y_pad, x + 0.36 + pad, top)
+        c.box("TopMetal1", top_pad.x1, y + l / 2, top_pad.x2, top)
+        c.stack(top_pad, "Metal3", "TopMetal1")
+
+        # bottom plate: a Metal5 tab at the other corner
+        bottom_pad = Rect(x + w + 0.6 - pad, y_pad, x + w + 0.6, top)
+        c.box("Metal5", bottom_pad.x1, y + l, bottom_pad.x2, top)
+        c.stack(bottom_pad, "Metal3", "Metal5")
+        return {"pins": [(top_pad.cx, top_pad.cy, "Metal3"), (bottom_pad.cx, bottom_pad.cy, "Metal3")]}
+
     def lower_row(self, y):
-        """NMOS and resistors, gates and top ends toward the channel above."""
+        """NMOS, resistors and capacitors, gates and top ends toward the channel above."""
         items = []
         x = 0.0
         for name in LOWER_ROW:
@@ -495,6 +523,9 @@ class Core:
             if name in NMOS:
                 *_, w, l, ng = NMOS[name]
                 x += ng * (l + 0.38) + 0.3 + 2.0
+            elif name in CMIM:
+                *_, w, l = CMIM[name]
+                x += w + 1.2 + 2.0
             else:
                 *_, w, l, bends = RPPD[name]
                 x += (bends + 1) * w + bends * 0.18 + 2.0
@@ -502,6 +533,8 @@ class Core:
         pins, grounds, top = [], [], y
         for name, x in items:
             x += offset
+            if name in CMIM:
+                continue
             if name in NMOS:
                 d, g, s, flavour, w, l, ng = NMOS[name]
                 found = self.transistor(f"{flavour}_nmos", w, l, ng, x, y)
@@ -515,6 +548,13 @@ class Core:
                 found = self.resistor(w, l, bends, x, y)
                 pins += [(net, *pin) for net, pin in zip((a, b), found["pins"])]
             top = max(top, found["top"])
+
+        # capacitors at the top of the row, so their pins sit right under the channel
+        for name, x in items:
+            if name in CMIM:
+                a, b, w, l = CMIM[name]
+                found = self.capacitor(w, l, x + offset, top)
+                pins += [(net, *pin) for net, pin in zip((a, b), found["pins"])]
         return pins, grounds, top, (offset - 1.5, -offset + 1.5)
 
     def mirror_order(self):
@@ -551,20 +591,29 @@ class Core:
         c.box("Metal1", first + 0.34, gate_y - 0.13, last + 0.34 + MIRROR_L, gate_y + 0.13)
         pins.append(("pgate", first + 0.34 + unit_pitch - 0.05, gate_y, "Metal1"))
 
+        # A source off vcc leaves the rail through its own pin, so the rail's lower band
+        # breaks over that device.
+        breaks = []
+
+        def draw(name, x):
+            d, g, s, w, l, ng = PMOS[name]
+            found = self.transistor("hv_pmos", w, l, ng, x, y, flip=True)
+            pins.extend([(d, *found["d"]), (g, *found["g"])])
+            if s != "vcc":
+                pins.append((s, *found["s"]))
+                breaks.append((x - 0.3, found["right"] + 1.1))
+            return found
+
         x = units[0][1] - 2.0
         for name in reversed(UPPER_LEFT):
-            d, g, w, l, ng = PMOS[name]
+            _, _, _, w, l, ng = PMOS[name]
             x -= ng * (l + 0.38) + 0.3 + 1.7
-            found = self.transistor("hv_pmos", w, l, ng, x, y, flip=True)
-            pins += [(d, *found["d"]), (g, *found["g"])]
+            draw(name, x)
         row_left = x - 1.0
         x = units[-1][1] + unit_pitch + 2.0
         for name in UPPER_RIGHT:
-            d, g, w, l, ng = PMOS[name]
-            found = self.transistor("hv_pmos", w, l, ng, x, y, flip=True)
-            pins += [(d, *found["d"]), (g, *found["g"])]
-            x = found["right"] + 1.7
-        return pins, (row_left, x)
+            x = draw(name, x)["right"] + 1.7
+        return pins, (row_left, x), sorted(breaks)
 
     def stubs(self, pins, layer, tracks):
         """A straight wire from each pin to its net's track, with the vias at both ends."""
@@ -594,18 +643,23 @@ class Core:
         low_pins, grounds, low_top, (low_left, low_right) = self.lower_row(y_low)
 
         # channel: one Metal4 track a net
+        # iref takes the lowest track, next to the lower row that holds all its pins, with a
+        # grounded track above it. A neighbour that moves at the EN edge couples its charge
+        # into the reference line and lifts every collector current.
+        low_pins.append(("gnd", low_right + 1.0, 0.6, "Metal3"))
+        quiet = ["iref", "gnd"]
         first = ["vcas1", "repb1", "repc1"]
         last = ["vcas2", "repb2", "repc2"]
         used = {p[0] for p in low_pins} | {v[0] for v in MIRROR.values()} | {"pgate", "vcc"}
-        used |= {v[0] for v in PMOS.values()} | {v[1] for v in PMOS.values()}
-        nets = first + sorted(used - set(first) - set(last) - {"gnd"}) + last
+        used |= {v[k] for v in PMOS.values() for k in range(3)}
+        nets = quiet + first + sorted(used - set(quiet) - set(first) - set(last)) + last
         y_track0 = low_top + 1.5
         tracks = {net: y_track0 + k * TRACK_PITCH for k, net in enumerate(nets)}
 
         # upper row below the vcc rail
-        tallest = max([MIRROR["xmpdio"][1] / MIRROR["xmpdio"][2]] + [v[2] / v[4] for v in PMOS.values()])
+        tallest = max([MIRROR["xmpdio"][1] / MIRROR["xmpdio"][2]] + [v[3] / v[5] for v in PMOS.values()])
         y_up = max(tracks.values()) + 1.5 + tallest + 0.75
-        up_pins, (up_left, up_right) = self.upper_row(y_up)
+        up_pins, (up_left, up_right), breaks = self.upper_row(y_up)
         up_pins.append(("vcc", up_left - 0.8, y_up + 1.9, "Metal1"))
         left = min(low_left, up_left) - 2.0
         right = max(low_right, up_right) + 2.0
@@ -623,7 +677,11 @@ class Core:
             c.box("Metal1", x1, rail.y2 - 0.1, x2, y_low - 0.45)
 
         # vcc rail with the well tie, and a stack up to TopMetal2 at its right end
-        c.box("Metal1", left, y_up + 0.45, up_right + 1.0, y_up + 3.0)
+        c.box("Metal1", left, y_up + 1.3, up_right + 1.0, y_up + 3.0)
+        x = left
+        for x1, x2 in breaks + [(up_right + 1.0, None)]:
+            c.box("Metal1", x, y_up + 0.45, x1, y_up + 1.3)
+            x = x2
         for layer in ("Metal2", "Metal3"):
             c.box(layer, left, y_up + 1.3, right + 4.0, y_up + 3.0)
         for x in range(int(up_left) + 1, int(up_right) - 1, 4):
@@ -646,6 +704,7 @@ class Core:
             spans[net] = (min(low, x), max(high, x))
         for net in ("iref", "en"):
             spans[net] = (spans[net][0], right + 4.0)
+        spans["gnd"] = spans["iref"]
         risers = {}
         for k, net in enumerate(riser_nets):
             risers[net] = left - 1.0 - k * TRACK_PITCH
