@@ -31,22 +31,28 @@ def edge_begin(time, moments, after, edge):
 
 def enable_windows(time, en):
     """Enable windows from each rising edge, and disabled stretches before each rising edge."""
-    level = en.max()
-    rising, falling = crossings(time, en, 0.5 * level)
+    # EN levels are the medians of each half, because the circuit kicks EN a few percent past its
+    # settled high level at the edge, and a level taken from the peak is then left at once
+    middle = 0.5 * en.max()
+    if not (en >= middle).any() or not (en < middle).any():
+        return [], []
+    high, low = float(np.median(en[en >= middle])), float(np.median(en[en < middle]))
+    swing = high - low
+    rising, falling = crossings(time, en, low + 0.5 * swing)
     if not rising:
         return [], []
 
     # Windows and stretches stop at the last sample before EN has moved 1% of the way. The supply
     # current jumps by microamperes in the first picoseconds of an edge, and an average that reaches
     # the 10% point of EN takes in enough of it to move a nanoampere disabled reading by several nA.
-    leaves_low, _ = crossings(time, en, 0.01 * level)
-    _, leaves_high = crossings(time, en, 0.99 * level)
+    leaves_low, _ = crossings(time, en, low + 0.01 * swing)
+    _, leaves_high = crossings(time, en, high - 0.01 * swing)
     windows = []
     for start in rising:
         stops = [moment for moment in falling if moment > start]
         windows.append((start, edge_begin(time, leaves_high, start, stops[0]) if stops else float(time[-1])))
     stretches = []
-    for begin in ([float(time[0])] if en[0] < 0.5 * level else []) + falling:
+    for begin in ([float(time[0])] if en[0] < low + 0.5 * swing else []) + falling:
         ends = [moment for moment in rising if moment > begin]
         if ends:
             stretches.append((begin, edge_begin(time, leaves_low, begin, ends[0])))

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from dband.io import MeasurementError, read_table
@@ -213,3 +214,19 @@ def test_disabled_current_of_the_other_sign_fails(tmp_path):
     (tmp_path / "final.txt").write_text(FINAL)
     with pytest.raises(MeasurementError, match="flows the other way"):
         measure(tmp_path / "tran.txt", tmp_path / "final.txt", "v(en)", "ic_", 0.02, "i(vdd)", 1.9)
+
+
+def test_enable_overshoot_keeps_the_first_window(tmp_path):
+    # EN kicked 1.5% past its high level for 1 ns after each rising edge, as the circuit does
+    names, data = read_table(CASES / "wakeup_tran.txt")
+    en = data[:, names.index("v(en)")]
+    high = en.max()
+    kicked = data.copy()
+    for start in np.flatnonzero((en[:-1] < 0.5 * high) & (en[1:] >= 0.5 * high)) + 1:
+        after = (data[:, 0] >= data[start, 0]) & (data[:, 0] < data[start, 0] + 1e-9) & (en >= 0.99 * high)
+        kicked[after, names.index("v(en)")] = 1.015 * high
+    path = tmp_path / "wakeup_en_kick_tran.txt"
+    np.savetxt(path, kicked, header=" ".join(names), comments=" ", fmt="%.8e")
+    result = run("--tran", str(path), "--final", str(CASES / "wakeup_final.txt"), "--supply", "i(vdd)", "--vdd", "1.9")
+    assert result.returncode == 0, result.stderr
+    check_known_answer(figures(result.stdout))
