@@ -2,17 +2,22 @@
 
 import math
 import sys
+from pathlib import Path
 
 import numpy as np
 import scipy.sparse
 import scipy.sparse.linalg
 
-# targets: end-to-end inductance at 140 GHz in pH; edit and rerun after a retune
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import floorplan  # noqa: E402
+
+# Both windings of a coil share one outline, stacked on TopMetal2 and TopMetal1, so the inductances
+# follow from the outline and the tuning capacitors take up the ratio. Edit and rerun after a retune.
 COILS = [
-    # name, primary pH, primary tapped, secondary pH, secondary tapped
-    ("balun_in", 11.75, False, 63.47, True),
-    ("interstage", 91.39, True, 29.82, True),
-    ("balun_out", 58.83, True, 13.67, False),
+    # name, outer side (um), primary, secondary; a winding is (turns, metal, width um, tapped, inset um)
+    ("balun_in", 33.5, (1, "TopMetal2", 8.0, False, 0.0), (1, "TopMetal1", 8.0, True, 0.0)),
+    ("interstage", 37.6, (2, "TopMetal1", 6.0, True, 0.0), (1, "TopMetal2", 10.0, True, 3.0)),
+    ("balun_out", 30.6, (2, "TopMetal1", 5.0, True, 0.0), (1, "TopMetal2", 10.0, False, 4.0)),
 ]
 
 # metals (SG13G2 Process Specification rev. 1.2: sheet resistance 2.13, via resistance 2.14,
@@ -30,20 +35,13 @@ OXIDE_ER = 4.1
 PASSIVATION = [(1.5, 4.1), (0.4, 6.6)]
 
 # drawn choices
-SINGLE_METAL = "TopMetal2"
-DOUBLE_METAL = "TopMetal1"
-SINGLE_WIDTH = 10.0
-DOUBLE_WIDTHS = (3.0, 4.0, 5.0, 6.0)
-SINGLE_ON_DOUBLE_WIDTHS = (4.0, 6.0, 8.0, 10.0)
+# Each tap's bypass capacitor sits beside the tap, so only this much lead carries RF there; the line
+# from the tap on to its core pin carries DC and the bias feed.
+TAP_LEAD = 3.0
 DOUBLE_SPACE = 2.0
 SINGLE_GAP = 4.0
 LEAD_WIDTH = 4.0
 DOUBLE_GAP = 2 * (SINGLE_GAP / 2 + LEAD_WIDTH + DOUBLE_SPACE)
-TARGET_K = 0.55
-
-# floor plan: every coil sits beside the core
-END_LEAD = 10.0
-TAP_LEAD = 3.0
 
 MU0 = 4e-7 * math.pi
 EPS0 = 8.854e-12
@@ -129,19 +127,22 @@ def path_length(points):
 
 
 class Winding:
-    def __init__(self, target, tapped, turns, metal, width, space=0.0):
-        self.target, self.tapped, self.turns = target, tapped, turns
-        self.metal, self.width, self.space = metal, width, space
+    def __init__(self, outer, turns, metal, width, tapped, lengths, space=DOUBLE_SPACE):
+        self.outer, self.turns, self.metal, self.width, self.tapped = outer, turns, metal, width, tapped
+        self.space = space if turns > 1 else 0.0
         self.gap = SINGLE_GAP if turns == 1 else DOUBLE_GAP
-        self.outer = None
+        self.end_lead, self.tap_lead = lengths["end"], TAP_LEAD
 
         # An untapped single turn is a balun's single-ended side. Its ports face the RF pad, away
         # from the core, so both ends of the other winding sit under its midpoint and the
         # interwinding capacitance loads the differential side evenly.
         self.ports_up = turns == 1 and not tapped
         rules = METALS[metal]
-        if width < rules["min_width"] or (turns > 1 and space < rules["min_space"]):
-            raise SystemExit(f"coils: {width:g} um wide, {space:g} um apart breaks the {metal} rules")
+        if width < rules["min_width"] or (turns > 1 and self.space < rules["min_space"]):
+            raise SystemExit(f"coils: {width:g} um wide, {self.space:g} um apart breaks the {metal} rules")
+        if outer < self.least_outer():
+            raise SystemExit(f"coils: a {turns}-turn winding {width:g} um wide does not fit in {outer:g} um")
+        self.inductance_140 = self.inductance()
 
     def halves(self, outer=None):
         outer = self.outer if outer is None else outer
@@ -158,25 +159,8 @@ class Winding:
     def inductance(self, outer=None):
         return inductance_matrix(self.filaments(Filaments(), 0, outer), 2).sum()
 
-    def smallest(self):
-        return self.inductance(self.least_outer())
-
     def least_outer(self):
         return max(2 * self.turns * self.width + 2 * (self.turns - 1) * self.space, self.gap + 2 * self.width) + 1.0
-
-    def solve(self):
-        low = self.least_outer()
-        high = 400.0
-        if self.inductance(low) > self.target:
-            raise SystemExit(f"coils: {self.target * 1e12:.1f} pH is below the smallest {self.turns}-turn coil")
-        for _ in range(60):
-            middle = (low + high) / 2
-            if self.inductance(middle) < self.target:
-                low = middle
-            else:
-                high = middle
-        self.outer = (low + high) / 2
-        return self
 
     def mohan(self):
         # current-sheet expression of Mohan et al. (IEEE JSSC 1999), square coefficients
@@ -206,10 +190,10 @@ class Winding:
     def leads(self):
         pitch = self.gap + LEAD_WIDTH
         pair = Filaments()
-        pair.add([(-pitch / 2, 0.0), (-pitch / 2, END_LEAD)], self.metal, LEAD_WIDTH, 0)
-        pair.add([(pitch / 2, 0.0), (pitch / 2, END_LEAD)], self.metal, LEAD_WIDTH, 1)
+        pair.add([(-pitch / 2, 0.0), (-pitch / 2, self.end_lead)], self.metal, LEAD_WIDTH, 0)
+        pair.add([(pitch / 2, 0.0), (pitch / 2, self.end_lead)], self.metal, LEAD_WIDTH, 1)
         matrix = inductance_matrix(pair, 2)
-        tap = inductance_matrix(Filaments().add([(0.0, 0.0), (0.0, TAP_LEAD)], self.metal, LEAD_WIDTH, 0), 1)
+        tap = inductance_matrix(Filaments().add([(0.0, 0.0), (0.0, self.tap_lead)], self.metal, LEAD_WIDTH, 0), 1)
         return matrix[0, 0], matrix[0, 1] / matrix[0, 0], tap[0, 0]
 
 
@@ -338,32 +322,23 @@ def couple(single, double):
             "kh_single": matrix[0, 1] / matrix[0, 0], "kh_double": matrix[2, 3] / matrix[2, 2]}
 
 
-def design(name, primary, primary_tapped, secondary, secondary_tapped):
-    # the larger winding gets two turns, so the pair is near 2:1 and the coupling stays usable
-    double_is_primary = primary >= secondary
-    small, large = (secondary, primary) if double_is_primary else (primary, secondary)
-    small_tapped, large_tapped = ((secondary_tapped, primary_tapped) if double_is_primary
-                                  else (primary_tapped, secondary_tapped))
-    single = Winding(small * 1e-12, small_tapped, 1, SINGLE_METAL, SINGLE_WIDTH).solve()
+def design(name, outer, primary, secondary):
+    place = floorplan.COILS[name]
+    if outer > place["side"]:
+        raise SystemExit(f"coils: {name} is {outer:g} um across, its place in the floor plan {place['side']:g} um")
+    lengths = floorplan.leads()[name]
+    windings = {role: Winding(outer - inset, turns, metal, width, tapped, lengths)
+                for role, (turns, metal, width, tapped, inset) in (("primary", primary), ("secondary", secondary))}
+    top_role = "primary" if windings["primary"].metal == "TopMetal2" else "secondary"
+    top, bottom = windings[top_role], windings["secondary" if top_role == "primary" else "primary"]
+    if top.metal != "TopMetal2" or bottom.metal != "TopMetal1" or top.turns != 1:
+        raise SystemExit(f"coils: {name} must be a single turn on TopMetal2 over a winding on TopMetal1")
 
-    # below the smallest two-turn coil the larger winding is a single turn on TopMetal1 as well
-    turns = 2 if large * 1e-12 > Winding(1.0, large_tapped, 2, DOUBLE_METAL, DOUBLE_WIDTHS[0],
-                                         DOUBLE_SPACE).smallest() else 1
-    best = None
-    for width in DOUBLE_WIDTHS if turns == 2 else SINGLE_ON_DOUBLE_WIDTHS:
-        double = Winding(large * 1e-12, large_tapped, turns, DOUBLE_METAL, width, DOUBLE_SPACE).solve()
-        result = couple(single, double)
-        if best is None or abs(result["k"] - TARGET_K) < abs(best[1]["k"] - TARGET_K):
-            best = (double, result)
-    double, result = best
-
-    windings = {"primary": double, "secondary": single} if double_is_primary else \
-        {"primary": single, "secondary": double}
-    kh = {"primary": result["kh_double"] if double_is_primary else result["kh_single"],
-          "secondary": result["kh_single"] if double_is_primary else result["kh_double"]}
+    result = couple(top, bottom)
+    kh = {top_role: result["kh_single"], ("secondary" if top_role == "primary" else "primary"): result["kh_double"]}
     # rows primary, columns secondary: end, tap, other end
-    lumped = interwinding(single, double)
-    if double_is_primary:
+    lumped = interwinding(top, bottom)
+    if top_role == "secondary":
         lumped = lumped.T
     return {"name": name, "windings": windings, "kh": kh, "k": result["k"], "kr": result["kr"],
             "cps": lumped.sum(), "lumped": lumped}
@@ -382,7 +357,7 @@ def xt_parameters(coil):
     lumped = coil["lumped"]
     lead_p, pair_p, tap_p = primary.leads()
     lead_s, pair_s, tap_s = secondary.leads()
-    return (f"lp={pico(primary.target)} ls={pico(secondary.target)} k={coil['k']:.3f} kr={coil['kr']:.3f}"
+    return (f"lp={pico(primary.inductance_140)} ls={pico(secondary.inductance_140)} k={coil['k']:.3f} kr={coil['kr']:.3f}"
             f" khp={coil['kh']['primary']:.3f} khs={coil['kh']['secondary']:.3f}"
             f" rdcp={primary.resistance():.3f} rdcs={secondary.resistance():.3f}"
             f" cee={femto(lumped[0, 0])} cex={femto(lumped[0, 2])} cet={femto(lumped[0, 1])}"
@@ -405,7 +380,7 @@ def main():
             shared = (f"{coil['k']:.3f} | {coil['kr']:.3f} | {coil['cps'] * 1e15:.1f}" if role == "primary"
                       else " | | ")
             print(f"| {coil['name'] if role == 'primary' else ''} | {role}{'' if winding.tapped else ' (no tap)'}"
-                  f" | {winding.target * 1e12:.1f} | {winding.turns} | {winding.metal} | {spacing}"
+                  f" | {winding.inductance_140 * 1e12:.1f} | {winding.turns} | {winding.metal} | {spacing}"
                   f" | {winding.outer:.2f} | {winding.mohan() * 1e12:.1f} | {winding.resistance():.3f}"
                   f" | {coil['kh'][role]:.3f} | {lead * 1e12:.2f}, {pair:.3f} | {tap * 1e12:.2f} | {shared} |")
 

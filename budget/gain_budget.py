@@ -34,6 +34,17 @@ UNIT_MARGIN_DB = 1.0
 UNIT_AREA_SIGMA = 0.10
 SAMPLES = 20
 
+# Measured steps of the slow_hot line on the redrawn core, each from the sparam and sparam_wires decks
+# at slow_hot on a copy of the tree with only that change: (step, dB extracted, dB with the drawn wires)
+SLOW_HOT_START = ("redrawn core, networks of the first layout", 10.88, 8.87)
+SLOW_HOT_STEPS = [
+    ("input balun of two stacked single turns, k 0.51", 0.70, 0.90),
+    ("band centred higher, every coil 5 percent smaller", -0.36, -0.06),
+    ("stage current 15 percent higher at slow_hot", 0.65, 0.61),
+    ("stage current 30 percent higher at slow_hot", 1.08, 1.02),
+    ("CB-base wire resistance a fifth of the drawn one", 0.00, 0.52),
+]
+
 UNIT_FIGURES = ("ic_ma", "ft_ghz", "fmax_ghz", "u_140_db", "ic_peak_ma", "ft_peak_ghz")
 CASCODE_FIGURES = ("gmax_wires_db", "gmax_bare_db", "k_wires", "k_bare")
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -224,6 +235,21 @@ def main():
     row(f"worst extracted corner, {worst}, against a limit of {s21_min:g}", extracted[worst])
     if flagged:
         print(f"  not judged (potentially unstable cascode, gain not available): {', '.join(flagged)}")
+
+    # slow_hot line from measured changes
+    label, extracted_db, wired_db = SLOW_HOT_START
+    print()
+    print("slow_hot line from measured changes, each on its own against the start (not additive)")
+    print(f"  {'step':<62} {'extracted':>9} {'wires':>7}")
+    print(f"  {label:<62} {extracted_db:9.2f} {wired_db:7.2f}")
+    for step, extracted_step, wired_step in SLOW_HOT_STEPS:
+        print(f"  {step:<62} {extracted_step:+9.2f} {wired_step:+7.2f}")
+    best_extracted = extracted_db + sum(max(0.0, step[1]) for step in SLOW_HOT_STEPS if "15 percent" not in step[0])
+    best_wired = wired_db + sum(max(0.0, step[2]) for step in SLOW_HOT_STEPS if "15 percent" not in step[0])
+    print(f"  {'sum of the gains, as if they added':<62} {best_extracted:9.2f} {best_wired:7.2f}")
+    for name, value in (("extracted", best_extracted), ("with the drawn wires", best_wired)):
+        if value < s21_min:
+            print(f"  shortfall {name}: {s21_min - value:.2f} dB against {s21_min:g} dB")
 
     # matching
     sigma = UNIT_AREA_SIGMA * math.sqrt(2.0 / arguments.units_per_side)

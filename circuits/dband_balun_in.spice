@@ -1,16 +1,18 @@
 * Input balun network
 .subckt dband_balun_in rfin b1p b1n vb1 gnd
 
-* 11.8 pH primary from rfin to gnd, 63.5 pH centre-tapped secondary to the stage-1 bases;
-* the values come from a search of the whole chain, extracted core and drawn wires, over the five
-* corners for the largest worst margin.
-* The rest is the drawn geometry, as printed by budget/coils.py
-xt rfin ptap gnd b1p vb1 b1n gnd dband_xfmr lp=11.75p ls=63.47p k=0.379 kr=1.256 khp=-0.133 khs=0.289
-+ rdcp=0.063 rdcs=1.107 cee=0.20f cex=1.05f cet=1.26f cte=1.00f ctt=2.13f
-+ llp=3.40p lls=3.69p klp=0.334 kls=0.134 ltp=0.48p lts=0.55p
+* Two single turns of one 33.5 um outline stacked: 31.8 pH on TopMetal2 from rfin to gnd,
+* 33.4 pH centre-tapped on TopMetal1 to the stage-1 bases. The common outline gives the coupling
+* and the capacitors set the ratio. The rest is the drawn geometry, as printed by budget/coils.py
+xt rfin ptap gnd b1p vb1 b1n gnd dband_xfmr lp=31.84p ls=33.41p k=0.508 kr=-7.191 khp=-0.059 khs=-0.056
++ rdcp=0.135 rdcs=0.220 cee=0.00f cex=1.24f cet=2.08f cte=2.08f ctt=1.95f
++ llp=3.40p lls=3.69p klp=0.334 kls=0.314 ltp=0.48p lts=0.55p
 
-* input tuning, 64.6 fF
-xctune rfin gnd cap_cmim w=6.56u l=6.56u
+* input tuning, 12 fF
+xctune rfin gnd cap_cmim w=2.83u l=2.83u
+
+* base tuning, 8 fF across the stage-1 bases
+xcbase b1p b1n cap_cmim w=2.38u l=2.38u
 
 * vb1 bypass at the tap: C_b = 2.0 pF sets R_f*C_b of the bias feed; the series rppd
 * (about 7 ohm) damps the base common mode

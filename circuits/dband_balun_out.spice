@@ -6,8 +6,8 @@
 * load: at 130 pH they resonated with the collector capacitance near 170 GHz, and unit
 * mismatch then gave 0.85 dB and 6 degrees of stage-2 imbalance. The rest is the drawn
 * geometry, as printed by budget/coils.py
-xt c2p vcc c2n rfout stap gnd gnd dband_xfmr lp=58.83p ls=13.67p k=0.394 kr=1.434 khp=0.254 khs=-0.120
-+ rdcp=0.890 rdcs=0.069 cee=0.18f cex=1.24f cet=1.18f cte=1.41f ctt=2.29f
+xt c2p vcc c2n rfout stap gnd gnd dband_xfmr lp=58.86p ls=13.56p k=0.393 kr=1.425 khp=0.254 khs=-0.120
++ rdcp=0.890 rdcs=0.069 cee=0.18f cex=1.24f cet=1.18f cte=1.42f ctt=2.32f
 + llp=3.69p lls=3.40p klp=0.134 kls=0.334 ltp=0.55p lts=0.48p
 
 * primary tuning, 3.1 fF across the collectors

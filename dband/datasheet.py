@@ -27,6 +27,8 @@ S21_LEAST_DB = 12.0
 MATCH_MOST_DB = -8.0
 WAKE_LIMIT = 20e-9
 WAKE_DB = 1.0
+MODEL_AGREEMENT_DB = 1.0
+OP1DB_LEAST_DBM = -3.0
 
 # wake-up windows
 WAKE_SHOWN = 40e-9
@@ -389,21 +391,31 @@ def plot_wakeup(stages, envelopes, edge, footnote, path):
 
 
 def plot_model(models, wholes, footnote, path):
-    fig, axis = figure()
+    fig, (left, right) = figure(1, 2, sharex=True)
     for corner in CORNERS:
-        for network, style in ((wholes[corner], "-"), (models[corner], "--")):
-            frequency, s = in_band(network)
-            axis.plot(frequency, decibels(s[:, 1, 0]), color=COLOURS[corner], lw=1, ls=style,
-                      label=corner if style == "-" else None)
-    axis.plot([], [], color="0.4", lw=1, label="transistors")
-    axis.plot([], [], color="0.4", lw=1, ls="--", label="model")
-    axis.axvline(F0 / 1e9, color="0.6", ls=":", lw=0.8)
-    axis.set_xlabel("frequency (GHz)", fontsize=8)
-    axis.set_ylabel("|S21| (dB)", fontsize=8)
-    axis.tick_params(labelsize=7)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=6, ncol=2)
-    finish(fig, "|S21| of the model and of the transistors", footnote, path)
+        frequency, whole = in_band(wholes[corner])
+        model_frequency, model = in_band(models[corner])
+        left.plot(frequency, decibels(whole[:, 1, 0]), color=COLOURS[corner], lw=1, label=corner)
+        left.plot(model_frequency, decibels(model[:, 1, 0]), color=COLOURS[corner], lw=1, ls="--")
+        difference = np.interp(frequency, model_frequency, decibels(model[:, 1, 0])) - decibels(whole[:, 1, 0])
+        right.plot(frequency, difference, color=COLOURS[corner], lw=1)
+    left.plot([], [], color="0.4", lw=1, label="transistors")
+    left.plot([], [], color="0.4", lw=1, ls="--", label="model")
+    left.set_ylabel("|S21| (dB)", fontsize=8)
+    left.legend(fontsize=6, ncol=2)
+
+    # the agreement is judged at 140 GHz alone
+    for limit in (-MODEL_AGREEMENT_DB, MODEL_AGREEMENT_DB):
+        right.plot([F0 / 1e9 - 3, F0 / 1e9 + 3], [limit, limit], color="k", ls="--", lw=0.8)
+    right.set_ylabel("model less transistors (dB)", fontsize=8)
+    right.set_ylim(-6, 6)
+    for axis in (left, right):
+        axis.axvline(F0 / 1e9, color="0.6", ls=":", lw=0.8)
+        axis.set_xlabel("frequency (GHz)", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(alpha=0.3)
+    finish(fig, f"|S21| of the model and of the transistors, {MODEL_AGREEMENT_DB:g} dB limit at 140 GHz dashed",
+           footnote, path)
 
 
 def plot_compression(curves, footnote, path):
@@ -413,14 +425,16 @@ def plot_compression(curves, footnote, path):
         left.plot(input_point, output_point, "o", color=colour, ms=4)
         right.plot(pin, gain, color=colour, lw=1, ls=style, label=label)
         right.plot(input_point, small_signal - 1, "o", color=colour, ms=4)
+    left.axhline(OP1DB_LEAST_DBM, color="k", ls="--", lw=0.8, label="stretch limit")
     left.set_ylabel("output power (dBm)", fontsize=8)
+    left.legend(fontsize=6)
     right.set_ylabel("gain (dB)", fontsize=8)
     right.legend(fontsize=6)
     for axis in (left, right):
         axis.set_xlabel("available input power (dBm)", fontsize=8)
         axis.tick_params(labelsize=7)
         axis.grid(alpha=0.3)
-    finish(fig, "Compression at 140 GHz, 1 dB points marked", footnote, path)
+    finish(fig, f"Compression at 140 GHz, 1 dB points marked, {OP1DB_LEAST_DBM:g} dBm output limit dashed", footnote, path)
 
 
 def main(arguments):

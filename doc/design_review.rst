@@ -22,7 +22,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
    * - DR2
      - Interstage sides tuned one by one to 128 and 155 GHz split into modes near 111 and 213 GHz, and the band misses 140 GHz.
      - serious
-     - The interstage is planned by the poles of the loaded chain, with 140 GHz centred at tt.
+     - The interstage is planned by the poles of the loaded chain, with 140 GHz inside the band at every corner.
      - ``make dr2`` (sparam at tt, slow_cold and fast_hot, printing the peak and both edges)
      - At tt the -3 dB band runs from 126.8 to 145.8 GHz. It holds 140 GHz at every corner: 124.3 to 142.5 GHz at slow_cold, 123.5 to 142.8 at slow_hot, 129.7 to 148.4 at fast_cold and 129.3 to 149.9 at fast_hot. With every coil 5 percent high the band ends at 139.1 and 139.4 GHz at the slow corners (``make coils``), see R2.
    * - DR3
@@ -48,7 +48,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - serious
      - R_f·C_b of 2 ns or less at every corner, and the planted fault is a base bypass capacitor with a wrong SI prefix.
      - ``make dr6`` (bias_alone and wakeup at every corner), and row feed_tau of the project's configuration
-     - The feed time constant of the bias generator alone is 0.83 to 1.19 ns over the corners, the worst at slow_cold (row feed_tau). The wakeup row is met at every corner, 9.2 to 15.9 ns. The planted bypass fault waits for the model and is listed in signoff/pending.
+     - The feed time constant of the bias generator alone is 0.83 to 1.19 ns over the corners, the worst at slow_cold (row feed_tau). The wakeup row is met at every corner, 9.2 to 15.9 ns. The planted bypass fault (a base bypass capacitor with a wrong SI prefix) fails row wakeup and, through the fitted turn-on pole, row model_wakeup at every corner.
    * - DR7
      - A PMOS mirror fed from the 100 uA reference needs about 10 ns to slew and settle its gate.
      - serious

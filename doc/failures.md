@@ -70,7 +70,7 @@ On the first extraction the wake-up took 17.7 ns at slow_cold against 14.9 ns on
 
 ## Wake-up with a capacitor on iref
 
-With 2 pF on the iref pin the wake-up at slow_cold took 23.6 ns, and with 10 pF 99.9 ns, against 20 ns (`signoff sim` of the wake-up bench with the capacitor added, slow_cold). The reference line was shunted to gnd while disabled, so the 100 uA reference alone recharged the pin at every wake-up. Fix: the line shunt is removed and the reference diode conducts in both states; while disabled the NMOS mirror outputs are cut in their drains by hv cascodes driven from the vcc-level enable. The pin now stays between 0.47 and 0.57 V over the corners, and the wake-up bench carries 10 pF on iref, the maximum the interface states. The wake-up row is then met at every corner, the worst being 11.4 ns at slow_hot (`signoff run signoff/dband_amp.toml`).
+With 2 pF on the iref pin the wake-up at slow_cold took 23.6 ns, and with 10 pF 99.9 ns, against 20 ns (`signoff sim` of the wake-up bench with the capacitor added, slow_cold). The reference line was shunted to gnd while disabled, so the 100 uA reference alone recharged the pin at every wake-up. Fix: the line shunt is removed and the reference diode conducts in both states; while disabled the NMOS mirror outputs are cut in their drains by hv cascodes driven from the vcc-level enable. The pin now stays between 0.47 and 0.57 V over the corners, and the wake-up bench carries 10 pF on iref, the maximum the interface states. The wake-up row is then met at every corner (figures in the README results table).
 
 ## Wire inductance at the CB bases and CE emitters
 
