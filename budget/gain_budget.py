@@ -35,11 +35,12 @@ UNIT_AREA_SIGMA = 0.10
 SAMPLES = 20
 
 # Measured steps of the slow_hot line on the redrawn core, each from the sparam and sparam_wires decks
-# at slow_hot on a copy of the tree with only that change: (step, dB extracted, dB with the drawn wires)
+# at slow_hot on a copy of the tree with that change alone: (step, dB extracted, dB with the drawn wires)
 SLOW_HOT_START = ("redrawn core, networks of the first layout", 10.88, 8.87)
 SLOW_HOT_STEPS = [
-    ("input balun of two stacked single turns, k 0.51", 0.70, 0.90),
-    ("band centred higher, every coil 5 percent smaller", -0.36, -0.06),
+    ("input balun of two stacked single turns (k 0.51), interstage on one outline", 0.60, 0.80),
+    ("band moved up, every coil 5 percent smaller", -0.36, -0.06),
+    ("double-tuned output with a port resonator", -0.83, -1.06),
     ("stage current 15 percent higher at slow_hot", 0.65, 0.61),
     ("stage current 30 percent higher at slow_hot", 1.08, 1.02),
     ("CB-base wire resistance a fifth of the drawn one", 0.00, 0.52),
@@ -244,6 +245,7 @@ def main():
     print(f"  {label:<62} {extracted_db:9.2f} {wired_db:7.2f}")
     for step, extracted_step, wired_step in SLOW_HOT_STEPS:
         print(f"  {step:<62} {extracted_step:+9.2f} {wired_step:+7.2f}")
+    # the 15 and 30 percent current steps are alternatives, so only the larger counts
     best_extracted = extracted_db + sum(max(0.0, step[1]) for step in SLOW_HOT_STEPS if "15 percent" not in step[0])
     best_wired = wired_db + sum(max(0.0, step[2]) for step in SLOW_HOT_STEPS if "15 percent" not in step[0])
     print(f"  {'sum of the gains, as if they added':<62} {best_extracted:9.2f} {best_wired:7.2f}")

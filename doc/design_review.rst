@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner, and the first cut was reviewed again as netlists and bench runs. Each finding below was fixed in the plan or the circuit, and the table names the make target or row that covers it. Every result is from ``signoff run signoff/dband_amp.toml`` on the extracted core with the coils and passive blocks as schematics, or from the make target named, on the design as it now stands. A result that does not hold at every corner says so and is on the pending list.
+The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner, and the first cut was reviewed again as netlists and bench runs (DR1 to X1). The drawn core and the model were then reviewed on a clean clone (R10 to R17), the plan changed for them was reviewed by working five faults through it (F1 to F5), and the changed design was reviewed once more from the specification and a written plan of the change alone, with no simulation (F6 to F12). The results of DR1 to X1 are those of the first layout, from ``signoff run signoff/dband_amp.toml`` at that time. The results of R10 onwards are from ``signoff run signoff/dband_amp.toml`` on the redrawn core with the coils and passive blocks as schematics, or from the make target named. A finding that is still open says so, and its row is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +139,123 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - Each block's shortest bench once at each crossing, outside CI.
      - ``make crossings``
      - Run once (``make crossings``, results in build/crossings/results.txt). Every block works at every crossing. S21 at 140 GHz is 17.9, 25.6, 14.9 and 29.9 dB and the band at least 16.4 GHz. S22 misses at fast, 85 C and 1.8 V (-7.5 dB) and at fast devices with slow passives (-7.3 dB), the same fault as row s22. The wake-up takes 19.1 ns with slow devices and fast passives, the closest to 20 ns of any run, and was not run over mismatch there. The bias generator alone settles within 13.4 ns and keeps every sg13_lv node at 0.99 V or less, and cm_ring stays at 0.15 to 0.16.
+   * - R10
+     - The interstage coil had no place but over the bias generator: c1p and c1n 78 um from b2p and b2n with the bias rows between.
+     - serious
+     - Stage 1, the interstage coil place and stage 2 in one column; each RF and tap pin at the edge facing its coil; the bias generator beside the column; coil outlines and keep-outs on a marker layer; end leads from the drawn pins.
+     - ``signoff run signoff/dband_core.toml``, ``make layout-png``, layout/floorplan.py
+     - The core is 416 by 121 um with a clear 50 um square plus 10 um keep-out for the interstage coil. DRC clean, LVS matched, the layout fault caught, SIGNOFF PASS. Every end lead is 10 um; the picture labels pins, blocks and coil outlines.
+   * - R11
+     - S21 spreads 11.5 to 31.9 dB over the corners and misses at slow_hot; S22 is a notch that the fast corners move off 140 GHz.
+     - serious
+     - Design for the corners: balun couplings, band placement, a double-tuned output, a bias share, each attempt recorded.
+     - rows s21, s22, s21_wires, s22_wires; doc/failures.md
+     - Three new attempts (stacked input balun, band moved up, double-tuned output with a port resonator). S21 at slow_hot is 11.48 dB extracted and 9.67 dB with the wires; S22 is -6.74 dB at fast_cold and -6.75 dB at slow_cold with the wires. The port resonator met S22 at every corner but broke the stage-2 balance. All four rows stay pending with the analysis in doc/failures.md.
+   * - R12
+     - The balun couplings are 0.38 and 0.39 against about 0.55.
+     - serious
+     - Windings of one outline stacked on TopMetal2 and TopMetal1, the ratio taken up by the capacitors.
+     - ``python3 budget/coils.py``, README coil table
+     - Input balun 0.51 (two stacked single turns), interstage 0.51. The output balun stays at 0.39, because a larger or stacked output primary raised the stage-2 imbalance over 20 seeds to 0.54 to 1.02 dB.
+   * - R13
+     - Wake-up fails with the reference current 10 percent low; the EN edge kicks iref through the mirror.
+     - serious
+     - A 31 fF charge return from the PMOS mirror gate to iref, iref routed on its own track, a stated tolerance of plus and minus 10 percent, rows at 90 and 110 uA.
+     - rows wakeup_iref90, wakeup_iref110, vcb_stage1, vcb_stage2, vce_stage1, vce_stage2
+     - Met at every corner: wake-up at most 14.7 ns at 90 uA and 13.4 ns at 110 uA, Vcb of the CB at least 0.173 V, Vce of the CE at least 0.641 V at slow_cold.
+   * - R14
+     - Six bad inputs still gave a figure (Y-parameter Touchstone, mu printed as 1, a run ending unsettled, a supply of 0 V), and two test gaps.
+     - moderate
+     - Refuse non-S files and non-positive supplies, print every digit, give an unsettled run's window as a failing figure, add the known answers.
+     - pytest (tests/test_sparam.py, tests/test_settle.py, tests/test_io.py)
+     - Fixed, with a case for each and a known answer with S11 unlike S22 and one with the worst settling in the second window. The disabled current is now read before EN moves and must be flat; an EN kick past its high level no longer cuts a window.
+   * - R15
+     - Documents carried stale and contradicted figures.
+     - moderate
+     - Each figure once, in the README results table or the datasheet; stale text corrected; limits drawn on the compression and model plots.
+     - README, doc/datasheet.md, ``make datasheet``
+     - Figures are in the README results table and the datasheet refers to it. The disabled current is 0.0092 uA at fast_hot and 0.0011 uA at fast_cold, read settled. The model plot shows the model less the transistors against the 1 dB limit, the compression plot the -3 dBm limit.
+   * - R16
+     - Enabled power is 43.9 mW against a plan of about 25 mW.
+     - moderate
+     - Spend current where it buys gain at slow_hot, take it out of the bias generator where the replicas allow, state the power at every corner.
+     - row power_enabled, README results
+     - Unchanged at 43.9 mW at tt; the power at every corner is in the README. Two cuts of the bias generator's current slowed the wake-up by 1.2 to 3 ns and were not kept. A process-following share was measured as a stand-in only (doc/failures.md).
+   * - R17
+     - ``make sim`` failed on a fresh clone because it did not draw the core.
+     - serious
+     - The sim target draws the core first, and CI runs it on its fresh clone.
+     - .ci/run (``make sim`` before ``make check``)
+     - Fixed; a fresh clone with an empty HOME prints the sparam figures.
+   * - F1
+     - A temperature share adds the same current at fast_hot as at slow_hot.
+     - serious
+     - Power row at tt, power stated at every corner; a share that follows process preferred.
+     - README results
+     - No share was built; fast_hot draws 49.3 mW at 100 uA and 53.9 mW at 110 uA (wakeup bench), the row is at tt.
+   * - F2
+     - The vcas offset scales with iref, so no nominal offset survives plus and minus 10 percent.
+     - serious
+     - A clamp per stage (an hv PMOS from pgate, source on vcas, drain on the replica) that conducts only when Vcb falls to about the mirror overdrive.
+     - rows vcb_stage1, vcb_stage2 at 90, 100 and 110 uA
+     - Vcb at least 0.173 V at every corner and both ends; the offset itself still follows iref, and the clamp sets Vcb where it would fall below that.
+   * - F3
+     - A 15 GHz S22 band from one resonance needs Q near 8 and costs about 3.3 dB.
+     - serious
+     - A second resonance rather than a lower Q.
+     - row s22, doc/failures.md
+     - The port resonator gave S22 below -8.5 dB at every corner at 0.8 to 1.1 dB of S21, and broke the balance, so it was not kept.
+   * - F4
+     - 1 fF at one stage-2 collector moves the gain imbalance by 0.26 dB; bias lines must reach the stages on their axes.
+     - serious
+     - Bias lines along the stage axes, none under a coil; rows for the imbalance without mismatch.
+     - rows gain_imbalance_systematic, phase_imbalance_systematic
+     - Gain part 0.006 to 0.034 dB, met. Phase part 0.98 to 1.33 degrees against 1 degree, pending; trims move the gain only. Over 20 seeds 0.321 dB and 2.57 degrees at worst.
+   * - F5
+     - From 9.78 dB with the wires, the band and the couplings reach about 12.3 dB at best.
+     - serious
+     - The budget's slow_hot line from measured changes, recorded before the circuit work.
+     - ``make budget`` (slow_hot line)
+     - Measured steps are in budget/gain_budget.py. The band moved up costs 0.06 to 0.36 dB instead of gaining, and the couplings gave 0.6 to 0.8 dB, so the sum of every gain found is 12.6 dB extracted and 11.2 dB with the wires.
+   * - F6
+     - By the changed plan's own figures S21 at slow_hot is 10.6 dB, 10.24 dB with every coil 5 percent smaller, and about 9.8 dB at 90 uA; a 30 percent current share would reach only 11.7 dB.
+     - serious
+     - Find about 2.2 dB at slow_hot or record the row as out of reach with three attempts.
+     - rows s21, s21_wires; doc/failures.md
+     - Recorded. The final design gives 11.48 dB extracted and 9.67 dB with the wires at 100 uA; the attempts and the analysis are in doc/failures.md, and both rows stay pending.
+   * - F7
+     - The output coil cannot be drawn as the changed plan states: by the reviewer's count 59 pH of two 5 um turns needs a 28.4 um outline, which leaves the 10 um secondary 4 um inside it about 7 pH.
+     - moderate
+     - Derive every coil from one drawn geometry and rerun the balance.
+     - ``python3 budget/coils.py``, README coil table
+     - The changed plan gave no outlines. budget/coils.py, which counts the 16 um port gap of a two-turn winding and the crossover, gives 58.9 pH at 30.6 um and 13.6 pH for the 10 um turn at 26.6 um, and every xt line is printed from it. The two estimates differ by 2 um of outline, which is why the coil tolerance run exists; an EM solve of the drawn coils would settle it.
+   * - F8
+     - At slow_cold the vcas window is about 90 mV while the offset spreads over about 150 mV, so the clamp sets Vcb at 100 uA too, on a level not budgeted.
+     - moderate
+     - Budget the clamp level, or take the offset from a source independent of iref and the rppd corner.
+     - rows vcb_stage1, vcb_stage2, vce_stage1, vce_stage2
+     - Measured on the extracted core at 90, 100 and 110 uA at every corner: Vcb of the CB at least 0.173 V and Vce of the CE at least 0.641 V at slow_cold. An offset independent of iref is not built.
+   * - F9
+     - The CB base current (7 to 31 uA a stage) leaves vcas, so the replica current follows beta: low at slow_hot.
+     - moderate
+     - State the feed current, buffer vcas, or make the feed at least ten times the base current.
+     - row core_supply of signoff/dband_core.toml
+     - Confirmed in part: the stages draw about 9 percent less at slow_hot than at tt (core supply 21.2 against 23.1 mA, bias generator included), worth about 0.4 dB of S21 there by the current steps of the budget. Open; no fix built.
+   * - F10
+     - The vb1 tap of a single turn sits opposite its ends, so its lead to the core pin is about 42 um (24 pH), not 10 um.
+     - minor
+     - Model that lead in the stage-1 common-mode path, or put the pin at the far side.
+     - budget/coils.py (tap leads), row cm_ring
+     - Each tap bypass sits at its tap, so only 3 um of lead carries RF and the line on to the core pin carries DC and the bias feed, in series with its 500 ohm. A 10 um tap lead in the model took the stage-2 imbalance over 20 seeds to 0.65 dB, so this placement is a rule for the drawn amplifier. cm_ring is 0.15 at worst.
+   * - F11
+     - A 1 fF trim needs a MIM below the kit's smallest.
+     - minor
+     - Use the smallest MIM and rebalance.
+     - circuits/dband_balun_out.spice
+     - The trim is two smallest MIMs (1.14 um, about 2 fF each) in series with 10 kohm holding their middle, about 1 fF.
+   * - F12
+     - 4.2 and 5.6 mA a side depart from the specification's bias plan of 3 and 3.5 mA and about 25 mW.
+     - minor
+     - State the departure and its reason.
+     - README
+     - Stated: the units run at 1.4 mA because the cascode's gain at slow_hot levels off there, and the power at every corner is in the README results.

@@ -87,3 +87,39 @@ Stage 1 is part of the extracted core, so it sits in the stage-2 block run as th
 ## Wake-up bench stopped on a fault
 
 With the bypass capacitor fault the collector currents are still far from their final values when each 200 ns enable window closes, and the settling script stopped with an error. A stopped bench is no catch for a planted fault, and it gave no figure either. The script now gives the window's length as the settling time with a note that it is a lower bound, so the row fails on a figure (199.96 ns at tt with the fault, `signoff sim` in a patched copy). The model bench does the same when its 60 ns tone run ends outside 1 dB (59.93 ns at tt with the fault, fitted pole 1.89 us).
+
+## Corner margin on the changed design (rows s21, s21_wires, s22, s22_wires)
+
+The core was redrawn with the interstage coil between the stages, which lengthened the stage-1 collector and stage-2 base leads. On that core the first-layout networks give 10.88 dB at slow_hot on the extracted core and 8.87 dB with the drawn wires (`signoff sim` of sparam and sparam_wires at slow_hot). The attempts below continue the numbering of the two entries above. Each was run with the sparam and sparam_wires decks at all five corners on a copy of the tree with only the passive blocks changed, and the chosen design again with `signoff sim` and `signoff run signoff/dband_amp.toml`.
+
+4. Balun couplings. The input balun became two single turns of one 33.5 um outline, stacked on TopMetal2 and TopMetal1 (k 0.51, against 0.38), with the ratio taken up by 12 fF at rfin and 8.5 fF across the bases. S21 at slow_hot rose to 11.5 dB extracted and 9.7 dB with the wires, S11 stayed below -8.8 dB, and the stage-2 gain imbalance over 20 seeds fell to 0.32 dB. Kept. The same stacking on the output balun failed the balance, see attempt 6.
+5. Band moved up for the slow corners. With every coil 5 percent smaller the slow_hot peak moves from 134 to 138 GHz, but S21 at 140 GHz falls from 10.60 to 10.24 dB (extracted) and from 8.99 to 8.93 dB (wires), and a 10 percent step moves the peak to 141 GHz and gives 9.27 dB. The stages' own gain falls faster with frequency than centring the band recovers, so the band is left where the gain is highest, with 140 GHz inside it at every corner. Rejected.
+6. Double-tuned output with a port resonator. A TopMetal2 lead to the pad (21 pH at 36.5 um, Q of 16) with 22 fF at the pad and 10 fF on the secondary adds a second resonance, and S22 stays below -8.5 dB at every corner on both the extracted core and with the wires. It costs about 0.9 dB of S21 at slow_hot (10.65 and 8.61 dB), and the stage-2 gain imbalance over 20 seeds rises to 0.54 dB at slow_cold. With the output primary raised to 70 pH (k 0.43) or to 99 pH on one stacked outline (k 0.49) the match is broader still, but the imbalance over 20 seeds reaches 0.73 to 1.02 dB, and 0.5 to 0.8 dB and 7 degrees without any mismatch at 99 pH, because the primary's halves are the collector common-mode load. Rejected.
+
+Analysis: the available gain of the two cascodes at slow_hot on the hbt_wcs card, less three networks at Q = 16, leaves the amplifier's own maximum available gain about 1.3 dB above its S21, so no network tuning recovers the 0.5 dB (extracted) and 2.3 dB (wires) that are missing. The reference current 15 and 30 percent higher at slow_hot, a stand-in for a bias share that follows the HBT corner, gives 0.65 and 1.08 dB more, and a CB-base wire with a fifth of its drawn resistance 0.52 dB more with the wires. Neither is built: the kit's corners tie the HBT card to the MOS and resistor cards, so a share taken from a MOS or a resistor would follow those cards rather than the HBT. S22 is limited by the balance rows: a match broad enough for the corners needs either a lower collector Q, which costs gain where it is short, or a larger output primary, which raises the collector common-mode impedance that mismatch works against. The four rows stay on the pending list with their best figures.
+
+## Tap leads from the floor plan unbalanced stage 2
+
+The first coil parameters taken from the new floor plan gave every tap a 10 um lead, the distance from the core pin to the coil outline. With 3.7 pH in each tap lead instead of 0.5 pH the stage-2 gain imbalance over 20 seeds rose from 0.32 to 0.61 to 0.65 dB at every corner (`signoff sim` of the imbalance bench). The tap bypass capacitors sit at the taps, so only the few micrometres from a tap to its capacitor carry RF, and the line from there to the core pin carries DC and the bias feed. budget/coils.py now takes the end leads from the floor plan and the tap leads at 3 um.
+
+## Phase balance without mismatch (row phase_imbalance_systematic)
+
+Without mismatch the stage-2 collectors differ by 1.2 to 1.4 degrees at every corner, against the row's 1 degree, while the gain part is 0.01 to 0.03 dB (`signoff sim` of the imbalance bench, no samples).
+
+1. Capacitance from c2p to gnd (0.5 and 1 fF) or to the output secondary: the gain imbalance moves by about 0.5 dB per femtofarad, the phase by less than 0.3 degrees.
+2. 1 fF at b2p, b2n or c1p, and 2 fF at b1p or b1n, with the output trim in place: the phase stays within 0.2 degrees of where it was.
+3. The output primary raised from 59 to 70 pH with a retuned trim: 2.5 to 2.6 degrees, worse.
+
+Analysis: the phase error is a common-mode voltage in quadrature with the differential one, injected through the interwinding capacitance of the single-ended output secondary, and a capacitor to gnd at one node adds an in-phase term only. It stays on the pending list. The locked rows hold with it: the worst over 20 seeds is 2.6 degrees against 5.
+
+## Disabled supply current read across the enable edge
+
+The disabled current was averaged up to the point where EN had risen by 10 percent. The supply current jumps by microamperes in the first picoseconds of the edge, and that sliver moved the nanoampere reading by about 8 nA, so fast_cold printed 0.0071 uA and fast_hot 0.00074 uA, where the flat current is 1.08 nA and 9.02 nA (wakeup bench, transient files read again). The reading now stops at the last sample before EN has moved 1 percent, and both halves of the averaging window must agree within 2 percent.
+
+## Enable windows cut by an EN kick
+
+With the window stop taken 1 percent below the highest EN sample, the circuit's kick of EN about 1.3 percent past its settled level ended the first enable window about 1 ns after the edge, so only the second window was judged (wakeup bench on the redrawn core at tt and the fast corners). The EN levels are now the medians of its high and low halves, and a pytest case with a kicked EN keeps the first window.
+
+## Bias generator current
+
+Two cuts of the bias generator's own current were tried on the schematic. A 0.5 mA PMOS diode saved about 0.5 mA and slowed the wake-up by 1.2 ns at slow_hot, and detector tails of half size slowed it by 2 to 3 ns (`signoff sim` of the wakeup bench). Neither was kept, and the generator still draws 3.8 to 4.3 mA.
