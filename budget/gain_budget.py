@@ -38,7 +38,7 @@ SAMPLES = 20
 # at slow_hot on a copy of the tree with that change alone: (step, dB extracted, dB with the drawn wires)
 SLOW_HOT_START = ("redrawn core, networks of the first layout", 10.88, 8.87)
 SLOW_HOT_STEPS = [
-    ("input balun of two stacked single turns (k 0.51), interstage on one outline", 0.60, 0.80),
+    ("stacked input balun (k 0.51), interstage on one outline", 0.60, 0.80),
     ("band moved up, every coil 5 percent smaller", -0.36, -0.06),
     ("double-tuned output with a port resonator", -0.83, -1.06),
     ("stage current 15 percent higher at slow_hot", 0.65, 0.61),

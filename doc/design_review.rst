@@ -114,7 +114,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - moderate
      - Renormalise other reference impedances to 50 ohm, and refuse infinite mu, non-positive frequencies and grids that are uneven or coarser than 1 GHz.
      - pytest (tests/test_sparam.py)
-     - Fixed, a case for each; 55 cases pass.
+     - Fixed, a case for each (tests/test_sparam.py).
    * - R7
      - Power-down keeps 100 uA flowing into iref, and nothing states it.
      - moderate
@@ -259,3 +259,9 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - State the departure and its reason.
      - README
      - Stated: the units run at 1.4 mA because the cascode's gain at slow_hot levels off there, and the power at every corner is in the README results.
+   * - X2
+     - Crossings of the ranges on the changed design: slow and cold, fast and hot at 1.8 V, slow devices with fast passives and the reverse, each at 90, 100 and 110 uA where the wakeup bench runs.
+     - moderate
+     - Each block's shortest bench once at each crossing, outside CI.
+     - ``make crossings``
+     - Run once on this design (results in build/crossings/results.txt). S21 at 140 GHz is 17.8, 25.8, 15.0 and 29.8 dB and the band at least 15.5 GHz. S22 misses at fast, 85 C and 1.8 V (-7.98 dB) and at fast devices with slow passives (-7.45 dB). Vce of the CE is 0.561 V at slow devices with fast passives and 90 uA. At fast devices with slow passives the wake-up takes 19.45 ns at 110 uA, and the settling script refuses the disabled current there as still moving (8.7 then 6.7 nA over the two halves of its window), so 90 and 100 uA give no figure. Listed as crossings on the pending list.

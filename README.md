@@ -48,7 +48,7 @@ Every figure below is from `signoff run signoff/dband_amp.toml`, as `make check`
 | enabled supply current of the core alone (`signoff run signoff/dband_core.toml`, own row) | 26 mA or less | 23.09 mA | 24.65 mA at fast_hot | met |
 | noise figure at 140 GHz (stretch, .noise estimate) | 10 dB or less | 8.93 dB | 11.77 dB at slow_hot | stretch, gates nothing |
 | output 1 dB compression at 140 GHz (stretch, model) | -3 dBm or more | 3.83 dBm | 1.13 dBm at slow_hot | stretch, met |
-| output 1 dB compression at 140 GHz, transistors at tt (`make compression`, outside CI, first layout) | stated, no limit | 3.8 dBm | | not rerun on this design |
+| output 1 dB compression at 140 GHz, transistors at tt (`make compression`, outside CI) | stated, no limit | 3.74 dBm | | |
 | model S21 against the transistors at 140 GHz, same corner (model and extracted core) | within 1 dB | 0.22 dB | 0.38 dB at slow_hot | met |
 | model wake-up to the 140 GHz tone within 1 dB of steady state (model) | 20 ns or less | 11.15 ns | 12.59 ns at slow_hot | met |
 

@@ -1,23 +1,23 @@
 # Coils
 
-Each transformer is a single turn on TopMetal2 stacked over a winding on TopMetal1. Where the larger winding is above the smallest two-turn coil it has two symmetric turns, so the pair is close to 2:1 in turns. The single turn is 10 um wide and overlaps the winding below it, which is what brings the coupling to 0.38 to 0.52 on coils only 25 to 39 um across. A two-turn winding has its crossover at the top, where one link drops to a Metal5 underpass, and its centre tap at the bottom of the inner turn.
+Both windings of each transformer share one outline, one winding on TopMetal2 stacked over the other on TopMetal1, and the tuning capacitors take up the ratio. The input balun is two single turns 8 um wide, which reach a coupling of 0.51 on a 33.5 um outline. The interstage and the output balun are a symmetric two-turn winding on TopMetal1 with a single 10 um turn on TopMetal2 3 and 4 um inside its outline. A two-turn winding has its crossover at the top, where one link drops to a Metal5 underpass, and its centre tap at the bottom of the inner turn. The output balun keeps its 59 pH primary, and so its coupling of 0.39, because the primary's halves are the stage-2 collector common-mode load (doc/failures.md).
 
-The coils sit against the core. Each end lead is 10 um long and 4 um wide, and the bypass capacitor of a centre tap sits at the tap (3 um of lead), because the common-mode inductance of the halves and leads at the stage-2 collectors decides the balance of stage 2. The balanced windings leave on the side facing the core. The single-ended winding of each balun (rfin, rfout) is turned to face its RF pad instead, so both ends of the balanced winding lie under its middle.
+Each end lead runs from its pin on the core to the coil outline, 10 um in the floor plan of `layout/floorplan.py`, which the script reads. Each tap bypass capacitor sits at its tap, so only 3 um of tap lead carries RF, and the line from there to the core pin carries DC and the bias feed. The balanced windings leave on the side facing the core. The single-ended winding of each balun (rfin, rfout) is turned to face its RF pad instead, so both ends of the balanced winding lie under its middle.
 
-The table below was printed by `python3 budget/coils.py`. The script starts from the end-to-end inductances at 140 GHz in a small table at its top, so after a retune that table is edited, the script is run again and the parameters it prints are copied onto the three `xt` lines.
+The table below was printed by `python3 budget/coils.py`. The script starts from the outline, turns and widths of each coil in a small table at its top, so after a retune that table is edited, the script is run again and the parameters it prints are copied onto the three `xt` lines.
 
 | Coil | Winding | L (pH) | Turns | Metal | Width, space (um) | Outer side (um) | Mohan L (pH) | R_dc (ohm) | kh | End lead (pH), pair k | Tap lead (pH) | k | kr | C_ps (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| balun_in | primary (no tap) | 11.8 | 1 | TopMetal2 | 10 | 25.37 | 16.3 | 0.063 | -0.133 | 3.40, 0.334 | 0.48 | 0.379 | 1.256 | 9.1 |
-|  | secondary | 63.5 | 2 | TopMetal1 | 4, 2 | 28.24 | 85.4 | 1.107 | 0.289 | 3.69, 0.134 | 0.55 |  | |  |
-| interstage | primary | 91.4 | 2 | TopMetal1 | 6, 2 | 38.92 | 115.1 | 0.902 | 0.301 | 3.69, 0.134 | 0.55 | 0.520 | 0.637 | 16.3 |
-|  | secondary | 29.8 | 1 | TopMetal2 | 10 | 36.11 | 37.0 | 0.110 | -0.068 | 3.40, 0.334 | 0.48 |  | |  |
-| balun_out | primary | 58.8 | 2 | TopMetal1 | 5, 2 | 30.60 | 79.3 | 0.890 | 0.254 | 3.69, 0.134 | 0.55 | 0.394 | 1.434 | 10.3 |
-|  | secondary (no tap) | 13.7 | 1 | TopMetal2 | 10 | 26.67 | 18.5 | 0.069 | -0.120 | 3.40, 0.334 | 0.48 |  | |  |
+| balun_in | primary (no tap) | 31.8 | 1 | TopMetal2 | 8 | 33.50 | 39.8 | 0.135 | -0.059 | 3.40, 0.334 | 0.48 | 0.508 | -7.191 | 12.7 |
+|  | secondary | 33.4 | 1 | TopMetal1 | 8 | 33.50 | 39.8 | 0.220 | -0.056 | 3.69, 0.314 | 0.55 |  | |  |
+| interstage | primary | 83.0 | 2 | TopMetal1 | 6, 2 | 37.60 | 105.6 | 0.870 | 0.286 | 3.69, 0.134 | 0.55 | 0.507 | 0.626 | 15.4 |
+|  | secondary | 27.0 | 1 | TopMetal2 | 10 | 34.60 | 33.8 | 0.104 | -0.073 | 3.40, 0.334 | 0.48 |  | |  |
+| balun_out | primary | 58.9 | 2 | TopMetal1 | 5, 2 | 30.60 | 79.3 | 0.890 | 0.254 | 3.69, 0.134 | 0.55 | 0.393 | 1.425 | 10.4 |
+|  | secondary (no tap) | 13.6 | 1 | TopMetal2 | 10 | 26.60 | 18.4 | 0.069 | -0.120 | 3.40, 0.334 | 0.48 |  | |  |
 
 ## How the values are found
 
-Inductance, k and the half-to-half coupling kh are partial inductances of straight segments, summed with Grover's bar and parallel-filament formulas for a uniform current (Greenhouse's method), and the outer side is solved so that the sum meets the target. kr is the coupling between halves on opposite sides over that between halves on the same side. The current-sheet expression of Mohan et al. ("Simple accurate expressions for planar spiral inductances", IEEE JSSC, 1999) is given at the same size for comparison. It reads 25 to 35 percent high here, because it takes the winding as a thin sheet without a port gap, and the 2 to 3 um metal and the 4 to 16 um gaps are not small against these coils. A single turn has a small negative kh, since its two halves face each other across the loop with opposite currents. The two-turn windings come out at 0.25 to 0.35.
+Inductance, k and the half-to-half coupling kh are partial inductances of straight segments, summed with Grover's bar and parallel-filament formulas for a uniform current (Greenhouse's method), for the outline given. kr is the coupling between halves on opposite sides over that between halves on the same side. The current-sheet expression of Mohan et al. ("Simple accurate expressions for planar spiral inductances", IEEE JSSC, 1999) is given at the same size for comparison. It reads 25 to 35 percent high here, because it takes the winding as a thin sheet without a port gap, and the 2 to 3 um metal and the 4 to 16 um gaps are not small against these coils. A single turn has a small negative kh, since its two halves face each other across the loop with opposite currents. The two-turn windings come out at 0.25 to 0.35.
 
 R_dc is the sheet resistance times length over width, plus a Metal5 underpass with a TopVia1 array at each end on the two-turn windings. The interwinding capacitance comes from a 2-D finite-difference field solve of one side of the coil in cross-section, times the length of each ring. It is lumped onto the ends and taps with weights linear along each winding (cee, cex, cet, cte and ctt on the `xt` lines), so most of it lands between the taps and between an end and the other winding's tap. The leads are straight bars, with the coupling of the two leads of a pair.
 

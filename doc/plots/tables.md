@@ -6,11 +6,11 @@ Fitted at each corner by the model bench. The port impedances are the fitted val
 
 | Corner | f1 (GHz) | q1 | g1 | f2 (GHz) | q2 | g2 | Zin at 140 GHz (ohm) | Zout at 140 GHz (ohm) | vsat (V) | tau (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 127.9 | 1.814 | 0.03076 | 137.8 | 7.842 | 1257 | 55.12 + j6.959 | 63.63 - j29.47 | 2.014 | 4.118 |
-| slow_cold | 126.6 | 2.126 | 0.0255 | 134.7 | 7.942 | 789 | 56.76 - j14.16 | 35.06 - j21.37 | 1.405 | 4.561 |
-| slow_hot | 127.2 | 2.309 | 0.01779 | 134.3 | 7.675 | 490 | 64.18 - j13.52 | 33.11 - j16.91 | 1.082 | 4.979 |
-| fast_cold | 128.7 | 1.628 | 0.05261 | 141.8 | 9.61 | 3382 | 42.59 + j13.3 | 132.2 + j29.84 | 3.652 | 3.48 |
-| fast_hot | 127.9 | 1.569 | 0.03707 | 141.7 | 8.492 | 2173 | 43.35 + j19.27 | 121.2 + j21.84 | 3.169 | 3.746 |
+| tt | 138.3 | 1.534 | 0.02206 | 138.4 | 8.315 | 1196 | 102.9 + j14.38 | 60.07 - j28.52 | 1.939 | 5.016 |
+| slow_cold | 135.9 | 1.486 | 0.01855 | 135.3 | 8.155 | 739.6 | 104 + j2.045 | 33.95 - j19.95 | 1.362 | 5.461 |
+| slow_hot | 131.8 | 1.416 | 0.01385 | 134.8 | 7.786 | 459.3 | 101.9 + j15.81 | 32.26 - j15.68 | 1.057 | 5.663 |
+| fast_cold | 144.1 | 1.739 | 0.0328 | 142.1 | 11.15 | 3502 | 113.6 + j17.01 | 135.1 + j21.74 | 3.622 | 4.399 |
+| fast_hot | 140.7 | 1.595 | 0.02551 | 142.1 | 9.591 | 2172 | 100.8 + j26.07 | 120.1 + j14.92 | 3.085 | 4.478 |
 
 ## Sign-off values
 
@@ -18,28 +18,36 @@ Min and max are taken over every corner (or mismatch sample) at which the row is
 
 | Row | Min | Typical (tt) | Max | Unit | Netlist | Measured at |
 |---|---|---|---|---|---|---|
-| s21_tt | 22.71 | 22.71 | 22.71 | dB | schematic | tt |
-| s21 | 11.53 | 22.71 | 31.92 | dB | schematic | 5 corners |
-| bandwidth | 18.22 | 18.97 | 20.57 | GHz | schematic | 5 corners |
-| s11 | -18.56 | -18.39 | -11.66 | dB | schematic | 5 corners |
-| s22 | -10.84 | -10.76 | -6.384 | dB | schematic | 5 corners |
+| s21_tt | 22.66 | 22.66 | 22.66 | dB | schematic | tt |
+| s21 | 11.48 | 22.66 | 32.08 | dB | schematic | 5 corners |
+| bandwidth | 16.65 | 17.85 | 19.25 | GHz | schematic | 5 corners |
+| s11 | -10.15 | -10.15 | -9.423 | dB | schematic | 5 corners |
+| s22 | -11.33 | -11.33 | -6.74 | dB | schematic | 5 corners |
 | mu_enabled | 1.003 | 1.003 | 1.003 |  | schematic | 5 corners |
 | mu_disabled | 1.003 | 1.003 | 1.003 |  | schematic | 5 corners |
-| wakeup | 9.23 | 10.1 | 15.92 | ns | schematic | 5 corners |
-| power_enabled | 43.86 | 43.86 | 43.86 | mW | schematic | tt |
-| current_disabled | 0.0007389 |  | 0.0007389 | uA | schematic | fast_hot |
-| gain_imbalance | 0.001512 | 0.1802 | 0.4945 | dB | schematic | 100 samples at 5 corners |
-| phase_imbalance | 0.01675 | 1.123 | 2.798 | deg | schematic | 100 samples at 5 corners |
-| model_s21 | 0.5292 | 0.5413 | 0.5714 | dB | schematic | 5 corners |
-| model_wakeup | 7.714 | 9.15 | 11.06 | ns | schematic | 5 corners |
-| core_area | 32113 | 32113 | 32113 | um2 | configured | the bounding box of dband_core |
-| noise_figure | 6.067 | 8.098 | 11.42 | dB | schematic | 5 corners |
-| op1db | 1.147 | 3.903 | 5.917 | dBm | schematic | 5 corners |
-| cm_ring | 0.1415 | 0.1599 | 0.1615 |  | schematic | 5 corners |
+| wakeup | 11.35 | 12.93 | 14.02 | ns | schematic | 5 corners |
+| power_enabled | 43.87 | 43.87 | 43.87 | mW | schematic | tt |
+| current_disabled | 0.009164 |  | 0.009164 | uA | schematic | fast_hot |
+| gain_imbalance | 0.002927 | 0.1334 | 0.3207 | dB | schematic | 100 samples at 5 corners |
+| phase_imbalance | 0.02254 | 1.195 | 2.574 | deg | schematic | 100 samples at 5 corners |
+| model_s21 | 0.02346 | 0.2225 | 0.3837 | dB | schematic | 5 corners |
+| model_wakeup | 9.757 | 11.15 | 12.59 | ns | schematic | 5 corners |
+| core_area | 101923 | 101923 | 101923 | um2 | configured | the bounding box of dband_core |
+| noise_figure | 7.021 | 8.927 | 11.77 | dB | schematic | 5 corners |
+| op1db | 1.129 | 3.829 | 5.859 | dBm | schematic | 5 corners |
+| cm_ring | 0.1216 | 0.1515 | 0.1535 |  | schematic | 5 corners |
 | feed_tau | 0.8348 | 0.9948 | 1.195 |  | configured | 5 corners |
-| lv_peak | 0.8731 | 0.9499 | 1.05 |  | configured | 5 corners |
-| s21_wires | 9.78 | 21.28 | 30.61 | dB | schematic | 5 corners |
-| bandwidth_wires | 17.71 | 18.52 | 19.25 | GHz | schematic | 5 corners |
-| s11_wires | -16.16 | -14.92 | -10.47 | dB | schematic | 5 corners |
-| s22_wires | -10.23 | -8.918 | -6.954 | dB | schematic | 5 corners |
+| lv_peak | 0.8734 | 0.9272 | 1.022 |  | configured | 5 corners |
+| gain_imbalance_systematic | 0.006031 | 0.01367 | 0.03394 | dB | schematic | 5 corners |
+| phase_imbalance_systematic | 0.9842 | 1.161 | 1.33 | deg | schematic | 5 corners |
+| wakeup_iref90 | 11.04 |  | 14.74 | ns | schematic | tt iref=90u, slow_cold iref=90u, slow_hot iref=90u, fast_cold iref=90u, fast_hot iref=90u |
+| wakeup_iref110 | 11.84 |  | 13.36 | ns | schematic | tt iref=110u, slow_cold iref=110u, slow_hot iref=110u, fast_cold iref=110u, fast_hot iref=110u |
+| vcb_stage1 | 0.1732 |  | 0.5212 | V | schematic | tt iref=90u, tt iref=100u, tt iref=110u, slow_cold iref=90u, slow_cold iref=100u, slow_cold iref=110u, slow_hot iref=90u, slow_hot iref=100u, slow_hot iref=110u, fast_cold iref=90u, fast_cold iref=100u, fast_cold iref=110u, fast_hot iref=90u, fast_hot iref=100u, fast_hot iref=110u |
+| vcb_stage2 | 0.1755 |  | 0.5327 | V | schematic | tt iref=90u, tt iref=100u, tt iref=110u, slow_cold iref=90u, slow_cold iref=100u, slow_cold iref=110u, slow_hot iref=90u, slow_hot iref=100u, slow_hot iref=110u, fast_cold iref=90u, fast_cold iref=100u, fast_cold iref=110u, fast_hot iref=90u, fast_hot iref=100u, fast_hot iref=110u |
+| vce_stage1 | 0.6476 |  | 0.679 | V | schematic | slow_cold iref=90u, slow_cold iref=100u, slow_cold iref=110u |
+| vce_stage2 | 0.641 |  | 0.6771 | V | schematic | slow_cold iref=90u, slow_cold iref=100u, slow_cold iref=110u |
+| s21_wires | 9.668 | 21.28 | 30.31 | dB | schematic | 5 corners |
+| bandwidth_wires | 18.38 | 18.59 | 19.16 | GHz | schematic | 5 corners |
+| s11_wires | -10.13 | -10.12 | -8.829 | dB | schematic | 5 corners |
+| s22_wires | -10.68 | -8.863 | -6.745 | dB | schematic | 5 corners |
 | mu_wires | 1.003 | 1.003 | 1.003 |  | schematic | 5 corners |
