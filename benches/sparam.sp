@@ -4,9 +4,10 @@
 xamp rfin rfout vcc 0 iref en dband_amp
 
 * supply, reference and enable
+.param iref=100u
 vdd vcc 0 {vdd}
 vrail rail 0 1.5
-iiref rail iref 100u
+iiref rail iref {iref}
 ven ensrc 0 {ven}
 ren ensrc en 1k
 

@@ -46,6 +46,16 @@ The figures of every row, with the limit, the typical value and the worst corner
 
 The transistor compression point in the results table comes from `make compression` at tt, a sweep of 22 input levels of a 140 GHz tone on the whole amplifier with the extracted core. Each level is read over the last 8 periods of a 350 ps tone, started from the enabled operating point. On the first layout, tones of 3 ns at four levels near compression (exploration runs of the same deck, not kept) lost another 0.06 dB of gain while the bias feed settled, which put the steady-state point about 0.2 dB below the 350 ps figure.
 
+## Gain against the reference current
+
+The stage currents follow iref, so the gain does too. S21 at 140 GHz on the extracted core (`signoff sim signoff/dband_amp.toml sparam --corner CORNER --at iref=...`, the figures at 100 uA from the results run):
+
+| iref (uA) | S21 at tt (dB) | S21 at slow_hot (dB) |
+|---|---|---|
+| 90 | 21.99 | 10.83 |
+| 100 | 22.66 | 11.48 |
+| 110 | 23.16 | 11.95 |
+
 ## Plots
 
 S21, S11 and S22 at every corner (extracted core), with the limits dashed:
