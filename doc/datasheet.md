@@ -48,12 +48,12 @@ The transistor compression point in the results table comes from `make compressi
 
 ## Gain against the reference current
 
-The stage currents follow iref, so the gain does too. S21 at 140 GHz on the extracted core (`signoff sim signoff/dband_amp.toml sparam --corner CORNER --at iref=...`, the figures at 100 uA from the results run):
+The stage currents follow iref, so the gain does too. S21 at 140 GHz on the extracted core (`signoff sim signoff/dband_amp.toml sparam --corner CORNER --at iref=...`):
 
 | iref (uA) | S21 at tt (dB) | S21 at slow_hot (dB) |
 |---|---|---|
 | 90 | 21.99 | 10.83 |
-| 100 | 22.66 | 11.48 |
+| 100 | README results | README results |
 | 110 | 23.16 | 11.95 |
 
 ## Plots
