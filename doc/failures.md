@@ -104,7 +104,7 @@ The first coil parameters taken from the new floor plan gave every tap a 10 um l
 
 ## Phase balance without mismatch (row phase_imbalance_systematic)
 
-Without mismatch the stage-2 collectors differ by 1.2 to 1.4 degrees at every corner, against the row's 1 degree, while the gain part is 0.01 to 0.03 dB (`signoff sim` of the imbalance bench, no samples).
+Without mismatch the stage-2 collectors differ by 0.98 to 1.33 degrees, over the row's 1 degree at four corners, while the gain part is 0.006 to 0.034 dB (`signoff sim` of the imbalance bench, no samples).
 
 1. Capacitance from c2p to gnd (0.5 and 1 fF) or to the output secondary: the gain imbalance moves by about 0.5 dB per femtofarad, the phase by less than 0.3 degrees.
 2. 1 fF at b2p, b2n or c1p, and 2 fF at b1p or b1n, with the output trim in place: the phase stays within 0.2 degrees of where it was.
