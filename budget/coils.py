@@ -127,11 +127,11 @@ def path_length(points):
 
 
 class Winding:
-    def __init__(self, outer, turns, metal, width, tapped, lengths, space=DOUBLE_SPACE):
+    def __init__(self, outer, turns, metal, width, tapped, end_lead, space=DOUBLE_SPACE):
         self.outer, self.turns, self.metal, self.width, self.tapped = outer, turns, metal, width, tapped
         self.space = space if turns > 1 else 0.0
         self.gap = SINGLE_GAP if turns == 1 else DOUBLE_GAP
-        self.end_lead, self.tap_lead = lengths["end"], TAP_LEAD
+        self.end_lead = end_lead
 
         # An untapped single turn is a balun's single-ended side. Its ports face the RF pad, away
         # from the core, so both ends of the other winding sit under its midpoint and the
@@ -193,7 +193,7 @@ class Winding:
         pair.add([(-pitch / 2, 0.0), (-pitch / 2, self.end_lead)], self.metal, LEAD_WIDTH, 0)
         pair.add([(pitch / 2, 0.0), (pitch / 2, self.end_lead)], self.metal, LEAD_WIDTH, 1)
         matrix = inductance_matrix(pair, 2)
-        tap = inductance_matrix(Filaments().add([(0.0, 0.0), (0.0, self.tap_lead)], self.metal, LEAD_WIDTH, 0), 1)
+        tap = inductance_matrix(Filaments().add([(0.0, 0.0), (0.0, TAP_LEAD)], self.metal, LEAD_WIDTH, 0), 1)
         return matrix[0, 0], matrix[0, 1] / matrix[0, 0], tap[0, 0]
 
 
@@ -326,8 +326,8 @@ def design(name, outer, primary, secondary):
     place = floorplan.COILS[name]
     if outer > place["side"]:
         raise SystemExit(f"coils: {name} is {outer:g} um across, its place in the floor plan {place['side']:g} um")
-    lengths = floorplan.leads()[name]
-    windings = {role: Winding(outer - inset, turns, metal, width, tapped, lengths)
+    end_lead = floorplan.leads()[name]["end"]
+    windings = {role: Winding(outer - inset, turns, metal, width, tapped, end_lead)
                 for role, (turns, metal, width, tapped, inset) in (("primary", primary), ("secondary", secondary))}
     top_role = "primary" if windings["primary"].metal == "TopMetal2" else "secondary"
     top, bottom = windings[top_role], windings["secondary" if top_role == "primary" else "primary"]

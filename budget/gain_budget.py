@@ -35,15 +35,16 @@ UNIT_AREA_SIGMA = 0.10
 SAMPLES = 20
 
 # Measured steps of the slow_hot line on the redrawn core, each from the sparam and sparam_wires decks
-# at slow_hot on a copy of the tree with that change alone: (step, dB extracted, dB with the drawn wires)
+# at slow_hot on a copy of the tree with that change alone: (step, dB extracted, dB with the drawn wires,
+# counted in the sum); the 15 percent current step is an alternative to the 30 percent one
 SLOW_HOT_START = ("redrawn core, networks of the first layout", 10.88, 8.87)
 SLOW_HOT_STEPS = [
-    ("stacked input balun (k 0.51), interstage on one outline", 0.60, 0.80),
-    ("band moved up, every coil 5 percent smaller", -0.36, -0.06),
-    ("double-tuned output with a port resonator", -0.83, -1.06),
-    ("stage current 15 percent higher at slow_hot", 0.65, 0.61),
-    ("stage current 30 percent higher at slow_hot", 1.08, 1.02),
-    ("CB-base wire resistance a fifth of the drawn one", 0.00, 0.52),
+    ("stacked input balun (k 0.51), interstage on one outline", 0.60, 0.80, True),
+    ("band moved up, every coil 5 percent smaller", -0.36, -0.06, False),
+    ("double-tuned output with a port resonator", -0.83, -1.06, False),
+    ("stage current 15 percent higher at slow_hot", 0.65, 0.61, False),
+    ("stage current 30 percent higher at slow_hot", 1.08, 1.02, True),
+    ("CB-base wire resistance a fifth of the drawn one", 0.00, 0.52, True),
 ]
 
 UNIT_FIGURES = ("ic_ma", "ft_ghz", "fmax_ghz", "u_140_db", "ic_peak_ma", "ft_peak_ghz")
@@ -243,11 +244,10 @@ def main():
     print("slow_hot line from measured changes, each on its own against the start (not additive)")
     print(f"  {'step':<62} {'extracted':>9} {'wires':>7}")
     print(f"  {label:<62} {extracted_db:9.2f} {wired_db:7.2f}")
-    for step, extracted_step, wired_step in SLOW_HOT_STEPS:
+    for step, extracted_step, wired_step, _ in SLOW_HOT_STEPS:
         print(f"  {step:<62} {extracted_step:+9.2f} {wired_step:+7.2f}")
-    # the 15 and 30 percent current steps are alternatives, so only the larger counts
-    best_extracted = extracted_db + sum(max(0.0, step[1]) for step in SLOW_HOT_STEPS if "15 percent" not in step[0])
-    best_wired = wired_db + sum(max(0.0, step[2]) for step in SLOW_HOT_STEPS if "15 percent" not in step[0])
+    best_extracted = extracted_db + sum(step[1] for step in SLOW_HOT_STEPS if step[3])
+    best_wired = wired_db + sum(step[2] for step in SLOW_HOT_STEPS if step[3])
     print(f"  {'sum of the gains, as if they added':<62} {best_extracted:9.2f} {best_wired:7.2f}")
     for name, value in (("extracted", best_extracted), ("with the drawn wires", best_wired)):
         if value < s21_min:
