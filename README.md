@@ -66,7 +66,7 @@ Every open figure and every part not built yet is listed with its reason in `sig
 
 `make coils` runs sparam at every corner with every coil inductance 5 percent low and 5 percent high (extracted core, run on this design). With the coils 5 percent low every row holds except S22 at the fast corners (-4.07 dB at fast_cold, -4.93 dB at fast_hot). With the coils 5 percent high the band still holds 140 GHz at every corner (its upper edge is 140.4 GHz at slow_cold and 140.7 GHz at slow_hot), and S22 misses at the slow corners (-7.57 dB at slow_cold, -7.79 dB at slow_hot). S21 at slow_hot is 11.53 and 10.95 dB. The coil tolerance stands on the pending list.
 
-`make crossings` runs each block's shortest bench once, on the extracted core, at slow and cold, at fast and hot with a 1.8 V supply, and with slow devices on fast passives and the reverse (run on this design). Every block works there, but four results miss: S22 is -7.98 dB at fast, 85 C and 1.8 V and -7.45 dB at fast devices with slow passives; Vce of the CE units is 0.561 V with slow devices on fast passives at 90 uA; and with fast devices on slow passives the wake-up takes 19.45 ns at 110 uA while the settling script refuses the disabled current at 90 and 100 uA as still moving. They stand on the pending list as crossings, and `doc/design_review.rst` (X2) gives the rest.
+`make crossings` runs each block's shortest bench once, on the extracted core, at slow and cold, at fast and hot with a 1.8 V supply, and with slow devices on fast passives and the reverse (run on this design). Every block works there, but some results miss. S22 is -7.98 dB at fast, 85 C and 1.8 V and -7.45 dB at fast devices with slow passives. Vce of the CE units is 0.561 V with slow devices on fast passives at 90 uA. With fast devices on slow passives the wake-up takes 19.45 ns at 110 uA, and the settling script refuses the disabled current at 90 and 100 uA there as still moving. They stand on the pending list as crossings, and `doc/design_review.rst` (X2) gives the rest.
 
 ## Coils
 
