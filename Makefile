@@ -88,7 +88,7 @@ datasheet:
 crossings:
 	mkdir -p build/crossings && : > build/crossings/results.txt
 	for corner in $(CROSSINGS); do \
-	  for bench in bias_alone sparam sparam_off wakeup cmkick; do \
+	  for bench in bias_alone sparam sparam_off wakeup kick; do \
 	    signoff sim budget/crossings.toml $$bench --corner $$corner > build/crossings/run.log 2>&1; \
 	    grep -q "^$$bench $$corner: [a-z_0-9]*=[-0-9]" build/crossings/run.log || { cat build/crossings/run.log; exit 1; }; \
 	    grep -E "^$$bench |^row" build/crossings/run.log | tee -a build/crossings/results.txt; \
@@ -151,10 +151,12 @@ dr7:
 clean:
 	rm -rf build
 
-# drawn core into build/gds, and the picture of it that doc/ keeps
+# drawn core into build/gds, and the picture of it that doc/ keeps; a closed metal loop round a
+# coil place stops the drawing
 .PHONY: layout layout-png
 layout:
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/dband_core.py -rd output=build/gds/dband_core.gds
+	$(PYTHON) layout/loops.py build/gds/dband_core.gds
 
 layout-png: layout
 	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/dband_core.py -rd gds=build/gds/dband_core.gds -rd png=doc/dband_core_layout.png

@@ -1,4 +1,4 @@
-* Stage-2 collector balance at 140 GHz
+* Stage-2 and stage-3 collector balance at 140 GHz
 .include circuits/dband_core.spice
 .include circuits/dband_amp.spice
 xamp rfin rfout vcc 0 iref en dband_amp
@@ -24,5 +24,10 @@ let gain = abs(db(ratio))
 let phase = abs(180 - abs(cph(ratio) * 180 / pi))
 echo "gain_db = $&gain"
 echo "phase_deg = $&phase"
+let ratio3 = v(xamp.c3p) / v(xamp.c3n)
+let gain3 = abs(db(ratio3))
+let phase3 = abs(180 - abs(cph(ratio3) * 180 / pi))
+echo "gain3_db = $&gain3"
+echo "phase3_deg = $&phase3"
 .endc
 .end

@@ -1,5 +1,6 @@
-"""Geometry of the three transformers and the dband_xfmr parameters that follow from it."""
+"""Geometry of the four transformers and the dband_xfmr parameters that follow from it."""
 
+import functools
 import math
 import sys
 from pathlib import Path
@@ -12,13 +13,30 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
 import floorplan  # noqa: E402
 
 # Both windings of a coil share one outline, stacked on TopMetal2 and TopMetal1, so the inductances
-# follow from the outline and the tuning capacitors take up the ratio. Edit and rerun after a retune.
-COILS = [
-    # name, outer side (um), primary, secondary; a winding is (turns, metal, width um, tapped, inset um)
-    ("balun_in", 33.5, (1, "TopMetal2", 8.0, False, 0.0), (1, "TopMetal1", 8.0, True, 0.0)),
-    ("interstage", 37.6, (2, "TopMetal1", 6.0, True, 0.0), (1, "TopMetal2", 10.0, True, 3.0)),
-    ("balun_out", 30.6, (2, "TopMetal1", 5.0, True, 0.0), (1, "TopMetal2", 10.0, False, 4.0)),
-]
+# follow from the outline and the tuning capacitors take up the ratio. After a retune the targets
+# are edited and the script is run again, and it searches for the geometry that meets them.
+TARGETS = {
+    # name: primary, secondary at 140 GHz (pH)
+    "balun_in": (39.8, 41.7),
+    "interstage1": (97.8, 31.8),
+    "interstage2": (109.4, 33.7),
+    "balun_out": (76.4, 15.8),
+}
+TOLERANCE = 0.015
+
+STYLES = {
+    # name: primary, secondary as (turns, metal, tapped)
+    "balun_in": ((1, "TopMetal2", False), (1, "TopMetal1", True)),     # rfin to b1p b1n (tap vb1)
+    "interstage1": ((2, "TopMetal1", True), (1, "TopMetal2", True)),   # c1p c1n (tap vcc) to b2p b2n (tap vb2)
+    "interstage2": ((2, "TopMetal1", True), (1, "TopMetal2", True)),   # c2p c2n (tap vcc) to b3p b3n (tap vb3)
+    "balun_out": ((2, "TopMetal1", True), (1, "TopMetal2", False)),    # c3p c3n (tap vcc) to rfout
+}
+
+# Search grid (um). The coupling keeps rising with the single turn's width, but at 140 GHz its
+# current crowds to the inner edge, which the segment sums leave out, so the widths stop at 12 um.
+WIDTHS = tuple(2.0 + 0.5 * step for step in range(21))
+INSET_STEP = 0.5
+OUTER_STEP = 0.1
 
 # metals (SG13G2 Process Specification rev. 1.2: sheet resistance 2.13, via resistance 2.14,
 # thickness 2.16 and Fig. 1.1.1; widths and spaces from the SG13G2 Layout Rules rev. 0.4, 5.21 to 5.25)
@@ -102,6 +120,12 @@ def inductance_matrix(filaments, groups):
     return matrix
 
 
+def least_outer(turns, width, space=None, gap=None):
+    space = (DOUBLE_SPACE if turns > 1 else 0.0) if space is None else space
+    gap = (SINGLE_GAP if turns == 1 else DOUBLE_GAP) if gap is None else gap
+    return max(2 * turns * width + 2 * (turns - 1) * space, gap + 2 * width) + 1.0
+
+
 def single_turn(half_side, gap, ports_up=False):
     # port gap at the bottom, tap at the top; halves from each port to the tap
     a = half_side
@@ -160,7 +184,7 @@ class Winding:
         return inductance_matrix(self.filaments(Filaments(), 0, outer), 2).sum()
 
     def least_outer(self):
-        return max(2 * self.turns * self.width + 2 * (self.turns - 1) * self.space, self.gap + 2 * self.width) + 1.0
+        return least_outer(self.turns, self.width, self.space, self.gap)
 
     def mohan(self):
         # current-sheet expression of Mohan et al. (IEEE JSSC 1999), square coefficients
@@ -322,12 +346,14 @@ def couple(single, double):
             "kh_single": matrix[0, 1] / matrix[0, 0], "kh_double": matrix[2, 3] / matrix[2, 2]}
 
 
-def design(name, outer, primary, secondary):
+def design(name, outer, primary, secondary, capacitance=True):
     place = floorplan.COILS[name]
-    if outer > place["side"]:
+    if outer > place["side"] + 1e-9:
         raise SystemExit(f"coils: {name} is {outer:g} um across, its place in the floor plan {place['side']:g} um")
-    end_lead = floorplan.leads()[name]["end"]
-    windings = {role: Winding(outer - inset, turns, metal, width, tapped, end_lead)
+    # the coil sits centred in its place, so each end lead also crosses the slack to the winding
+    slack = (place["side"] - outer) / 2
+    windings = {role: Winding(outer - inset, turns, metal, width, tapped,
+                              floorplan.leads()[name]["end"] + slack + inset)
                 for role, (turns, metal, width, tapped, inset) in (("primary", primary), ("secondary", secondary))}
     top_role = "primary" if windings["primary"].metal == "TopMetal2" else "secondary"
     top, bottom = windings[top_role], windings["secondary" if top_role == "primary" else "primary"]
@@ -336,12 +362,109 @@ def design(name, outer, primary, secondary):
 
     result = couple(top, bottom)
     kh = {top_role: result["kh_single"], ("secondary" if top_role == "primary" else "primary"): result["kh_double"]}
-    # rows primary, columns secondary: end, tap, other end
-    lumped = interwinding(top, bottom)
-    if top_role == "secondary":
-        lumped = lumped.T
-    return {"name": name, "windings": windings, "kh": kh, "k": result["k"], "kr": result["kr"],
-            "cps": lumped.sum(), "lumped": lumped}
+    coil = {"name": name, "outer": outer, "windings": windings, "kh": kh, "k": result["k"], "kr": result["kr"]}
+    if capacitance:
+        # rows primary, columns secondary: end, tap, other end
+        lumped = interwinding(top, bottom)
+        if top_role == "secondary":
+            lumped = lumped.T
+        coil.update(cps=lumped.sum(), lumped=lumped)
+    return coil
+
+
+class TargetMissed(Exception):
+    def __init__(self, name, targets, nearest):
+        self.name, self.targets, self.nearest = name, targets, nearest
+        super().__init__(f"coils: {name} does not reach {targets[0]:g} and {targets[1]:g} pH within "
+                         f"{TOLERANCE:.1%} on its {floorplan.COILS[name]['side']:g} um place")
+
+
+@functools.lru_cache(maxsize=None)
+def self_inductance(turns, metal, width, steps):
+    """Inductance in pH of one winding on an outline of steps times OUTER_STEP."""
+    return Winding(round(steps * OUTER_STEP, 3), turns, metal, width, True, 0.0).inductance_140 * 1e12
+
+
+def insets(styles, widths):
+    # only a single turn goes inside the other winding, and never past that winding's inner edge
+    yield None, 0
+    unit = round(INSET_STEP / OUTER_STEP)
+    for index, (turns, _, _) in enumerate(styles):
+        other_turns, other_width = styles[1 - index][0], widths[1 - index]
+        band = other_turns * other_width + (other_turns - 1) * DOUBLE_SPACE
+        if turns == 1:
+            for inset in range(unit, round(band / OUTER_STEP) + 1, unit):
+                yield index, inset
+
+
+def search(name, targets, side=None):
+    """Geometries within TOLERANCE of both targets on outlines up to side, and the nearest one.
+
+    A geometry is (outer steps, (primary width, secondary width), inset winding index, inset steps).
+    """
+    styles = STYLES[name]
+    top = round((floorplan.COILS[name]["side"] if side is None else side) / OUTER_STEP)
+    found, nearest = [], None
+    for widths in ((first, second) for first in WIDTHS for second in WIDTHS):
+        for role, inset in insets(styles, widths):
+            shifts = [inset if index == role else 0 for index in (0, 1)]
+            bottom = max(math.ceil(least_outer(turns, width) / OUTER_STEP - 1e-9) + shift
+                         for (turns, _, _), width, shift in zip(styles, widths, shifts))
+            if bottom > top:
+                continue
+
+            def error(steps):
+                return max(abs(self_inductance(turns, metal, width, steps - shift) / target - 1)
+                           for (turns, metal, _), width, shift, target in zip(styles, widths, shifts, targets))
+
+            # Both inductances rise with the outline, so the larger error falls and then rises.
+            low, high = bottom, top
+            while high - low > 2:
+                first, second = low + (high - low) // 3, high - (high - low) // 3
+                if error(first) < error(second):
+                    high = second - 1
+                elif error(first) > error(second):
+                    low = first + 1
+                else:
+                    low, high = first, second
+            best = min(range(low, high + 1), key=error)
+            if nearest is None or error(best) < nearest[0]:
+                nearest = (error(best), (best, widths, role, inset))
+
+            # every outline step within tolerance on either side of the best
+            steps = best
+            while steps >= bottom and error(steps) <= TOLERANCE:
+                found.append((error(steps), (steps, widths, role, inset)))
+                steps -= 1
+            steps = best + 1
+            while steps <= top and error(steps) <= TOLERANCE:
+                found.append((error(steps), (steps, widths, role, inset)))
+                steps += 1
+    return found, nearest
+
+
+def layout_of(name, geometry):
+    """Outer side and the design() tuples of both windings."""
+    steps, widths, role, inset = geometry
+    primary, secondary = ((turns, metal, width, tapped, round(inset * OUTER_STEP, 3) if index == role else 0.0)
+                          for index, ((turns, metal, tapped), width) in enumerate(zip(STYLES[name], widths)))
+    return round(steps * OUTER_STEP, 3), primary, secondary
+
+
+def choose(name, targets):
+    """The geometry with the highest k of those within TOLERANCE of both targets in the coil's place."""
+    found, nearest = search(name, targets)
+    if not found:
+        raise TargetMissed(name, targets, nearest)
+    ranked = [(design(name, *layout_of(name, geometry), capacitance=False)["k"], -error, geometry)
+              for error, geometry in found]
+    return design(name, *layout_of(name, max(ranked)[2]))
+
+
+def needed_side(name, targets, reach=2.0):
+    """Least outline side that meets both targets, searched up to reach times the place, or None."""
+    found, _ = search(name, targets, reach * floorplan.COILS[name]["side"])
+    return min(round(geometry[0] * OUTER_STEP, 3) for _, geometry in found) if found else None
 
 
 def pico(value):
@@ -367,27 +490,41 @@ def xt_parameters(coil):
 
 
 def main():
-    coils = [design(*entry) for entry in COILS]
+    coils, misses = [], []
+    for name, targets in TARGETS.items():
+        try:
+            coils.append(choose(name, targets))
+        except TargetMissed as miss:
+            coils.append(design(name, *layout_of(name, miss.nearest[1])))
+            misses.append((miss, needed_side(name, targets)))
 
-    print("| Coil | Winding | L (pH) | Turns | Metal | Width, space (um) | Outer side (um) | Mohan L (pH) "
-          "| R_dc (ohm) | kh | End lead (pH), pair k | Tap lead (pH) | k | kr | C_ps (fF) |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    print("| Coil | Winding | Target (pH) | L (pH) | Turns | Metal | Width, space (um) | Outer side (um) "
+          "| Mohan L (pH) | R_dc (ohm) | kh | End lead (pH), pair k | Tap lead (pH) | k | kr | C_ps (fF) |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     for coil in coils:
-        for role in ("primary", "secondary"):
+        for index, role in enumerate(("primary", "secondary")):
             winding = coil["windings"][role]
             lead, pair, tap = winding.leads()
             spacing = f"{winding.width:g}" if winding.turns == 1 else f"{winding.width:g}, {winding.space:g}"
             shared = (f"{coil['k']:.3f} | {coil['kr']:.3f} | {coil['cps'] * 1e15:.1f}" if role == "primary"
                       else " | | ")
             print(f"| {coil['name'] if role == 'primary' else ''} | {role}{'' if winding.tapped else ' (no tap)'}"
-                  f" | {winding.inductance_140 * 1e12:.1f} | {winding.turns} | {winding.metal} | {spacing}"
-                  f" | {winding.outer:.2f} | {winding.mohan() * 1e12:.1f} | {winding.resistance():.3f}"
-                  f" | {coil['kh'][role]:.3f} | {lead * 1e12:.2f}, {pair:.3f} | {tap * 1e12:.2f} | {shared} |")
+                  f" | {TARGETS[coil['name']][index]:.1f} | {winding.inductance_140 * 1e12:.1f} | {winding.turns}"
+                  f" | {winding.metal} | {spacing} | {winding.outer:.2f} | {winding.mohan() * 1e12:.1f}"
+                  f" | {winding.resistance():.3f} | {coil['kh'][role]:.3f} | {lead * 1e12:.2f}, {pair:.3f}"
+                  f" | {tap * 1e12:.2f} | {shared} |")
 
     print()
     for coil in coils:
         print(f"{coil['name']}: {xt_parameters(coil)}")
-    return 0
+
+    # A missed target still prints its nearest geometry above, and the run fails.
+    for miss, side in misses:
+        place = floorplan.COILS[miss.name]["side"]
+        needed = (f"a {side:.1f} um outline would meet both" if side is not None
+                  else f"no outline up to {2 * place:g} um meets both")
+        print(f"{miss}; the nearest is {miss.nearest[0]:.1%} off, and {needed}", file=sys.stderr)
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

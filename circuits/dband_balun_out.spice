@@ -1,25 +1,31 @@
 * Output balun network
-.subckt dband_balun_out c2p c2n rfout vcc gnd
+.subckt dband_balun_out c3p c3n rfout vcc gnd
 
-* 58.8 pH centre-tapped primary on the stage-2 collectors, 13.7 pH secondary from rfout to gnd.
+* 58.8 pH centre-tapped primary on the stage-3 collectors, 13.7 pH secondary from rfout to gnd.
 * The primary is kept small because its two halves are also the collector common-mode
 * load: at 130 pH they resonated with the collector capacitance near 170 GHz, and unit
-* mismatch then gave 0.85 dB and 6 degrees of stage-2 imbalance. The rest is the drawn
+* mismatch then gave 0.85 dB and 6 degrees of stage-3 imbalance. The rest is the drawn
 * geometry, as printed by budget/coils.py
-xt c2p vcc c2n rfout stap gnd gnd dband_xfmr lp=58.86p ls=13.56p k=0.393 kr=1.425 khp=0.254 khs=-0.120
-+ rdcp=0.890 rdcs=0.069 cee=0.18f cex=1.24f cet=1.18f cte=1.42f ctt=2.32f
-+ llp=3.69p lls=3.40p klp=0.134 kls=0.334 ltp=0.55p lts=0.48p
+xt c3p vcc c3n rfsec stap gnd gnd dband_xfmr lp=78.938p ls=16.575p k=0.446 kr=1.280 khp=0.298 khs=-0.118
++ rdcp=0.980 rdcs=0.067 cee=0.28f cex=1.50f cet=1.50f cte=1.81f ctt=3.03f
++ llp=7.02p lls=8.09p klp=0.168 kls=0.406 ltp=0.55p lts=0.48p
 
 * primary tuning, 3.1 fF across the collectors
-xcdiff c2p c2n cap_cmim w=1.43u l=1.43u
+xcdiff c3p c3n cap_cmim w=1.70u l=1.70u
 
-* output tuning, 31.9 fF
-xctune rfout gnd cap_cmim w=4.61u l=4.61u
+* secondary tuning
+xctune rfsec gnd cap_cmim w=2.88u l=2.88u
 
-* Balance trim, about 1 fF from c2p to gnd. It matches what the interwinding capacitance to the
-* single-ended secondary adds at c2n, which left 0.26 dB of stage-2 imbalance without mismatch.
+* Port resonator: the TopMetal2 lead to the pad and a capacitor at the pad give the match a
+* second resonance. The lead's loss is that of a winding, Q = 16 at 140 GHz.
+lport rfsec nport 16.85p
+rport nport rfout 0.926
+xcpad rfout gnd cap_cmim w=4.18u l=4.18u
+
+* Balance trim, about 1 fF from c3p to gnd. It matches what the interwinding capacitance to the
+* single-ended secondary adds at c3n, which left 0.26 dB of stage-3 imbalance without mismatch.
 * One MIM is 2 fF at the smallest, so two sit in series, with 10 kohm to hold their middle at DC.
-xctrim1 c2p ntrim cap_cmim w=1.14u l=1.14u
+xctrim1 c3p ntrim cap_cmim w=1.14u l=1.14u
 xctrim2 ntrim gnd cap_cmim w=1.14u l=1.14u
 xrtrim ntrim gnd gnd rppd w=0.5u l=19u
 

@@ -1,26 +1,22 @@
-* Stage 1: differential npn13G2 cascode, 4.2 mA per side
+* Stage 1: differential npn13G2 cascode, 2.4 mA per side
 .subckt dband_stage1 b1p b1n c1p c1n vcas1 gnd
 
-* CE units, p side: three units at 1.4 mA, where the cascode's available gain at slow_hot
-* levels off (peak fT is at 2.6 mA a unit)
+* CE units, p side: 2 units at 1.2 mA. The cascode's available gain at slow_hot
+* is 0.3 dB short of its 1.4 mA figure here, and three stages have the gain to spare
 xqce_p1 m1p b1p gnd gnd npn13G2 Nx=1
 xqce_p2 m1p b1p gnd gnd npn13G2 Nx=1
-xqce_p3 m1p b1p gnd gnd npn13G2 Nx=1
 
 * CE units, n side
 xqce_n1 m1n b1n gnd gnd npn13G2 Nx=1
 xqce_n2 m1n b1n gnd gnd npn13G2 Nx=1
-xqce_n3 m1n b1n gnd gnd npn13G2 Nx=1
 
 * CB units, p side: same count, so the CE collector sits at a matched density
 xqcb_p1 c1p vcas1 m1p gnd npn13G2 Nx=1
 xqcb_p2 c1p vcas1 m1p gnd npn13G2 Nx=1
-xqcb_p3 c1p vcas1 m1p gnd npn13G2 Nx=1
 
 * CB units, n side
 xqcb_n1 c1n vcas1 m1n gnd npn13G2 Nx=1
 xqcb_n2 c1n vcas1 m1n gnd npn13G2 Nx=1
-xqcb_n3 c1n vcas1 m1n gnd npn13G2 Nx=1
 
 * vcas1 bypass, 0.5 pF beside the CB bases of each side. Only the midpoint of the link
 * between the two sides is a virtual ground, so a shared capacitor would leave about

@@ -1,30 +1,21 @@
-* Stage 2: differential npn13G2 cascode, 5.6 mA per side
+* Stage 2: differential npn13G2 cascode, 2.4 mA per side
 .subckt dband_stage2 b2p b2n c2p c2n vcas2 gnd
 
-* CE units, p side: four units at 1.4 mA, where the cascode's available gain at slow_hot
-* levels off (peak fT is at 2.6 mA a unit)
+* CE units, p side: 2 units at 1.2 mA, as stage 1, so both take their bias from one replica
 xqce_p1 m2p b2p gnd gnd npn13G2 Nx=1
 xqce_p2 m2p b2p gnd gnd npn13G2 Nx=1
-xqce_p3 m2p b2p gnd gnd npn13G2 Nx=1
-xqce_p4 m2p b2p gnd gnd npn13G2 Nx=1
 
 * CE units, n side
 xqce_n1 m2n b2n gnd gnd npn13G2 Nx=1
 xqce_n2 m2n b2n gnd gnd npn13G2 Nx=1
-xqce_n3 m2n b2n gnd gnd npn13G2 Nx=1
-xqce_n4 m2n b2n gnd gnd npn13G2 Nx=1
 
 * CB units, p side: same count, so the CE collector sits at a matched density
 xqcb_p1 c2p vcas2 m2p gnd npn13G2 Nx=1
 xqcb_p2 c2p vcas2 m2p gnd npn13G2 Nx=1
-xqcb_p3 c2p vcas2 m2p gnd npn13G2 Nx=1
-xqcb_p4 c2p vcas2 m2p gnd npn13G2 Nx=1
 
 * CB units, n side
 xqcb_n1 c2n vcas2 m2n gnd npn13G2 Nx=1
 xqcb_n2 c2n vcas2 m2n gnd npn13G2 Nx=1
-xqcb_n3 c2n vcas2 m2n gnd npn13G2 Nx=1
-xqcb_n4 c2n vcas2 m2n gnd npn13G2 Nx=1
 
 * vcas2 bypass, 0.5 pF beside the CB bases of each side. Only the midpoint of the link
 * between the two sides is a virtual ground, so a shared capacitor would leave about

@@ -41,7 +41,10 @@ VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 CURVE_COLUMNS = ["pin_dbm", "pout_dbm", "gain_db"]
 ENVELOPE_COLUMNS = ["time_after_edge_s", "tone_amplitude_v"]
 WAKE_COLUMNS = ["v(en)", "ic_c1p", "ic_c1n", "ic_c2p", "ic_c2n"]
-MODEL_KEYS = ["f1", "q1", "g1", "f2", "q2", "g2", "zin_re", "zin_im", "zout_re", "zout_im", "vsat", "tau"]
+MODEL_RESONATORS = {1: ["1"], 2: ["2a", "2b"], 3: ["3a", "3b"]}
+MODEL_KEYS = ([f"{kind}{name}" for names in MODEL_RESONATORS.values() for name in names for kind in "fq"]
+              + [f"g{block}" for block in MODEL_RESONATORS]
+              + ["zin_re", "zin_im", "zout_re", "zout_im", "vsat", "tau"])
 
 
 # run folders
@@ -238,13 +241,15 @@ def markdown(header, rows):
 
 
 def parameters_table(parameters):
-    header = ["Corner", "f1 (GHz)", "q1", "g1", "f2 (GHz)", "q2", "g2", "Zin at 140 GHz (ohm)",
+    header = ["Corner", "Resonators, GHz (Q), by stage", "g1 (A/V)", "g2 (A/A)", "g3 (V/A)", "Zin at 140 GHz (ohm)",
               "Zout at 140 GHz (ohm)", "vsat (V)", "tau (ns)"]
     rows = []
     for corner, p in parameters.items():
-        rows.append([corner, number(p["f1"] / 1e9), number(p["q1"]), number(p["g1"]), number(p["f2"] / 1e9),
-                     number(p["q2"]), number(p["g2"]), impedance(p["zin_re"], p["zin_im"]),
-                     impedance(p["zout_re"], p["zout_im"]), number(p["vsat"]), number(p["tau"] * 1e9)])
+        resonators = "; ".join(", ".join(f"{number(p['f' + name] / 1e9)} ({number(p['q' + name])})" for name in names)
+                               for names in MODEL_RESONATORS.values())
+        rows.append([corner, resonators, *(number(p[f"g{block}"]) for block in MODEL_RESONATORS),
+                     impedance(p["zin_re"], p["zin_im"]), impedance(p["zout_re"], p["zout_im"]),
+                     number(p["vsat"]), number(p["tau"] * 1e9)])
     return markdown(header, rows)
 
 
@@ -453,6 +458,7 @@ def main(arguments):
     sparam = corner_folders(run, "sparam")
     wakeup = corner_folders(run, "wakeup")
     model = corner_folders(run, "model")
+    model_compression = corner_folders(run, "model_compression")
     networks = {corner: read_network(folder / "sparam.s2p", *SWEEP) for corner, folder in sparam.items()}
     stages = {corner: stage_wakeup(folder / "wakeup_tran.txt") for corner, folder in wakeup.items()}
     envelopes = {corner: envelope_wakeup(folder / "wake_envelope.txt") for corner, folder in model.items()}
@@ -462,10 +468,10 @@ def main(arguments):
     entries = read_values(run / "spec" / "values.csv")
 
     curves = {}
-    for corner, folder in model.items():
+    for corner, folder in model_compression.items():
         curves[f"model {corner}"] = curve(folder / "model_compression.csv", COLOURS[corner], "--")
     transistors = Path(options.compression)
-    compression_note = f"model: {name}, every corner"
+    compression_note = f"model: {name}, bench model_compression, every corner"
     if transistors.is_file():
         curves["transistors tt"] = curve(transistors, COLOURS["tt"], "-")
         compression_note += "; transistors: make compression, tt"

@@ -59,8 +59,9 @@ def enable_windows(time, en):
     return windows, stretches
 
 
-def settle_time(time, currents, finals, start, stop, band, label):
-    """Time from start to the last moment any current lies outside band of its final value."""
+def settle_time(time, currents, finals, start, stop, band, label, least_window):
+    """Time from start to the last moment any current lies outside band of its final value, and whether
+    that time is only a lower bound."""
     first = np.searchsorted(time, start, side="right") - 1
     last = np.searchsorted(time, stop, side="right") - 1
     if last <= first:
@@ -70,9 +71,9 @@ def settle_time(time, currents, finals, start, stop, band, label):
     error = np.array([(currents[name][first:last + 1] - finals[name]) / abs(finals[name]) for name in names])
     outside = np.abs(error) > band
 
-    # A current still outside the band when EN falls has not settled, so the window's length is
-    # only a lower bound; it is returned as the figure and said so. Where the run itself ends first,
-    # that bound says nothing about the circuit, so the figure is infinite and the bound is noted.
+    # A current still outside the band when its window closes has not settled, so the window's length
+    # is given as a lower bound. A short window (a run cut soon after an edge) would give a bound that
+    # passes the row, so an unsettled window shorter than least_window gives no figure at all.
     worst = int(np.argmax(np.abs(error[:, -1])))
     if outside[worst, -1]:
         name = names[worst]
@@ -81,15 +82,15 @@ def settle_time(time, currents, finals, start, stop, band, label):
         print(f"note: {label}: {name} ends at {currents[name][last]:.6g} A, {100 * error[worst, -1]:+.2f}% from its "
               f"final {finals[name]:.6g} A (band {100 * band:g}%), so it does not settle before {closed_by}; "
               f"the window's length {length:.4g} ns is a lower bound", file=sys.stderr)
-        if stop >= time[-1]:
-            print(f"note: {label}: the settling time is given as inf, since the run ends {length:.4g} ns after "
-                  f"the edge with {name} still moving", file=sys.stderr)
-            return math.inf
-        return time[last] - start
+        if length < least_window * 1e9:
+            raise MeasurementError(
+                f"{label}: the window closes {length:.4g} ns after the edge with {name} still moving, shorter "
+                f"than the {least_window * 1e9:g} ns that an unsettled window needs to give a lower bound")
+        return time[last] - start, True
 
     outside_anywhere = np.flatnonzero(outside.any(axis=0))
     if outside_anywhere.size == 0:
-        return 0.0
+        return 0.0, False
 
     # each current leaving the band at the last outside sample crosses back in before the next
     j = outside_anywhere[-1]
@@ -99,7 +100,7 @@ def settle_time(time, currents, finals, start, stop, band, label):
         if abs(e0) > band:
             edge = np.sign(e0) * band
             latest = max(latest, t0 + (e0 - edge) / (e0 - e1) * (t1 - t0))
-    return max(latest - start, 0.0)
+    return max(latest - start, 0.0), False
 
 
 def settled_mean(time, supply, begin, end, band, label):
@@ -137,7 +138,7 @@ def collector_columns(names, prefix, path):
     return found
 
 
-def measure(tran_path, final_path, en_name, prefix, band, supply_name=None, vdd=None):
+def measure(tran_path, final_path, en_name, prefix, band, supply_name=None, vdd=None, least_window=40e-9):
     names, data = read_table(tran_path)
     final_names, final_data = read_table(final_path)
     time = data[:, 0]
@@ -168,9 +169,15 @@ def measure(tran_path, final_path, en_name, prefix, band, supply_name=None, vdd=
     if not windows:
         raise MeasurementError(f"{tran_path}: {en_name} has no rising edge, so no wake-up to time")
 
-    settles = [settle_time(time, currents, finals, start, stop, band, f"enable window {number} at {start * 1e9:g} ns")
+    results = [settle_time(time, currents, finals, start, stop, band, f"enable window {number} at {start * 1e9:g} ns",
+                           least_window)
                for number, (start, stop) in enumerate(windows, start=1)]
-    figures = {"settle_ns": max(settles) * 1e9}
+    settles = [settle for settle, _ in results]
+    worst = int(np.argmax(settles))
+    figures = {"settle_ns": settles[worst] * 1e9}
+    if results[worst][1]:
+        print(f"note: settle_ns = {settles[worst] * 1e9:.6g} is a lower bound, the length of enable window "
+              f"{worst + 1}, in which the currents do not settle", file=sys.stderr)
     for number, settle in enumerate(settles, start=1):
         figures[f"settle_window{number}_ns"] = settle * 1e9
 
@@ -193,18 +200,22 @@ def main(arguments):
     parser.add_argument("--en", default="v(en)", help="enable column")
     parser.add_argument("--prefix", default="ic_", help="start of every collector current column name")
     parser.add_argument("--band", type=float, default=0.02, help="settling band, a fraction of the final value")
+    parser.add_argument("--least-window", type=float, default=40,
+                        help="shortest enable window in ns that may end unsettled and give its length as a lower bound")
     parser.add_argument("--supply", help="supply current column; adds enabled_mw and disabled_ua")
     parser.add_argument("--vdd", type=float, help="supply voltage (default $SIGNOFF_VDD)")
     options = parser.parse_args(arguments)
     if not 0 < options.band < 1:
         parser.error("--band is a fraction between 0 and 1")
+    if not options.least_window > 0:
+        parser.error("--least-window is a positive time in ns")
 
     vdd = options.vdd
     if vdd is None and os.environ.get("SIGNOFF_VDD"):
         vdd = parse_number(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
     return measure(options.tran or run_folder_file("wakeup_tran.txt"),
                    options.final or run_folder_file("wakeup_final.txt"),
-                   options.en, options.prefix, options.band, options.supply, vdd)
+                   options.en, options.prefix, options.band, options.supply, vdd, options.least_window * 1e-9)
 
 
 if __name__ == "__main__":

@@ -17,6 +17,16 @@ def at_frequency(frequency, values_db, f0):
     return float(np.interp(f0, frequency, values_db))
 
 
+def worst_in_band(frequency, values_db, low, high):
+    """Highest of values_db from low to high, the grid points inside and both ends interpolated."""
+    if not frequency[0] <= low < high <= frequency[-1]:
+        raise MeasurementError(f"band {low / 1e9:g} to {high / 1e9:g} GHz is not inside the sweep "
+                               f"{frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz")
+    inside = values_db[(frequency > low) & (frequency < high)]
+    ends = [at_frequency(frequency, values_db, low), at_frequency(frequency, values_db, high)]
+    return float(max(np.max(inside, initial=-np.inf), *ends))
+
+
 def mu_factors(s):
     """Edwards-Sinsky mu toward the load (port 2) and mu' toward the source (port 1)."""
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
@@ -102,7 +112,7 @@ def check_grid(frequency, largest_step):
             f"frequency step {step / 1e9:g} GHz is coarser than the largest allowed, {largest_step / 1e9:g} GHz")
 
 
-def measure(network, f0, start, stop, only_mu=False, largest_step=1e9):
+def measure(network, f0, start, stop, only_mu=False, largest_step=1e9, band=(135e9, 145e9)):
     frequency = network.f
     if not frequency[0] <= f0 <= frequency[-1]:
         raise MeasurementError(f"f0 {f0 / 1e9:g} GHz is outside the sweep")
@@ -116,12 +126,16 @@ def measure(network, f0, start, stop, only_mu=False, largest_step=1e9):
         return stability
 
     s21_db = decibels(network.s[:, 1, 0])
+    s11_db = decibels(network.s[:, 0, 0])
+    s22_db = decibels(network.s[:, 1, 1])
     low_edge, high_edge = band_3db(frequency, s21_db)
     width = high_edge - low_edge if low_edge <= f0 <= high_edge else 0.0
     return {
         "s21_db": at_frequency(frequency, s21_db, f0),
-        "s11_db": at_frequency(frequency, decibels(network.s[:, 0, 0]), f0),
-        "s22_db": at_frequency(frequency, decibels(network.s[:, 1, 1]), f0),
+        "s11_db": at_frequency(frequency, s11_db, f0),
+        "s22_db": at_frequency(frequency, s22_db, f0),
+        "s11_band_db": worst_in_band(frequency, s11_db, *band),
+        "s22_band_db": worst_in_band(frequency, s22_db, *band),
         "bw3db_ghz": width / 1e9,
         **stability,
         "peak_ghz": float(frequency[np.argmax(s21_db)]) / 1e9,
@@ -139,11 +153,14 @@ def main(arguments):
     parser.add_argument("--stop", type=float, default=300e9, help="highest frequency the sweep must reach")
     parser.add_argument("--largest-step", type=float, default=1e9,
                         help="coarsest frequency step allowed in Hz (the benches sweep in 1 GHz steps)")
+    parser.add_argument("--band", type=float, nargs=2, default=[135e9, 145e9], metavar=("LOW", "HIGH"),
+                        help="channel in Hz over which s11_band_db and s22_band_db give the worst match")
     parser.add_argument("--only-mu", action="store_true", help="print the mu figures alone")
     options = parser.parse_args(arguments)
 
     network = read_touchstone(options.file or run_folder_file("sparam.s2p"))
-    return measure(network, options.f0, options.start, options.stop, options.only_mu, options.largest_step)
+    return measure(network, options.f0, options.start, options.stop, options.only_mu, options.largest_step,
+                   tuple(options.band))
 
 
 if __name__ == "__main__":

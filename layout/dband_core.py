@@ -1,4 +1,4 @@
-# Layout of the D-band core: both cascode stages and the bias generator
+# Layout of the D-band core: the three cascode stages and the bias generator
 import math
 import os
 import struct
@@ -10,11 +10,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pya
 
 import floorplan
-from sg13g2_shapes import Canvas, Rect, snap
+from sg13g2_shapes import LAYERS, METALS, Canvas, Rect, snap
 
 # Stage sizing
-STAGE1_UNITS = 3          # CE units per side, with as many CB units above them
-STAGE2_UNITS = 4
+STAGE_UNITS = {"1": 2, "2": 2, "3": 3}   # CE units per side, with as many CB units above them
+UNIT_MA = 1.2
 VCAS_CAP_UM = 18.3        # side of each vcas bypass cap_cmim
 
 # Bias generator, as in its schematic
@@ -22,26 +22,23 @@ VCAS_CAP_UM = 18.3        # side of each vcas bypass cap_cmim
 PMOS = {
     "xminvp": ("enh", "enb", "vcc", 8, 0.45, 1),
     "xmpoff": ("pgate", "enh", "vcc", 2, 0.45, 1),
-    "xmpk1": ("det1", "pgate", "vcc", 16, 0.5, 2),
-    "xmddio1": ("det1", "det1", "vcc", 3, 0.5, 1),
-    "xmclamp1": ("vb1", "det1", "vcc", 30, 0.5, 4),
-    "xmclampc1": ("vcas1", "det1", "vcc", 10, 0.5, 1),
-    "xmdoff1": ("det1", "enh", "vcc", 1, 0.45, 1),
-    "xmvcl1": ("rep1", "pgate", "vcas1", 120, 0.5, 12),
-    "xmpk2": ("det2", "pgate", "vcc", 16, 0.5, 2),
-    "xmddio2": ("det2", "det2", "vcc", 3, 0.5, 1),
-    "xmclamp2": ("vb2", "det2", "vcc", 30, 0.5, 4),
-    "xmclampc2": ("vcas2", "det2", "vcc", 10, 0.5, 1),
-    "xmdoff2": ("det2", "enh", "vcc", 1, 0.45, 1),
-    "xmvcl2": ("rep2", "pgate", "vcas2", 120, 0.5, 12),
 }
+for k in "123":
+    PMOS.update({
+        f"xmpk{k}": (f"det{k}", "pgate", "vcc", 16, 0.5, 2),
+        f"xmddio{k}": (f"det{k}", f"det{k}", "vcc", 3, 0.5, 1),
+        f"xmclamp{k}": (f"vb{k}", f"det{k}", "vcc", 30, 0.5, 4),
+        f"xmclampc{k}": (f"vcas{k}", f"det{k}", "vcc", 10, 0.5, 1),
+        f"xmdoff{k}": (f"det{k}", "enh", "vcc", 1, 0.45, 1),
+        f"xmvcl{k}": ("rep", "pgate", f"vcas{k}", 60, 0.5, 6),
+    })
 # PMOS mirror on pgate: drain, w, ng, drawn as ng units of one finger
 MIRROR = {
     "xmpdio": ("pgate", 320, 32),
-    "xmprep1": ("rep1", 290, 29),
-    "xmpcas1": ("vcas1", 170, 17),
-    "xmprep2": ("rep2", 270, 27),
-    "xmpcas2": ("vcas2", 190, 19),
+    "xmprep": ("rep", 250, 25),
+    "xmpcas1": ("vcas1", 70, 7),
+    "xmpcas2": ("vcas2", 70, 7),
+    "xmpcas3": ("vcas3", 70, 7),
 }
 MIRROR_L = 0.5
 MIRROR_DUMMIES = 2        # at each end of the mirror
@@ -54,36 +51,32 @@ NMOS = {
     "xmref": ("iref", "iref", "gnd", "lv", 5, 0.5, 1),
     "xmgain": ("casc", "iref", "gnd", "lv", 50, 0.5, 10),
     "xmcasc": ("pgate", "cg", "casc", "hv", 100, 0.45, 10),
-    "xmtail1": ("tail1", "iref", "gnd", "lv", 5, 0.5, 1),
-    "xmtail2": ("tail2", "iref", "gnd", "lv", 5, 0.5, 1),
-    "xmofs1": ("ofs1", "iref", "gnd", "lv", 0.5, 0.5, 1),
-    "xmofs2": ("ofs2", "iref", "gnd", "lv", 0.5, 0.5, 1),
-    "xmdin1": ("din1", "vb1", "tail1", "lv", 10, 0.5, 2),
-    "xmdref1": ("dref1", "ofs1", "tail1", "lv", 10, 0.5, 2),
-    "xmdcin1": ("vcc", "cg", "din1", "hv", 4, 0.45, 1),
-    "xmdcref1": ("det1", "cg", "dref1", "hv", 4, 0.45, 1),
-    "xmdin2": ("din2", "vb2", "tail2", "lv", 10, 0.5, 2),
-    "xmdref2": ("dref2", "ofs2", "tail2", "lv", 10, 0.5, 2),
-    "xmdcin2": ("vcc", "cg", "din2", "hv", 4, 0.45, 1),
-    "xmdcref2": ("det2", "cg", "dref2", "hv", 4, 0.45, 1),
-    "xmpull1": ("vb1", "enb", "gnd", "hv", 4, 0.45, 1),
-    "xmpull2": ("vb2", "enb", "gnd", "hv", 4, 0.45, 1),
 }
+for k in "123":
+    NMOS.update({
+        f"xmtail{k}": (f"tail{k}", "iref", "gnd", "lv", 5, 0.5, 1),
+        f"xmofs{k}": (f"ofs{k}", "iref", "gnd", "lv", 0.5, 0.5, 1),
+        f"xmdin{k}": (f"din{k}", f"vb{k}", f"tail{k}", "lv", 10, 0.5, 2),
+        f"xmdref{k}": (f"dref{k}", f"ofs{k}", f"tail{k}", "lv", 10, 0.5, 2),
+        f"xmdcin{k}": ("vcc", "cg", f"din{k}", "hv", 4, 0.45, 1),
+        f"xmdcref{k}": (f"det{k}", "cg", f"dref{k}", "hv", 4, 0.45, 1),
+        f"xmpull{k}": (f"vb{k}", "enb", "gnd", "hv", 4, 0.45, 1),
+    })
 # rppd: end nets, w, l, bends; the bulk is gnd
 RPPD = {
     "xrenb": ("vcc", "enb", 0.5, 180, 7),
     "xrcg": ("enh", "cg", 1, 19, 0),
-    "xrcol1": ("rep1", "repc1", 4, 2.1, 0),
-    "xrbase1": ("rep1", "repb1", 1, 11.4, 0),
-    "xrf1": ("rep1", "vb1", 2, 3.7, 0),
-    "xrv1": ("vcas1", "rep1", 2, 11, 0),
-    "xrofs1": ("rep1", "ofs1", 1, 25, 0),
-    "xrcol2": ("rep2", "repc2", 4, 2.1, 0),
-    "xrbase2": ("rep2", "repb2", 1, 15.3, 0),
-    "xrf2": ("rep2", "vb2", 2, 3.7, 0),
-    "xrv2": ("vcas2", "rep2", 2, 9.63, 0),
-    "xrofs2": ("rep2", "ofs2", 1, 25, 0),
+    "xrcol": ("rep", "repc", 4, 2.5, 0),
+    "xrbase": ("rep", "repb", 1, 7.5, 0),
+    "xrf1": ("rep", "vb1", 2, 3.7, 0),
+    "xrf2": ("rep", "vb2", 2, 3.7, 0),
+    "xrf3": ("rep", "vb3", 3, 3.7, 0),
 }
+for k in "123":
+    RPPD.update({
+        f"xrv{k}": (f"vcas{k}", "rep", 1, 13, 0),
+        f"xrofs{k}": ("rep", f"ofs{k}", 1, 25, 0),
+    })
 # cap_cmim: top plate, bottom plate, w, l
 CMIM = {
     "xcret": ("iref", "pgate", 4.5, 4.5),
@@ -91,14 +84,17 @@ CMIM = {
 
 # Row order, left to right; "|" separates the hv and lv groups
 LOWER_ROW = [
-    "xrenb", "xmenb", "xminvn", "xmpull1", "xmpull2", "xrcg", "xmcgh", "xmdcin1", "xmdcref1",
-    "|", "xmcgl", "xmdin1", "xmdref1", "xmtail1", "xmofs1", "xmref", "xmgain",
-    "xmofs2", "xmtail2", "xmdref2", "xmdin2",
+    "xrenb", "xmenb", "xminvn", "xmpull1", "xmpull2", "xmpull3", "xrcg", "xmcgh",
+    "xmdcin1", "xmdcref1", "xmdcin3", "xmdcref3",
+    "|", "xmcgl", "xmdin1", "xmdref1", "xmtail1", "xmofs1", "xmdin3", "xmdref3", "xmtail3", "xmofs3",
+    "xmref", "xmgain", "xmofs2", "xmtail2", "xmdref2", "xmdin2",
     "|", "xmdcref2", "xmdcin2", "xmcasc", "xcret",
-    "|", "xrofs1", "xrbase1", "xrcol1", "xrf1", "xrv1", "xrv2", "xrf2", "xrcol2", "xrbase2", "xrofs2",
+    "|", "xrofs1", "xrofs3", "xrv1", "xrv3", "xrf1", "xrf3", "xrbase", "xrcol", "xrf2", "xrv2", "xrofs2",
 ]
-UPPER_LEFT = ["xminvp", "xmpoff", "xmdoff1", "xmddio1", "xmpk1", "xmclamp1", "xmclampc1", "xmvcl1"]
-UPPER_RIGHT = ["xmvcl2", "xmclampc2", "xmclamp2", "xmpk2", "xmddio2", "xmdoff2"]
+UPPER_LEFT = ["xminvp", "xmpoff", "xmdoff1", "xmddio1", "xmpk1", "xmclamp1", "xmclampc1", "xmvcl1",
+              "xmvcl3", "xmclampc3"]
+UPPER_RIGHT = ["xmvcl2", "xmclampc2", "xmclamp2", "xmpk2", "xmddio2", "xmdoff2",
+               "xmclamp3", "xmpk3", "xmddio3", "xmdoff3"]
 
 # Geometry, um
 PITCH = 7.0               # npn unit pitch along a row
@@ -123,6 +119,7 @@ SPINE_W = 4.0
 VCC_BAR_A = 4.0           # TopMetal2 vcc bars in the strips and up the stage-2 axis
 VCC_BAR_B = 3.0
 VCC_AXIS_W = 4.0
+VCC_TRUNK_W = 4.0
 LANE = 0.16               # the two halves of the mirror row meet at the unit pitch
 
 # npn13G2 terminals, relative to the cell origin
@@ -227,9 +224,10 @@ class Core:
 
     # stage
 
-    def stage(self, tag, units, y0, base_strip=0.0, collector_strip=0.0):
+    def stage(self, tag, units, y0, base_strip=0.0, collector_strip=0.0, replica=False, jump="Metal4"):
         """One cascode stage centred on the axis, bases toward y0 and collectors away. The
-        leads run on across the bias strips to the core edges that face the coils."""
+        leads run on across the bias strips to the core edges that face the coils; jump is
+        the layer on which the n collector bus crosses the p one."""
         c = self.canvas
         slots = []
         for k, sign in enumerate(common_centroid(units)):
@@ -238,7 +236,7 @@ class Core:
             slots.append((-(k + 1) * PITCH, other))
         slots.sort()
         half_row = units * PITCH + NPN_BOX.x2
-        unit_ma = {"1": 4.2, "2": 5.6}[tag] / units
+        unit_ma = UNIT_MA
 
         def collector_width(count):
             # Metal2 to Metal5 carry 2 mA/um
@@ -255,15 +253,18 @@ class Core:
                y_cb + NPN_COLLECTOR.y2 + COLLECTOR_CLEAR + c_wide / 2 + COLLECTOR_SPACE)
         lead_w = collector_width(units)
         y_top = y_c[1] + lead_w / 2 + LEAD_MIN
+        # the collector leads reach past the vcas bypass plates, which stand higher than the buses
+        y_out = max(y_top + collector_strip, y_cb + VCAS_CAP_UM / 2 + 0.6)
         cap_x = half_row + 3.0
         strap_outer = cap_x + VCAS_CAP_UM + 3.2
 
-        # units, the replica on the axis; pSD fills the 0.3 um between rings
+        # units, and the replica on the axis; pSD fills the 0.3 um between rings
         for x, _ in slots:
             c.place(self.npn, x, y_ce)
             c.place(self.npn, x, y_cb)
-        c.place(self.npn, 0, y_ce)
-        columns = sorted([x for x, _ in slots] + [0.0])
+        if replica:
+            c.place(self.npn, 0, y_ce)
+        columns = sorted([x for x, _ in slots] + ([0.0] if replica else []))
         for y in (y_ce, y_cb):
             for left, right in zip(columns, columns[1:]):
                 c.box("pSD", left + NPN_BOX.x2 - 0.05, y + NPN_BOX.y1, right + NPN_BOX.x1 + 0.05, y + NPN_BOX.y2)
@@ -273,7 +274,8 @@ class Core:
         # ground: the emitter metal, a stack on each emitter and TopMetal1 over the row,
         # down to Metal4 at the row ends and out under the caps to the spines
         c.box("Metal2", -half_row - 2.0, y_ce + NPN_EMITTER.y1, half_row + 2.0, y_ce + NPN_EMITTER.y2)
-        c.stack(Rect(-0.9, y_ce - 0.7, 0.9, y_ce + 0.7), "Metal2", "Metal3")
+        if replica:
+            c.stack(Rect(-0.9, y_ce - 0.7, 0.9, y_ce + 0.7), "Metal2", "Metal3")
         for x, _ in slots:
             c.stack(Rect(x - 0.9, y_ce - 0.7, x + 0.9, y_ce + 0.7), "Metal2", "Metal4")
             c.stack(Rect(x - 1.5, y_ce - 0.85, x + 1.5, y_ce + 0.85), "Metal4", "TopMetal1")
@@ -321,7 +323,13 @@ class Core:
             c.cut_array("Metal2", Rect(x - RISER_W / 2, y_bus - MBUS_W / 2, x + RISER_W / 2, y_bus + MBUS_W / 2))
 
         # vcas along the CB base strips, out to each side's bypass
-        c.box("Metal1", -half_row - 1.94, y_cb + NPN_BASE.y1, half_row + 1.94, y_cb + NPN_BASE.y2)
+        # The CB-base wire is a Metal1 plate from the base strips down to 0.3 um above the CE
+        # collector strips, the widest the rules allow there: its resistance costs gain in every
+        # stage. Past the last unit it narrows to clear the substrate tie.
+        y_plate = y_ce + NPN_COLLECTOR.y2 + 0.3
+        c.box("Metal1", -half_row - 0.33, y_plate, half_row + 0.33, y_cb + NPN_BASE.y2)
+        c.box("Metal1", -half_row - 1.94, y_ce + 2.6, half_row + 1.94, y_cb + NPN_BASE.y2)
+        plate_w = y_cb + NPN_BASE.y2 - y_plate
 
         # vcas bypass beside each side's CB bases, its bottom plate on the ground strap
         cap = c.pcell("cmim", {"w": f"{VCAS_CAP_UM}u", "l": f"{VCAS_CAP_UM}u"})
@@ -341,9 +349,6 @@ class Core:
             c.cut_array("Metal4", mirror(Rect(tab.x1 + 0.1, max(plate.y1, y_ce - 3.0) + 0.1, tab.x2 - 0.1, y_ce + 2.9)))
 
         # CB collector buses, tapered to the current they carry
-        # Stage 1 has the bias wires on Metal5 over its crossing, so its jump goes under the
-        # bus rather than over it; on Metal4 they would load the n side alone.
-        jump = "Metal2" if tag == "1" else "Metal4"
         collectors, collector_starts, collector_gap = self.crossing(
             (f"c{tag}p", f"c{tag}n"), y_c[::-1], collector_width(len([x for x in sides["p"] if x < 0])), "Metal3", jump)
         for side in "pn":
@@ -369,7 +374,6 @@ class Core:
             y_b = bases[f"b{tag}{side}"][0 if sign > 0 else 1]
             y_c_lead = collectors[f"c{tag}{side}"][0 if sign > 0 else 1]
             y_in = y0 - base_strip
-            y_out = y_top + collector_strip
             pins[f"b{tag}{side}"] = c.box("Metal3", x - BUS_W / 2, y_in, x + BUS_W / 2, y_b)
             pins[f"c{tag}{side}"] = c.box("Metal3", x - lead_w / 2, y_c_lead, x + lead_w / 2, y_out)
 
@@ -390,7 +394,7 @@ class Core:
                         layer = "Metal3"
                     else:
                         length = abs(lead_x) + abs(x) + cross
-                        jump_layer = "Metal4" if kind == "c" and tag == "2" else "Metal2"
+                        jump_layer = jump if kind == "c" else "Metal2"
                         layer = "Metal3" + (f", {cross:.1f} um of it on {jump_layer}" if side == "n" else "")
                     self.wire(f"{net} lead to the unit at x={x:+.0f}", layer, BUS_W if kind == "b" else collector_width(1),
                               length)
@@ -405,17 +409,17 @@ class Core:
             self.wire(f"vcas{tag} {side} cap to feed stack", "TopMetal1", feed.height, cap_x + 0.33 - feed.cx)
             own = sorted(sides[side], key=lambda u: abs(u - sign * feed.cx))
             for x in (own[0], own[-1]):
-                self.wire(f"vcas{tag} {side} feed stack to the CB base at x={x:+.0f}", "Metal1", NPN_BASE.height,
+                self.wire(f"vcas{tag} {side} feed stack to the CB base at x={x:+.0f}", "Metal1", plate_w,
                           abs(x - sign * feed.cx) - NPN_BASE.width / 2)
             nearest = min((x for x, s in slots if s != side), key=lambda u: abs(u - own[0]))
             self.wire(f"vcas{tag} {side} CB base at x={own[0]:+.0f} to the {'n' if side == 'p' else 'p'} CB base at x={nearest:+.0f}",
-                      "Metal1", NPN_BASE.height, abs(nearest - own[0]) - NPN_BASE.width)
+                      "Metal1", plate_w, abs(nearest - own[0]) - NPN_BASE.width)
             self.wire(f"e{tag}{side} emitter to the TopMetal1 strap, each unit", "Metal2 to TopMetal1 stack",
                       1.8, 0.0)
 
         return dict(pins=pins, strap_outer=strap_outer, half_row=half_row,
                     y_ce=y_ce, y_cb=y_cb, y_top=y_top, y_vcas=y_cb + NPN_BASE.cy,
-                    y_in=y0 - base_strip, y_out=y_top + collector_strip)
+                    y_in=y0 - base_strip, y_out=y_out)
 
     # bias devices
 
@@ -648,11 +652,9 @@ class Core:
         # into the reference line and lifts every collector current.
         low_pins.append(("gnd", low_right + 1.0, 0.6, "Metal3"))
         quiet = ["iref", "gnd"]
-        first = ["vcas1", "repb1", "repc1"]
-        last = ["vcas2", "repb2", "repc2"]
         used = {p[0] for p in low_pins} | {v[0] for v in MIRROR.values()} | {"pgate", "vcc"}
         used |= {v[k] for v in PMOS.values() for k in range(3)}
-        nets = quiet + first + sorted(used - set(quiet) - set(first) - set(last)) + last
+        nets = quiet + sorted(used - set(quiet))
         y_track0 = low_top + 1.5
         tracks = {net: y_track0 + k * TRACK_PITCH for k, net in enumerate(nets)}
 
@@ -751,32 +753,48 @@ class Core:
         c = self.canvas
         marks = floorplan.COILS
 
-        # stage 1 at the bottom, its bases toward the input coil; strip A above its collectors
-        stage1_nets = ["vcas1", "repb1", "repc1", "vb1", "vb2"]
-        stage2_nets = ["vcas2", "repb2", "repc2"]
-        one = self.stage("1", STAGE1_UNITS, 0.0, collector_strip=len(stage1_nets) * TRACK_PITCH + 0.5)
+        # the column from the bottom: stage 1, interstage 1, stage 2 with the replica on its axis,
+        # interstage 2, stage 3; a strip of bias tracks lies between each stage and an interstage
+        # Stage 1 has the bias wires on Metal5 over its collector crossing, so its jump goes
+        # under the bus rather than over it; on Metal4 they would load the n side alone.
+        nets = {"a": ["vcas1", "vb1", "vb2"], "b": ["vcas2", "repb", "repc"], "c": ["vb3"], "d": ["vcas3"]}
+        heights = {"a": max(3 * TRACK_PITCH, VCC_BAR_A) + 0.5, "b": 3 * TRACK_PITCH + 0.5,
+                   "c": max(TRACK_PITCH, VCC_BAR_A) + 0.5, "d": max(TRACK_PITCH, VCC_BAR_B) + 0.5}
+        gaps = {name: marks[name]["side"] + 2 * floorplan.KEEP_OUT for name in ("interstage1", "interstage2")}
+        one = self.stage("1", STAGE_UNITS["1"], 0.0, collector_strip=heights["a"], jump="Metal2")
         y_a = one["y_out"]
-        y_b = y_a + marks["interstage"]["side"] + 2 * floorplan.KEEP_OUT
-        strip_b = len(stage2_nets) * TRACK_PITCH + 0.5
-        two = self.stage("2", STAGE2_UNITS, y_b + strip_b, base_strip=strip_b)
+        y_b = y_a + gaps["interstage1"]
+        two = self.stage("2", STAGE_UNITS["2"], y_b + heights["b"], base_strip=heights["b"],
+                         collector_strip=heights["c"], replica=True)
+        y_c = two["y_out"]
+        y_d = y_c + gaps["interstage2"]
+        three = self.stage("3", STAGE_UNITS["3"], y_d + heights["d"], base_strip=heights["d"])
+        stages = (one, two, three)
 
-        # ground spines at both sides, outside the interstage keep-out
-        reach = max(one["strap_outer"], two["strap_outer"])
+        # ground spines
+        # The right spine joins the stages; the left one is slotted across each coil place, so
+        # no ground loop encloses a coil (a closed loop is a shorted turn).
+        reach = max(stage["strap_outer"] for stage in stages)
         spine = reach + 1.5 + SPINE_W / 2
-        for sign in (1, -1):
-            band = Rect(sign * (spine - SPINE_W / 2), 0, sign * (spine + SPINE_W / 2), 1)
-            c.box("Metal5", band.x1, one["y_ce"] - 3.0, band.x2, two["y_ce"] + 3.0)
-            for stage in (one, two):
-                y = stage["y_ce"]
+        c.box("Metal5", spine - SPINE_W / 2, one["y_ce"] - 3.0, spine + SPINE_W / 2, three["y_ce"] + 3.0)
+        for stage in stages:
+            y = stage["y_ce"]
+            for sign in (1, -1):
+                band = Rect(sign * (spine - SPINE_W / 2), y - 3.0, sign * (spine + SPINE_W / 2), y + 3.0)
+                c.rect("Metal5", band)
                 c.box("Metal4", sign * stage["strap_outer"], y - 3.0, sign * (spine + SPINE_W / 2), y + 3.0)
-                c.cut_array("Metal4", Rect(band.x1, y - 2.9, band.x2, y + 2.9))
+                c.cut_array("Metal4", band.grown(0, -0.1))
 
-        # bias generator beside the interstage keep-out, its risers between it and the spine
-        riser_nets = stage1_nets + stage2_nets
+        # vcc trunk on TopMetal2 over the right spine
+        trunk = Rect(spine - VCC_TRUNK_W / 2, y_a - VCC_BAR_A, spine + VCC_TRUNK_W / 2, y_d + VCC_BAR_B)
+        c.rect("TopMetal2", trunk)
+
+        # bias generator beside the column, level with stage 2, its risers between it and the spine
+        riser_nets = nets["a"] + nets["b"] + nets["c"] + nets["d"]
         x_riser = spine + SPINE_W / 2 + 1.5
-        y_bias = y_a + 1.5
         frame = self.bias_frame(riser_nets)
         x_bias = x_riser + len(riser_nets) * TRACK_PITCH + 1.0 - frame["left"]
+        y_bias = snap(two["y_ce"] - frame["top"] / 2)
         with c.shifted(x_bias, y_bias):
             bias = self.bias(riser_nets)
         bias_tracks = {net: y + y_bias for net, y in bias["tracks"].items()}
@@ -788,10 +806,17 @@ class Core:
             c.box(layer, spine - SPINE_W / 2, rail.y1, rail.x1 + 0.5, rail.y2)
         c.stack(Rect(spine - SPINE_W / 2, rail.y1, spine + SPINE_W / 2, rail.y2), "Metal3", "Metal5")
 
-        # strips: stage-1 nets below the keep-out, stage-2 nets above it
+        # vcc from the bias generator's stack to the trunk
+        stack = bias["vcc_stack"].moved(x_bias, y_bias)
+        c.box("TopMetal2", trunk.x1, stack.y1, stack.x2, stack.y2)
+
+        # strips: below interstage 1 the stage-1 nets and its tap, above it the stage-2 nets,
+        # below interstage 2 its tap, above it the stage-3 nets
         axis_reach = 10.0
-        tracks = self.strip(stage1_nets[::-1], y_a, -1, -axis_reach, risers)
-        tracks.update(self.strip(stage2_nets, y_b, 1, -axis_reach, risers))
+        tracks = self.strip(nets["a"][::-1], y_a, -1, -axis_reach, risers)
+        tracks.update(self.strip(nets["b"], y_b, 1, -axis_reach, risers))
+        tracks.update(self.strip(nets["c"][::-1], y_c, -1, -axis_reach, risers))
+        tracks.update(self.strip(nets["d"], y_d, 1, -axis_reach, risers))
         for net in riser_nets:
             x = risers[net]
             c.via_at(x, tracks[net], "Metal4", "Metal5")
@@ -800,15 +825,14 @@ class Core:
             self.wire(f"{net} riser", "Metal5", AXIS_W, abs(bias_tracks[net] - tracks[net]))
             self.wire(f"{net} strip to the axis", "Metal4", TRACK_W, x)
 
-        # wires along the axis: replicas and vcas of both stages, vb1 to its pin on both sides of it
+        # wires along the axes: vcas of each stage, the replica's, and vb1 to its pin on both sides of the axis
         axis = []
-        for stage, tag in ((one, "1"), (two, "2")):
-            self.terminal_stack(-0.75, stage["y_ce"] + NPN_BASE.cy, "Metal5")
-            self.terminal_stack(0.75, stage["y_ce"] + NPN_COLLECTOR.cy, "Metal5")
+        for stage, tag in zip(stages, "123"):
             c.via_at(0, stage["y_vcas"], "Metal1", "Metal5")
-            axis += [(f"repb{tag}", -0.75, stage["y_ce"] + NPN_BASE.cy),
-                     (f"repc{tag}", 0.75, stage["y_ce"] + NPN_COLLECTOR.cy),
-                     (f"vcas{tag}", 0.0, stage["y_vcas"])]
+            axis.append((f"vcas{tag}", 0.0, stage["y_vcas"]))
+        self.terminal_stack(-0.75, two["y_ce"] + NPN_BASE.cy, "Metal5")
+        self.terminal_stack(0.75, two["y_ce"] + NPN_COLLECTOR.cy, "Metal5")
+        axis += [("repb", -0.75, two["y_ce"] + NPN_BASE.cy), ("repc", 0.75, two["y_ce"] + NPN_COLLECTOR.cy)]
         axis += [("vb1", 1.6, 0.0), ("vb1", -1.6, 0.0)]
         for net, x, y in axis:
             c.vwire("Metal5", x, y, tracks[net], AXIS_W)
@@ -816,24 +840,22 @@ class Core:
             self.wire(f"{net} axis wire at x={x:+.2f}", "Metal5", AXIS_W, abs(tracks[net] - y))
         c.box("Metal5", -1.6 - AXIS_W / 2, 0.0, 1.6 + AXIS_W / 2, AXIS_W)
 
-        # vcc on TopMetal2: a trunk from the bias generator's rail to a bar in each strip,
-        # and up the stage-2 axis to the output coil's tap
-        stack = bias["vcc_stack"].moved(x_bias, y_bias)
-        bar_a = Rect(-axis_reach, y_a - VCC_BAR_A, stack.x2, y_a)
-        bar_b = Rect(-axis_reach, y_b, stack.x2, y_b + VCC_BAR_B)
-        c.rect("TopMetal2", bar_a)
-        c.rect("TopMetal2", bar_b)
-        c.box("TopMetal2", stack.x1, bar_a.y1, stack.x2, bar_b.y2)
-        c.box("TopMetal2", -VCC_AXIS_W / 2, bar_b.y1, VCC_AXIS_W / 2, two["y_top"])
+        # vcc bars to the interstage taps, and up the stage-3 axis to the output coil's tap
+        bar_a = c.box("TopMetal2", -axis_reach, y_a - VCC_BAR_A, trunk.x2, y_a)
+        bar_c = c.box("TopMetal2", -axis_reach, y_c - VCC_BAR_A, trunk.x2, y_c)
+        c.box("TopMetal2", -axis_reach, y_d, trunk.x2, y_d + VCC_BAR_B)
+        c.box("TopMetal2", -VCC_AXIS_W / 2, y_d, VCC_AXIS_W / 2, three["y_out"])
 
         # pins at the edges that face the coils, each tap between its coil's end pins
-        for stage in (one, two):
+        for stage in stages:
             for net, rect in stage["pins"].items():
                 c.label("Metal3", net, rect)
         c.label("Metal5", "vb1", Rect(-1.6 - AXIS_W / 2, 0.0, 1.6 + AXIS_W / 2, AXIS_W))
         c.label("Metal4", "vb2", Rect(-0.5, tracks["vb2"] - TRACK_W / 2, 0.5, y_a))
-        c.label("TopMetal2", "vcc", Rect(-VCC_AXIS_W / 2, y_a - VCC_BAR_A, VCC_AXIS_W / 2, y_a))
-        c.label("TopMetal2", "vcc", Rect(-VCC_AXIS_W / 2, two["y_top"] - 2.0, VCC_AXIS_W / 2, two["y_top"]))
+        c.label("Metal4", "vb3", Rect(-0.5, tracks["vb3"] - TRACK_W / 2, 0.5, y_c))
+        for bar in (bar_a, bar_c):
+            c.label("TopMetal2", "vcc", Rect(-VCC_AXIS_W / 2, bar.y1, VCC_AXIS_W / 2, bar.y2))
+        c.label("TopMetal2", "vcc", Rect(-VCC_AXIS_W / 2, three["y_out"] - 2.0, VCC_AXIS_W / 2, three["y_out"]))
         y_mid = (y_a + y_b) / 2
         c.label("Metal5", "gnd", Rect(spine - SPINE_W / 2, y_mid - 1.0, spine + SPINE_W / 2, y_mid + 1.0))
 
@@ -846,14 +868,16 @@ class Core:
                     c.rect("CoilMark", side)
 
         # the pins must be where the floor plan puts them
-        drawn = {net: (rect.cx, rect.y1 if net.startswith("b") else rect.y2) for stage in (one, two) for net, rect in stage["pins"].items()}
-        drawn.update(vb1=(0.0, 0.0), vb2=(0.0, y_a), vcc_interstage=(0.0, y_a), vcc_output=(0.0, two["y_top"]))
+        drawn = {net: (rect.cx, rect.y1 if net.startswith("b") else rect.y2) for stage in stages for net, rect in stage["pins"].items()}
+        drawn.update(vb1=(0.0, 0.0), vb2=(0.0, y_a), vcc_interstage1=(0.0, y_a),
+                     vb3=(0.0, y_c), vcc_interstage2=(0.0, y_c), vcc_output=(0.0, three["y_out"]))
         floorplan.check(drawn)
 
         edge = spine + SPINE_W / 2 + 2.5
-        self.blocks = {"stage 1": (0.0, one["y_ce"]), "stage 2": (0.0, two["y_ce"]),
+        self.blocks = {"stage 1": (0.0, one["y_ce"]), "stage 2": (0.0, two["y_ce"]), "stage 3": (0.0, three["y_ce"]),
                        "bias": (x_bias + (frame["left"] + frame["right"]) / 2, y_bias + frame["top"] / 2)}
-        return Rect(-edge, 0.0, x_bias + bias["right"], two["y_top"])
+        self.edges = {"a": y_a, "c": y_c, "top": three["y_out"]}
+        return Rect(-edge, 0.0, x_bias + bias["right"], three["y_out"])
 
 
 def build(output):
@@ -863,6 +887,17 @@ def build(output):
     top = layout.create_cell("dband_core")
     core = Core(Canvas(layout, top))
     outline = core.draw()
+
+    # no core metal inside a coil's keep-out
+    metal = pya.Region()
+    for name in METALS:
+        metal += pya.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name])))
+    for name, coil in floorplan.COILS.items():
+        x1, y1, x2, y2 = floorplan.keep_out(coil)
+        inside = metal & pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
+        if not inside.is_empty():
+            raise RuntimeError(f"core metal inside the keep-out of {name}: {inside.bbox().to_dtype(layout.dbu)}")
+
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
     layout.write(output)
     print(f"dband_core {outline.width:.1f} x {outline.height:.1f} um, {outline.width * outline.height:.0f} um2")
@@ -909,9 +944,10 @@ def picture(gds, png):
                 if key in placed:
                     continue
                 placed.add(key)
-                at_bottom = point.y < 5.0 or abs(point.y - floorplan.STAGE2_BASES) < 5.0
-                write(shape.text_string, point.x + (3.5 if abs(point.x) < 3 and "vb2" in shape.text_string else 0.0),
-                      point.y + (-3.0 if at_bottom else 3.0), 2.0)
+                at_bottom = min(abs(point.y - edge) for edge in floorplan.BASE_EDGES) < 5.0
+                # a tap's vb and vcc pins share their place, so vb is written beside it
+                beside = abs(point.x) < 3 and shape.text_string in ("vb2", "vb3")
+                write(shape.text_string, point.x + (3.5 if beside else 0.0), point.y + (-3.0 if at_bottom else 3.0), 2.0)
 
     # text layers only clutter a picture of this size
     for layer in view.each_layer():
@@ -925,7 +961,7 @@ def picture(gds, png):
         props.width = 1
         view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
-    view.save_image(png, 1400, 1100)
+    view.save_image(png, 1400, 1400)
 
     # note the generator in a tEXt chunk right after the header
     data = open(png, "rb").read()

@@ -1,4 +1,4 @@
-"""Places of the three coils around the drawn core, in the core's own um.
+"""Places of the four coils around the drawn core, in the core's own um.
 
 layout/dband_core.py draws the outlines and keep-outs from this table and stops when a drawn
 pin is not where the table puts it. Plain Python, so the coil computation can import it.
@@ -7,35 +7,58 @@ pin is not where the table puts it. Plain Python, so the coil computation can im
 KEEP_OUT = 10.0           # ring round each outline that no core metal enters
 GRID = 0.005
 
-# core edges that face the coils (y, um)
+# outline side of each coil place (um)
+SIDES = {"balun_in": 40.0, "interstage1": 50.0, "interstage2": 50.0, "balun_out": 45.0}
+
+# core edges that face the coils (y, um): each stage's height with its bias strips, as drawn,
+# and a coil's place with its keep-out between the stages
 STAGE1_BASES = 0.0
-STAGE1_COLLECTORS = 26.19
-STAGE2_BASES = STAGE1_COLLECTORS + 50.0 + 2 * KEEP_OUT
-STAGE2_COLLECTORS = 121.18
+STAGE1_COLLECTORS = STAGE1_BASES + 24.19
+STAGE2_BASES = STAGE1_COLLECTORS + SIDES["interstage1"] + 2 * KEEP_OUT
+STAGE2_COLLECTORS = STAGE2_BASES + 27.69
+STAGE3_BASES = STAGE2_COLLECTORS + SIDES["interstage2"] + 2 * KEEP_OUT
+STAGE3_COLLECTORS = STAGE3_BASES + 26.24
+BASE_EDGES = (STAGE1_BASES, STAGE2_BASES, STAGE3_BASES)
+
+
+def below(edge, side):
+    return (0.0, edge - KEEP_OUT - side / 2)
+
+
+def above(edge, side):
+    return (0.0, edge + KEEP_OUT + side / 2)
+
 
 # Each coil is an outline square (centre, side) with its end pins and its tap pins on the
 # core. The winding ends face their pins, and a two-turn winding has its centre tap on the
-# inner turn beside its ends; the interstage's single turn has its tap on the far side,
-# which faces stage 1 as well.
+# inner turn beside its ends; an interstage's single turn has its tap on the far side,
+# which faces the stage below as well.
 COILS = {
     "balun_in": {
-        "centre": (0.0, STAGE1_BASES - KEEP_OUT - 20.0),
-        "side": 40.0,
+        "centre": below(STAGE1_BASES, SIDES["balun_in"]),
+        "side": SIDES["balun_in"],
         "ends": {"b1p": (7.0, STAGE1_BASES), "b1n": (-7.0, STAGE1_BASES)},
         "taps": {"vb1": (0.0, STAGE1_BASES)},
     },
-    "interstage": {
-        "centre": (0.0, STAGE1_COLLECTORS + KEEP_OUT + 25.0),
-        "side": 50.0,
+    "interstage1": {
+        "centre": above(STAGE1_COLLECTORS, SIDES["interstage1"]),
+        "side": SIDES["interstage1"],
         "ends": {"c1p": (7.0, STAGE1_COLLECTORS), "c1n": (-7.0, STAGE1_COLLECTORS),
                  "b2p": (7.0, STAGE2_BASES), "b2n": (-7.0, STAGE2_BASES)},
-        "taps": {"vcc_interstage": (0.0, STAGE1_COLLECTORS), "vb2": (0.0, STAGE1_COLLECTORS)},
+        "taps": {"vcc_interstage1": (0.0, STAGE1_COLLECTORS), "vb2": (0.0, STAGE1_COLLECTORS)},
+    },
+    "interstage2": {
+        "centre": above(STAGE2_COLLECTORS, SIDES["interstage2"]),
+        "side": SIDES["interstage2"],
+        "ends": {"c2p": (7.0, STAGE2_COLLECTORS), "c2n": (-7.0, STAGE2_COLLECTORS),
+                 "b3p": (7.0, STAGE3_BASES), "b3n": (-7.0, STAGE3_BASES)},
+        "taps": {"vcc_interstage2": (0.0, STAGE2_COLLECTORS), "vb3": (0.0, STAGE2_COLLECTORS)},
     },
     "balun_out": {
-        "centre": (0.0, STAGE2_COLLECTORS + KEEP_OUT + 22.5),
-        "side": 45.0,
-        "ends": {"c2p": (7.0, STAGE2_COLLECTORS), "c2n": (-7.0, STAGE2_COLLECTORS)},
-        "taps": {"vcc_output": (0.0, STAGE2_COLLECTORS)},
+        "centre": above(STAGE3_COLLECTORS, SIDES["balun_out"]),
+        "side": SIDES["balun_out"],
+        "ends": {"c3p": (7.0, STAGE3_COLLECTORS), "c3n": (-7.0, STAGE3_COLLECTORS)},
+        "taps": {"vcc_output": (0.0, STAGE3_COLLECTORS)},
     },
 }
 

@@ -7,7 +7,7 @@ module dband_amp(rfin, rfout, en, gnd);
     electrical rfin, rfout, en, gnd;
 
     // resonator states: response x and its integral y
-    electrical x1, y1, x2, y2;
+    electrical x1, y1, x2a, y2a, x2b, y2b, x3a, y3a, x3b, y3b;
     // inductive part of each port, as its current
     electrical lin, lout;
     // bias level, 0 disabled and 1 settled
@@ -18,10 +18,19 @@ module dband_amp(rfin, rfout, en, gnd);
     parameter real q1 = 2.0 from (0:inf);
     parameter real g1 = 0.1;
 
-    // interstage, stage 2 and output network: V/A from that current to the output source
-    parameter real f2 = 140e9 from (0:inf);
-    parameter real q2 = 2.0 from (0:inf);
-    parameter real g2 = 100.0;
+    // interstage 1 and stage 2: A/A from that current to the stage-2 differential current
+    parameter real f2a = 130e9 from (0:inf);
+    parameter real q2a = 4.0 from (0:inf);
+    parameter real f2b = 150e9 from (0:inf);
+    parameter real q2b = 4.0 from (0:inf);
+    parameter real g2 = 1.0;
+
+    // interstage 2, stage 3 and output network: V/A from that current to the output source
+    parameter real f3a = 130e9 from (0:inf);
+    parameter real q3a = 4.0 from (0:inf);
+    parameter real f3b = 150e9 from (0:inf);
+    parameter real q3b = 4.0 from (0:inf);
+    parameter real g3 = 100.0;
 
     // port impedances at fport
     parameter real fport = 140e9 from (0:inf);
@@ -39,13 +48,16 @@ module dband_amp(rfin, rfout, en, gnd);
     parameter real ven_width = 0.03 from (0:inf);
     parameter real cen = 20e-15 from [0:inf);
 
-    real w1, w2, wport;
+    real w1, w2a, w2b, w3a, w3b, wport;
     real gin, bin, cin, lin_g, has_lin, gout, bout, cout, lout_g, has_lout;
-    real enabled, drive, open;
+    real enabled, open;
 
     analog begin
         w1 = 2 * `M_PI * f1;
-        w2 = 2 * `M_PI * f2;
+        w2a = 2 * `M_PI * f2a;
+        w2b = 2 * `M_PI * f2b;
+        w3a = 2 * `M_PI * f3a;
+        w3b = 2 * `M_PI * f3b;
         wport = 2 * `M_PI * fport;
 
         // each port as G in parallel with C (B > 0) or L (B < 0) at fport
@@ -70,17 +82,24 @@ module dband_amp(rfin, rfout, en, gnd);
         I(en, gnd) <+ cen * ddt(V(en, gnd));
         I(bias) <+ tau * ddt(V(bias)) + V(bias) - enabled;
 
-        // resonator 1: x1 = g1 bias vin / (1 + j q1 (f/f1 - f1/f))
-        drive = g1 * V(bias) * V(rfin, gnd);
+        // stage 1: x1 = g1 bias vin / (1 + j q1 (f/f1 - f1/f))
         I(y1) <+ ddt(V(y1)) / w1 - V(x1);
-        I(x1) <+ ddt(V(x1)) / w1 + (V(x1) - drive) / q1 + V(y1);
+        I(x1) <+ ddt(V(x1)) / w1 + (V(x1) - g1 * V(bias) * V(rfin, gnd)) / q1 + V(y1);
 
-        // resonator 2: x2 = g2 x1 / (1 + j q2 (f/f2 - f2/f))
-        I(y2) <+ ddt(V(y2)) / w2 - V(x2);
-        I(x2) <+ ddt(V(x2)) / w2 + (V(x2) - g2 * V(x1)) / q2 + V(y2);
+        // stage 2: x2b = g2 x1 / (1 + j q2a (f/f2a - f2a/f)) / (1 + j q2b (f/f2b - f2b/f))
+        I(y2a) <+ ddt(V(y2a)) / w2a - V(x2a);
+        I(x2a) <+ ddt(V(x2a)) / w2a + (V(x2a) - g2 * V(x1)) / q2a + V(y2a);
+        I(y2b) <+ ddt(V(y2b)) / w2b - V(x2b);
+        I(x2b) <+ ddt(V(x2b)) / w2b + (V(x2b) - V(x2a)) / q2b + V(y2b);
+
+        // stage 3: x3b = g3 x2b / (1 + j q3a (f/f3a - f3a/f)) / (1 + j q3b (f/f3b - f3b/f))
+        I(y3a) <+ ddt(V(y3a)) / w3a - V(x3a);
+        I(x3a) <+ ddt(V(x3a)) / w3a + (V(x3a) - g3 * V(x2b)) / q3a + V(y3a);
+        I(y3b) <+ ddt(V(y3b)) / w3b - V(x3b);
+        I(x3b) <+ ddt(V(x3b)) / w3b + (V(x3b) - V(x3a)) / q3b + V(y3b);
 
         // output: the open voltage through tanh, then the port admittance
-        open = vsat * tanh(V(x2) / vsat);
+        open = vsat * tanh(V(x3b) / vsat);
         I(rfout, gnd) <+ -open * gout + gout * V(rfout, gnd) + cout * ddt(V(rfout, gnd)) + lout_g * V(lout);
         I(lout) <+ ddt(V(lout)) / wport - has_lout * V(rfout, gnd) + (1 - has_lout) * V(lout);
     end

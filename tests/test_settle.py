@@ -24,6 +24,10 @@ DISABLED_UA = 5.0
 # the slow second window of make_cases.py: ic_stage1 in 1 ns + 4 ns ln(1/0.02)
 LATE_WINDOW2_NS = 1 + 4 * LN50
 
+# six collector currents: ic_c3n is the slowest in the first window, ic_c1p in the second
+SIX_WINDOW1_NS = 1 + 2.5 * LN50
+SIX_WINDOW2_NS = 1 + 2 * LN50
+
 
 def run(*arguments, env=None):
     return subprocess.run([sys.executable, "-m", "dband.settle", *arguments], cwd=ROOT,
@@ -78,14 +82,54 @@ def test_wrong_final_value_gives_the_window_as_lower_bound():
     # ic_stage2 ends 2.78% from the wrong final value, so neither window settles; the first closes
     # at the last sample before EN falls (70 ns), the second with the run
     result = run(*case("wakeup_tran.txt", "wakeup_wrong_final.txt"))
-    assert result.returncode == 0
+    assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["settle_window1_ns"] == pytest.approx(70 - 20.05, abs=1e-6)
-    assert values["settle_window2_ns"] == math.inf
-    assert values["settle_ns"] == math.inf
-    assert "ic_stage2" in result.stderr and "-2.78%" in result.stderr and "lower bound" in result.stderr
-    assert "before EN falls; the window's length 49.95 ns" in result.stderr
-    assert "before the run ends; the window's length 49.95 ns" in result.stderr
+    assert values["settle_window2_ns"] == pytest.approx(150 - 100.05, abs=1e-6)
+    assert values["settle_ns"] == pytest.approx(49.95, abs=1e-6)
+    assert "ic_stage2" in result.stderr and "-2.78%" in result.stderr
+    assert "before EN falls; the window's length 49.95 ns is a lower bound" in result.stderr
+    assert "before the run ends; the window's length 49.95 ns is a lower bound" in result.stderr
+    assert "note: settle_ns = 49.95 is a lower bound" in result.stderr
+
+
+def test_six_collector_currents():
+    result = run(*case("wakeup_six_tran.txt", "wakeup_six_final.txt"), "--supply", "i(vdd)", "--vdd", "1.9")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["settle_window1_ns"] == pytest.approx(SIX_WINDOW1_NS, abs=2e-3)
+    assert values["settle_window2_ns"] == pytest.approx(SIX_WINDOW2_NS, abs=2e-3)
+    assert values["settle_ns"] == pytest.approx(SIX_WINDOW1_NS, abs=2e-3)
+    assert values["enabled_mw"] == pytest.approx((5e-6 + 1e-3 + 16.79e-3) * 1.9 * 1e3, rel=1e-5)
+    assert "lower bound" not in result.stderr
+
+
+def test_each_current_counts():
+    # without the slowest current of each window the figure drops to the next one's
+    values = measure(CASES / "wakeup_six_tran.txt", CASES / "wakeup_six_final.txt", "v(en)", "ic_c", 0.02)
+    assert values["settle_ns"] == pytest.approx(SIX_WINDOW1_NS, abs=2e-3)
+    values = measure(CASES / "wakeup_six_tran.txt", CASES / "wakeup_six_final.txt", "v(en)", "ic_c1", 0.02)
+    assert values["settle_window1_ns"] == pytest.approx(0.5 + 1.5 * LN50, abs=2e-3)
+    assert values["settle_window2_ns"] == pytest.approx(SIX_WINDOW2_NS, abs=2e-3)
+    values = measure(CASES / "wakeup_six_tran.txt", CASES / "wakeup_six_final.txt", "v(en)", "ic_c3", 0.02)
+    assert values["settle_window1_ns"] == pytest.approx(SIX_WINDOW1_NS, abs=2e-3)
+    assert values["settle_window2_ns"] == pytest.approx(0.5 + 1 * LN50, abs=2e-3)
+
+
+def test_unsettled_run_gives_a_finite_lower_bound_that_fails_the_row():
+    # ic_c2n is still 8.65% low (exp(-48.95 / 20)) when the run ends 49.95 ns after the second edge,
+    # as with a much too large base bypass: the figure is that length, finite and over 20 ns
+    result = run(*case("wakeup_six_slow_tran.txt", "wakeup_six_final.txt"), "--supply", "i(vdd)", "--vdd", "1.9")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert all(math.isfinite(value) for value in values.values())
+    assert values["settle_window1_ns"] == pytest.approx(SIX_WINDOW1_NS, abs=2e-3)
+    assert values["settle_window2_ns"] == pytest.approx(150 - 100.05, abs=1e-6)
+    assert values["settle_ns"] == pytest.approx(49.95, abs=1e-6)
+    assert values["settle_ns"] > 20
+    assert "ic_c2n" in result.stderr and "-8.65%" in result.stderr
+    assert "before the run ends; the window's length 49.95 ns is a lower bound" in result.stderr
+    assert "note: settle_ns = 49.95 is a lower bound, the length of enable window 2" in result.stderr
 
 
 @pytest.mark.parametrize("tran", ["wakeup_garbled_tran.txt", "wakeup_short_row_tran.txt"])
@@ -154,16 +198,28 @@ def test_worst_settling_in_the_second_window():
     assert values["enabled_mw"] == pytest.approx(ENABLED_MW, rel=1e-5)
 
 
-def test_run_ending_before_the_currents_settle_fails_the_row():
-    # the slow case cut 10 ns after the second edge, with ic_stage1 still 10.67% low (exp(-8.95 / 4))
+def test_run_ending_soon_after_an_edge_fails():
+    # the slow case cut 10 ns after the second edge, with ic_stage1 still 10.67% low (exp(-8.95 / 4)):
+    # the window's 9.95 ns would pass the row as a lower bound, so there is no figure
     result = run(*case("wakeup_cut_tran.txt"), "--supply", "i(vdd)", "--vdd", "1.9")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "ic_stage1" in result.stderr and "-10.67%" in result.stderr
+    assert "closes 9.95 ns after the edge with ic_stage1 still moving, shorter than the 40 ns" in result.stderr
+
+    # a shorter least window lets the same bound through, and still marks it
+    result = run(*case("wakeup_cut_tran.txt"), "--least-window", "5")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["settle_window1_ns"] == pytest.approx(WINDOW1_NS, abs=2e-3)
-    assert values["settle_window2_ns"] == math.inf
-    assert values["settle_ns"] > 20
-    assert "ic_stage1" in result.stderr and "-10.67%" in result.stderr
-    assert "before the run ends; the window's length 9.95 ns is a lower bound" in result.stderr
+    assert values["settle_ns"] == pytest.approx(9.95, abs=1e-6)
+    assert "note: settle_ns = 9.95 is a lower bound" in result.stderr
+
+
+@pytest.mark.parametrize("value", ["0", "-40"])
+def test_least_window_not_positive_fails(value):
+    result = run(*case("wakeup_tran.txt"), "--least-window", value)
+    assert result.returncode != 0 and result.stdout == "" and "--least-window" in result.stderr
 
 
 def test_edge_kick_stays_out_of_the_supply_readings():

@@ -41,6 +41,19 @@ def shunt_edges(drop_db):
             (root + k * TOTAL_G) / (2 * SHUNT_C) / (2 * math.pi))
 
 
+def shunt_s11_db(frequency):
+    # S11 = S22 = -Z0 Y / (2 + Z0 Y)
+    omega = 2 * math.pi * frequency
+    admittance = 1 / SHUNT_R + 1j * (omega * SHUNT_C - 1 / (omega * SHUNT_L))
+    return 20 * math.log10(abs(50 * admittance / (2 + 50 * admittance)))
+
+
+def test_shunt_match_is_worst_at_the_lower_channel_end():
+    # the shunt's reflection grows away from 140 GHz, a little faster below it
+    assert shunt_s11_db(135e9) > shunt_s11_db(145e9) > shunt_s11_db(140e9) + 1
+    assert shunt_s11_db(135e9) == pytest.approx(-6.209, abs=1e-3)
+
+
 def test_shunt_half_power_width_formula():
     low, high = shunt_edges(10 * math.log10(2))
     assert high - low == pytest.approx(TOTAL_G / (2 * math.pi * SHUNT_C), rel=1e-12)
@@ -65,11 +78,13 @@ def test_shunt_command():
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert list(values) == [
-        "s21_db", "s11_db", "s22_db", "bw3db_ghz", "mu_min", "mu_min_ghz", "mu_above50_min", "mu_above50_ghz",
-        "peak_ghz", "band_low_ghz", "band_high_ghz"]
+        "s21_db", "s11_db", "s22_db", "s11_band_db", "s22_band_db", "bw3db_ghz", "mu_min", "mu_min_ghz",
+        "mu_above50_min", "mu_above50_ghz", "peak_ghz", "band_low_ghz", "band_high_ghz"]
     assert values["s21_db"] == pytest.approx(20 * math.log10(2 / (2 + 50 / SHUNT_R)), abs=1e-3)
     assert values["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-3)
     assert values["s22_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-3)
+    assert values["s11_band_db"] == pytest.approx(shunt_s11_db(135e9), abs=1e-4)
+    assert values["s22_band_db"] == pytest.approx(shunt_s11_db(135e9), abs=1e-4)
     low, high = shunt_edges(3.0)
     assert values["bw3db_ghz"] == pytest.approx((high - low) / 1e9, rel=0.01)
     assert values["peak_ghz"] == pytest.approx(140, abs=1)
@@ -318,6 +333,43 @@ def test_unlike_ports_known_answer():
     mu, mu_prime = mu_by_hand(AMPLIFIER["s11"], AMPLIFIER["s12"], AMPLIFIER["s21"], AMPLIFIER["s22"])
     assert mu != pytest.approx(mu_prime, rel=0.01)
     assert values["mu_min"] == pytest.approx(min(mu, mu_prime), rel=1e-5)
+
+
+def test_channel_match_known_answer():
+    # make_cases.py: S11 -8 dB at 137 GHz and -3 dB at 120 GHz, S22 -30 dB rising 2 dB a GHz above 140 GHz
+    result = run("--file", str(CASES / "channel_match.s2p"))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["s11_db"] == pytest.approx(-20, abs=1e-4)
+    assert values["s22_db"] == pytest.approx(-30, abs=1e-4)
+    assert values["s11_band_db"] == pytest.approx(-8, abs=1e-4)
+    assert values["s22_band_db"] == pytest.approx(-20, abs=1e-4)
+
+
+def test_channel_match_follows_the_ports():
+    network = read_touchstone(CASES / "channel_match.s2p")
+    values = measure(network, 140e9, 1e9, 300e9)
+    swapped = measure(network.flipped(), 140e9, 1e9, 300e9)
+    assert (values["s11_band_db"], values["s22_band_db"]) == pytest.approx((-8, -20), abs=1e-4)
+    assert (swapped["s11_band_db"], swapped["s22_band_db"]) == pytest.approx((-20, -8), abs=1e-4)
+
+
+@pytest.mark.parametrize("band, s11, s22", [
+    ((119e9, 121e9), -3, -30),
+    ((136.5e9, 137.5e9), -8, -30),
+    ((145.5e9, 146.5e9), -20, -17),
+    ((100e9, 300e9), -3, -10),
+], ids=["outside_channel", "off_grid_ends", "off_grid_slope", "wide"])
+def test_channel_option(band, s11, s22):
+    values = measure(read_touchstone(CASES / "channel_match.s2p"), 140e9, 1e9, 300e9, band=band)
+    assert values["s11_band_db"] == pytest.approx(s11, abs=1e-4)
+    assert values["s22_band_db"] == pytest.approx(s22, abs=1e-4)
+
+
+@pytest.mark.parametrize("band", [(135e9, 301e9), (0.5e9, 145e9), (145e9, 135e9)])
+def test_channel_outside_the_sweep_fails(band):
+    with pytest.raises(MeasurementError, match="is not inside the sweep"):
+        measure(read_touchstone(CASES / "channel_match.s2p"), 140e9, 1e9, 300e9, band=band)
 
 
 def test_y_parameters_read_by_scikit_rf_alone_turn_gain_into_loss():

@@ -22,6 +22,19 @@ SHUNT_L = 1 / ((2 * math.pi * 140e9) ** 2 * SHUNT_C)
 AMPLIFIER = {"s11": 0.2 * np.exp(1j * np.radians(60)), "s21": 10 * np.exp(1j * np.radians(150)),
              "s12": 0.01 * np.exp(1j * np.radians(30)), "s22": 0.5 * np.exp(-1j * np.radians(45))}
 
+# match over the 135 to 145 GHz channel, in dB: S11 peaks at -8 dB at 137 GHz inside the channel and at
+# -3 dB at 120 GHz outside it; S22 is -30 dB up to 140 GHz and rises 2 dB a GHz to -10 dB at 150 GHz,
+# so it is -20 dB at the channel's upper end and worse beyond it
+def channel_s11_db(frequency):
+    ghz = frequency / 1e9
+    return (-20 + 12 * np.maximum(0, 1 - np.abs(ghz - 137) / 3)
+            + 17 * np.maximum(0, 1 - np.abs(ghz - 120) / 4))
+
+
+def channel_s22_db(frequency):
+    return -30 + 2 * np.clip(frequency / 1e9 - 140, 0, 10)
+
+
 # matched two-port with |S12 S21| just above 1, so mu = mu' = 1 / 1.0000004 = 0.9999996
 MU_MISS = {"s11": 0, "s21": 2.0, "s12": 0.5000002, "s22": 0}
 
@@ -46,6 +59,17 @@ CUT_PS = RISE_PS[1] + 10000
 TAU_OFF = 1e-9
 LEAK = 5e-6
 BIAS = 1e-3
+
+# six collector currents as the wakeup bench writes them: the slowest is the last column in the first
+# window (ic_c3n in 1 + 2.5 ln 50 = 10.78 ns) and the first in the second (ic_c1p in 1 + 2 ln 50 = 8.82 ns)
+SIX_FINAL = {"ic_c1p": 2.40e-3, "ic_c1n": 2.42e-3, "ic_c2p": 2.38e-3, "ic_c2n": 2.41e-3, "ic_c3p": 3.60e-3,
+             "ic_c3n": 3.58e-3}
+SIX_APPROACH = [dict({name: (0.5e-9, 1e-9) for name in SIX_FINAL}, ic_c1p=(0.5e-9, 1.5e-9), ic_c3n=(1e-9, 2.5e-9)),
+                dict({name: (0.5e-9, 1e-9) for name in SIX_FINAL}, ic_c1p=(1e-9, 2e-9))]
+
+# the second window with ic_c2n on a 20 ns time constant, so it is still 8.65% low when the run ends
+# 49.95 ns after the edge, as a stage with a much too large base bypass is at the end of the bench's run
+SIX_SLOW = [SIX_APPROACH[0], dict(SIX_APPROACH[1], ic_c2n=(1e-9, 20e-9))]
 
 # supply kick of an edge through 1 pF (12 mA while EN moves), and a leak that climbs 5 uA every 3 ns after 70 ns
 KICK_C = 1e-12
@@ -164,6 +188,12 @@ def reader_cases():
                      parameter="Y")
     write_touchstone("mu_miss.s2p", fixed_s(**MU_MISS), "matched two-port, mu 0.9999996")
 
+    # the channel match, with S11 unlike S22
+    channel = fixed_s(10 ** (channel_s11_db(FREQUENCY) / 20) * np.exp(1j * np.radians(70)),
+                      10 * np.exp(1j * np.radians(150)), 0.01 * np.exp(1j * np.radians(30)),
+                      10 ** (channel_s22_db(FREQUENCY) / 20) * np.exp(-1j * np.radians(40)))
+    write_touchstone("channel_match.s2p", channel, "fixed gain, S11 and S22 shaped over the channel")
+
 
 def time_grid(dense_ps=15000):
     picoseconds = set(range(0, STOP_PS + 1, 500))
@@ -193,11 +223,11 @@ def kick(time):
     return current
 
 
-def collector(time, name, overshoot=False, approaches=APPROACH):
+def collector(time, name, overshoot=False, approaches=APPROACH, finals=FINAL):
     current = np.zeros_like(time)
     middles = [(edge + EDGE_PS / 2) * 1e-12 for edge in RISE_PS]
     falls = [(edge + EDGE_PS / 2) * 1e-12 for edge in FALL_PS] + [math.inf]
-    final = FINAL[name]
+    final = finals[name]
     for middle, fall, approach in zip(middles, falls, approaches):
         delay, tau = approach[name]
         since = time - middle - delay
@@ -222,18 +252,17 @@ def write_table(name, names, columns):
 
 
 def settle_cases():
-    names = ["time", "v(en)", "ic_stage1", "ic_stage2", "i(vdd)"]
-
     def table(name, overshoot=False, inverted=False, stop=math.inf, approaches=APPROACH, dense_ps=15000,
-              kicked=False, drifting=False):
+              kicked=False, drifting=False, finals=FINAL, sides=2):
+        names = ["time", "v(en)", *finals, "i(vdd)"]
         time = time_grid(dense_ps)
-        currents = [collector(time, current, overshoot, approaches) for current in FINAL]
+        currents = [collector(time, current, overshoot, approaches, finals) for current in finals]
         en = enable(time, inverted)
         leak = LEAK * np.minimum(time / 20e-9, 1)
         if drifting:
             leak += LEAK * np.maximum(time - DRIFT_START, 0) / DRIFT_TIME
         bias = BIAS * np.clip((en / VEN - 0.25) / 0.75, 0, 1)
-        supply = -(leak + bias + 2 * sum(currents))
+        supply = -(leak + bias + sides * sum(currents))
         if kicked:
             supply -= kick(time)
         keep = time <= stop
@@ -248,6 +277,9 @@ def settle_cases():
     table("wakeup_kick_tran.txt", kicked=True)
     table("wakeup_drifting_tran.txt", drifting=True)
     write_table("wakeup_final.txt", ["en", *FINAL], [[VEN], *[[value] for value in FINAL.values()]])
+    table("wakeup_six_tran.txt", approaches=SIX_APPROACH, finals=SIX_FINAL, sides=1)
+    table("wakeup_six_slow_tran.txt", approaches=SIX_SLOW, finals=SIX_FINAL, sides=1)
+    write_table("wakeup_six_final.txt", ["en", *SIX_FINAL], [[VEN], *[[value] for value in SIX_FINAL.values()]])
     wrong = dict(FINAL, ic_stage2=3.6e-3)
     write_table("wakeup_wrong_final.txt", ["en", *wrong], [[VEN], *[[value] for value in wrong.values()]])
 
@@ -260,7 +292,64 @@ def settle_cases():
     (CASES / "wakeup_short_row_tran.txt").write_text("".join(short))
 
 
+# kicks: seven common-mode ones, then six differential ones, every 600 ps from 50 ps. In each window a
+# triangle of the kicked mode peaks 50 ps after the kick, another 500 ps after it, and a spike 300 ps
+# after it falls between the first and the late window, where it must be ignored. The late triangle
+# is the ratio times the first one, in the mode's largest signal.
+KICK_START_PS = 50
+KICK_WINDOW_PS = 600
+KICK_PINS = ["b1", "c1", "b2", "c2", "b3", "c3"]
+KICK_COMMON = ["vb1", "vb2", "vb3", "vcas1", "vcas2", "vcas3", "vcc"]
+KICK_CM_RATIO = [0.1, 0.2, 0.45, 0.05, 0.3, 0.15, 0.25]
+KICK_DM_RATIO = [0.01, 0.02, 0.03, 0.04, 0.05, 0.35]
+
+
+def triangle(time, peak, height, half_width=50e-12):
+    return height * np.clip(1 - np.abs(time - peak) / half_width, 0, None)
+
+
+def kick_table(name, dm_ratio=KICK_DM_RATIO, stop_ps=None):
+    kicks = [(node, "cm", ratio) for node, ratio in zip(KICK_COMMON, KICK_CM_RATIO)]
+    kicks += [(pin, "dm", ratio) for pin, ratio in zip(KICK_PINS, dm_ratio)]
+    offsets = [0, 50, 100, 150, 200, 250, 300, 350, 400, 450, 500, 550, 590]
+    picoseconds = [KICK_START_PS + index * KICK_WINDOW_PS + offset for index in range(len(kicks)) for offset in offsets]
+    picoseconds = [0] + picoseconds + [KICK_START_PS + len(kicks) * KICK_WINDOW_PS]
+    if stop_ps is not None:
+        picoseconds = [value for value in picoseconds if value <= stop_ps]
+    time = np.array(picoseconds) * 1e-12
+
+    names = [f"cm_{pin}" for pin in KICK_PINS] + [f"dm_{pin}" for pin in KICK_PINS] + [f"node_{node}" for node in KICK_COMMON]
+    columns = {column: np.zeros_like(time) for column in names}
+    for index, (node, mode, ratio) in enumerate(kicks):
+        start = (KICK_START_PS + index * KICK_WINDOW_PS) * 1e-12
+        other = "dm" if mode == "cm" else "cm"
+
+        # the largest signal of the mode: 10 mV common, 100 mV differential
+        largest = f"{mode}_c1" if mode == "cm" else f"{mode}_c3"
+        height = 10e-3 if mode == "cm" else 100e-3
+        columns[largest] += triangle(time, start + 50e-12, height) + triangle(time, start + 500e-12, ratio * height)
+        columns[f"{mode}_b2"] += triangle(time, start + 50e-12, 0.5 * height)
+        columns[f"{mode}_b1"] += triangle(time, start + 300e-12, 5 * height)
+
+        # the other mode rings late in the window, which this kick's ratio must not see
+        columns[f"{other}_b3"] += triangle(time, start + 500e-12, 50e-3)
+        if mode == "cm":
+            columns[f"node_{node}"] += triangle(time, start + 50e-12, 2e-3)
+
+    # the vcc node itself rings later than any common-mode pin: 4 mV, so its ratio is 0.4
+    vcc = (KICK_START_PS + KICK_COMMON.index("vcc") * KICK_WINDOW_PS) * 1e-12
+    columns["node_vcc"] += triangle(time, vcc + 500e-12, 4e-3)
+    return write_table(name, ["time", *names], [time, *columns.values()])
+
+
+def kick_cases():
+    kick_table("kick_tran.txt")
+    kick_table("kick_growing_tran.txt", dm_ratio=KICK_DM_RATIO[:2] + [1.6] + KICK_DM_RATIO[3:])
+    kick_table("kick_cut_tran.txt", stop_ps=KICK_START_PS + 12 * KICK_WINDOW_PS + 500)
+
+
 if __name__ == "__main__":
     touchstone_cases()
     reader_cases()
     settle_cases()
+    kick_cases()

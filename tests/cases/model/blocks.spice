@@ -7,8 +7,8 @@ xcb vb1 nb cap_cmim w=36.50u l=36.50u
 xrd nb gnd gnd rppd w=30u l=0.5u
 xwin rfin gnd cparasitic c=3f
 .ends dband_balun_in
-.subckt dband_interstage c1p c1n b2p b2n vcc vb2 gnd
+.subckt dband_interstage1 c1p c1n b2p b2n vcc vb2 gnd
 xt c1p vcc c1n b2p vb2 b2n gnd dband_xfmr lp=91.39p ls=29.82p
 xcvcc vcc nv cap_cmim w=25.80u l=25.80u
 xrdv nv gnd gnd rppd w=30u l=0.5u
-.ends dband_interstage
+.ends dband_interstage1

@@ -1,23 +1,38 @@
 # Coils
 
-Both windings of each transformer share one outline, one winding on TopMetal2 stacked over the other on TopMetal1, and the tuning capacitors take up the ratio. The input balun is two single turns 8 um wide, which reach a coupling of 0.51 on a 33.5 um outline. The interstage and the output balun are a symmetric two-turn winding on TopMetal1 with a single 10 um turn on TopMetal2 3 and 4 um inside its outline. A two-turn winding has its crossover at the top, where one link drops to a Metal5 underpass, and its centre tap at the bottom of the inner turn. The output balun keeps its 59 pH primary, and so its coupling of 0.39, because the primary's halves are the stage-2 collector common-mode load (doc/failures.md).
+Both windings of each of the four transformers share one outline, one winding on TopMetal2 stacked over the other on TopMetal1, and the tuning capacitors take up the ratio. The input balun is two single turns 9.5 um wide on the whole of its 40 um place, which reach a coupling of 0.56. The two interstages and the output balun are a symmetric two-turn winding on TopMetal1 with a single 12 um turn on TopMetal2 1 to 2.5 um inside its outline, at couplings of 0.55, 0.56 and 0.45. A two-turn winding has its crossover at the top, where one link drops to a Metal5 underpass, and its centre tap at the bottom of the inner turn.
 
-Each end lead runs from its pin on the core to the coil outline, 10 um in the floor plan of `layout/floorplan.py`, which the script reads. Each tap bypass capacitor sits at its tap, so only 3 um of tap lead carries RF, and the line from there to the core pin carries DC and the bias feed. The balanced windings leave on the side facing the core. The single-ended winding of each balun (rfin, rfout) is turned to face its RF pad instead, so both ends of the balanced winding lie under its middle.
+| Coil | Primary | Secondary |
+|---|---|---|
+| balun_in | rfin to gnd, single turn | b1p, b1n, tap vb1 |
+| interstage1 | c1p, c1n, tap vcc, two turns | b2p, b2n, tap vb2 |
+| interstage2 | c2p, c2n, tap vcc, two turns | b3p, b3n, tap vb3 |
+| balun_out | c3p, c3n, tap vcc, two turns | rfout to gnd, single turn |
 
-The table below was printed by `python3 budget/coils.py`. The script starts from the outline, turns and widths of each coil in a small table at its top, so after a retune that table is edited, the script is run again and the parameters it prints are copied onto the three `xt` lines.
+Each end lead runs from its pin on the core to the outline of the coil's place, 10 um for every coil in the floor plan of `layout/floorplan.py`, which the script reads along with the place sides (40, 50, 50 and 45 um). Each tap bypass capacitor sits at its tap, so only 3 um of tap lead carries RF, and the line from there to the core pin carries DC and the bias feed. The balanced windings leave on the side facing the core. The single-ended winding of each balun (rfin, rfout) is turned to face its RF pad instead, so both ends of the balanced winding lie under its middle.
 
-| Coil | Winding | L (pH) | Turns | Metal | Width, space (um) | Outer side (um) | Mohan L (pH) | R_dc (ohm) | kh | End lead (pH), pair k | Tap lead (pH) | k | kr | C_ps (fF) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| balun_in | primary (no tap) | 31.8 | 1 | TopMetal2 | 8 | 33.50 | 39.8 | 0.135 | -0.059 | 3.40, 0.334 | 0.48 | 0.508 | -7.191 | 12.7 |
-|  | secondary | 33.4 | 1 | TopMetal1 | 8 | 33.50 | 39.8 | 0.220 | -0.056 | 3.69, 0.314 | 0.55 |  | |  |
-| interstage | primary | 83.0 | 2 | TopMetal1 | 6, 2 | 37.60 | 105.6 | 0.870 | 0.286 | 3.69, 0.134 | 0.55 | 0.507 | 0.626 | 15.4 |
-|  | secondary | 27.0 | 1 | TopMetal2 | 10 | 34.60 | 33.8 | 0.104 | -0.073 | 3.40, 0.334 | 0.48 |  | |  |
-| balun_out | primary | 58.9 | 2 | TopMetal1 | 5, 2 | 30.60 | 79.3 | 0.890 | 0.254 | 3.69, 0.134 | 0.55 | 0.393 | 1.425 | 10.4 |
-|  | secondary (no tap) | 13.6 | 1 | TopMetal2 | 10 | 26.60 | 18.4 | 0.069 | -0.120 | 3.40, 0.334 | 0.48 |  | |  |
+## Choosing the geometry
+
+The script starts from a table of target inductances at 140 GHz, a primary and a secondary for each coil, and searches for the geometry that gives them in the coil's place. It varies the outline side in 0.1 um steps up to the place side, the width of each winding in 0.5 um steps from 2 to 12 um, and the inset of a single turn inside the other winding in 0.5 um steps, never past that winding's inner edge. The turn counts stay fixed. Among the geometries within 1.5 percent of both targets it takes the one with the highest k, so the chosen coil often sits near the edge of that tolerance (interstage 1 is 1.1 and 1.4 percent high). The widths stop at 12 um because k keeps rising with the width of the single turn, while at 140 GHz its current crowds to the inner edge, which the segment sums leave out.
+
+When no geometry in the place meets both targets, the script prints the nearest one all the same, gives the least outline side that would meet both (searched up to twice the place side), and exits with an error. After a retune the targets are edited, the script is run again (about 20 s), and the parameter lines it prints are copied onto the four `xt` lines.
+
+The table below was printed by `python3 budget/coils.py` for the targets in the table at its top.
+
+| Coil | Winding | Target (pH) | L (pH) | Turns | Metal | Width, space (um) | Outer side (um) | Mohan L (pH) | R_dc (ohm) | kh | End lead (pH), pair k | Tap lead (pH) | k | kr | C_ps (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| balun_in | primary (no tap) | 39.8 | 39.3 | 1 | TopMetal2 | 9.5 | 40.00 | 47.8 | 0.137 | -0.054 | 3.40, 0.334 | 0.48 | 0.562 | -8.699 | 17.6 |
+|  | secondary | 41.7 | 41.3 | 1 | TopMetal1 | 9.5 | 40.00 | 47.8 | 0.224 | -0.052 | 3.69, 0.314 | 0.55 |  | |  |
+| interstage1 | primary | 97.8 | 98.9 | 2 | TopMetal1 | 6.5, 2 | 41.70 | 123.3 | 0.864 | 0.305 | 3.69, 0.134 | 0.55 | 0.547 | 0.617 | 19.8 |
+|  | secondary | 31.8 | 32.2 | 1 | TopMetal2 | 12 | 40.70 | 38.9 | 0.102 | -0.070 | 3.40, 0.334 | 0.48 |  | |  |
+| interstage2 | primary | 109.4 | 110.7 | 2 | TopMetal1 | 6.5, 2 | 43.50 | 136.5 | 0.903 | 0.323 | 3.69, 0.134 | 0.55 | 0.558 | 0.672 | 21.0 |
+|  | secondary | 33.7 | 33.7 | 1 | TopMetal2 | 12 | 41.50 | 40.5 | 0.104 | -0.068 | 3.40, 0.334 | 0.48 |  | |  |
+| balun_out | primary | 76.4 | 77.4 | 2 | TopMetal1 | 5, 2 | 33.70 | 101.1 | 0.980 | 0.298 | 3.69, 0.134 | 0.55 | 0.446 | 1.280 | 13.2 |
+|  | secondary (no tap) | 15.8 | 16.0 | 1 | TopMetal2 | 12 | 31.20 | 20.8 | 0.067 | -0.118 | 3.40, 0.334 | 0.48 |  | |  |
 
 ## How the values are found
 
-Inductance, k and the half-to-half coupling kh are partial inductances of straight segments, summed with Grover's bar and parallel-filament formulas for a uniform current (Greenhouse's method), for the outline given. kr is the coupling between halves on opposite sides over that between halves on the same side. The current-sheet expression of Mohan et al. ("Simple accurate expressions for planar spiral inductances", IEEE JSSC, 1999) is given at the same size for comparison. It reads 25 to 35 percent high here, because it takes the winding as a thin sheet without a port gap, and the 2 to 3 um metal and the 4 to 16 um gaps are not small against these coils. A single turn has a small negative kh, since its two halves face each other across the loop with opposite currents. The two-turn windings come out at 0.25 to 0.35.
+Inductance, k and the half-to-half coupling kh are partial inductances of straight segments, summed with Grover's bar and parallel-filament formulas for a uniform current (Greenhouse's method), for the outline given. kr is the coupling between halves on opposite sides over that between halves on the same side. The current-sheet expression of Mohan et al. ("Simple accurate expressions for planar spiral inductances", IEEE JSSC, 1999) is given at the same size for comparison. It reads 20 to 31 percent high here, because it takes the winding as a thin sheet without a port gap, and the 2 to 3 um metal and the 4 to 16 um gaps are not small against these coils. A single turn has a small negative kh, since its two halves face each other across the loop with opposite currents. The two-turn windings come out at 0.30 to 0.32.
 
 R_dc is the sheet resistance times length over width, plus a Metal5 underpass with a TopVia1 array at each end on the two-turn windings. The interwinding capacitance comes from a 2-D finite-difference field solve of one side of the coil in cross-section, times the length of each ring. It is lumped onto the ends and taps with weights linear along each winding (cee, cex, cet, cte and ctt on the `xt` lines), so most of it lands between the taps and between an end and the other winding's tap. The leads are straight bars, with the coupling of the two leads of a pair.
 
@@ -27,4 +42,4 @@ The process figures are from the SG13G2 Process Specification, rev. 1.2: sheet r
 
 `circuits/dband_xfmr.spice` keeps each winding as two coupled halves, so the taps carry the common mode. Each half has R_dc/2 in series with two R||L sections with corners at 70 and 280 GHz, sized so that Q is 16 at 140 GHz exactly. Q rises with frequency. A check deck of each coil alone, run once on the first set of targets and not kept, gave Q of 0.45 to 1.8 at 1 GHz, 16.0 at 140 GHz and 20 to 22 at 300 GHz, with the inductance at DC 7 to 9 percent above its 140 GHz value. The coupled inductors are trimmed by what the sections still hold at 140 GHz, so lp, ls and k are exact there. Each terminal keeps 3 fF to the shield wall.
 
-The model leaves out two things of the drawn coil. The underpass (0.33 to 0.39 ohm) sits in one half of the two-turn winding, where the model splits it evenly, and the couplings are DC values, while at 140 GHz the current crowds to the inner edge of the 10 um single turn.
+The model leaves out three things of the drawn coil. The underpass (0.29 to 0.39 ohm) sits in one half of the two-turn winding, where the model splits it evenly. The couplings are DC values, while at 140 GHz the current crowds to the inner edge of the 12 um single turn. The end leads are taken to the outline of the place, so a coil smaller than its place, or a turn set inside the outline, has longer leads than the model (interstage 1 is 41.7 um across in its 50 um place).
