@@ -44,10 +44,10 @@ xmofs3 ofs3 iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.
 xmpdio pgate pgate vcc vcc sg13_hv_pmos w=320u l=0.5u ng=32 as=57p ad=61p ps=396u pd=344u
 * replica: 0.78 mA straight in and 0.22 mA through each rv, 1.45 mA in all; the RF units
 * run a little cooler than the replica and take about 1.3 mA at that
-xmprep rep pgate vcc vcc sg13_hv_pmos w=250u l=0.5u ng=25 as=47p ad=47p ps=292u pd=292u
-xmpcas1 vcas1 pgate vcc vcc sg13_hv_pmos w=70u l=0.5u ng=7 as=13p ad=14p ps=86u pd=75u
-xmpcas2 vcas2 pgate vcc vcc sg13_hv_pmos w=70u l=0.5u ng=7 as=13p ad=14p ps=86u pd=75u
-xmpcas3 vcas3 pgate vcc vcc sg13_hv_pmos w=70u l=0.5u ng=7 as=13p ad=14p ps=86u pd=75u
+xmprep rep pgate vcc vcc sg13_hv_pmos w=130u l=0.5u ng=13 as=25p ad=25p ps=152u pd=152u
+xmpcas1 vcas1 pgate vcc vcc sg13_hv_pmos w=120u l=0.5u ng=12 as=23p ad=24p ps=146u pd=128u
+xmpcas2 vcas2 pgate vcc vcc sg13_hv_pmos w=120u l=0.5u ng=12 as=23p ad=24p ps=146u pd=128u
+xmpcas3 vcas3 pgate vcc vcc sg13_hv_pmos w=120u l=0.5u ng=12 as=23p ad=24p ps=146u pd=128u
 xmpoff pgate enh vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Charge return to the reference line
@@ -72,9 +72,9 @@ xrf2 rep vb2 gnd rppd w=2u l=3.7u
 * 333 ohm for the six CE units of stage 3
 xrf3 rep vb3 gnd rppd w=3u l=3.7u
 * each vcas about 0.7 V above the replica node; its current goes on into the replica
-xrv1 vcas1 rep gnd rppd w=1u l=13u
-xrv2 vcas2 rep gnd rppd w=1u l=13u
-xrv3 vcas3 rep gnd rppd w=1u l=13u
+xrv1 vcas1 rep gnd rppd w=1u l=7.75u
+xrv2 vcas2 rep gnd rppd w=1u l=7.75u
+xrv3 vcas3 rep gnd rppd w=1u l=7.75u
 
 * vcas clamps
 * With the rv offset alone, which follows iref, 10 percent more iref leaves the CB barely

@@ -20,7 +20,7 @@ xqcb_n2 c2n vcas2 m2n gnd npn13G2 Nx=1
 * vcas2 bypass, 0.5 pF beside the CB bases of each side. Only the midpoint of the link
 * between the two sides is a virtual ground, so a shared capacitor would leave about
 * 10 pH of wire in series with each base, which made fast_cold unstable (mu -0.63).
-xcvcas_p vcas2 gnd cap_cmim w=18.3u l=18.3u
-xcvcas_n vcas2 gnd cap_cmim w=18.3u l=18.3u
+xcvcas_p vcas2 gnd cap_cmim w=14.9u l=14.9u
+xcvcas_n vcas2 gnd cap_cmim w=14.9u l=14.9u
 
 .ends dband_stage2

@@ -15,7 +15,7 @@ from sg13g2_shapes import LAYERS, METALS, Canvas, Rect, snap
 # Stage sizing
 STAGE_UNITS = {"1": 2, "2": 2, "3": 3}   # CE units per side, with as many CB units above them
 UNIT_MA = 1.2
-VCAS_CAP_UM = 18.3        # side of each vcas bypass cap_cmim
+VCAS_CAP_UM = 14.9        # side of each vcas bypass cap_cmim
 
 # Bias generator, as in its schematic
 # PMOS: drain, gate, source, w, l, ng; every bulk is vcc
@@ -35,10 +35,10 @@ for k in "123":
 # PMOS mirror on pgate: drain, w, ng, drawn as ng units of one finger
 MIRROR = {
     "xmpdio": ("pgate", 320, 32),
-    "xmprep": ("rep", 250, 25),
-    "xmpcas1": ("vcas1", 70, 7),
-    "xmpcas2": ("vcas2", 70, 7),
-    "xmpcas3": ("vcas3", 70, 7),
+    "xmprep": ("rep", 130, 13),
+    "xmpcas1": ("vcas1", 120, 12),
+    "xmpcas2": ("vcas2", 120, 12),
+    "xmpcas3": ("vcas3", 120, 12),
 }
 MIRROR_L = 0.5
 MIRROR_DUMMIES = 2        # at each end of the mirror
@@ -74,7 +74,7 @@ RPPD = {
 }
 for k in "123":
     RPPD.update({
-        f"xrv{k}": (f"vcas{k}", "rep", 1, 13, 0),
+        f"xrv{k}": (f"vcas{k}", "rep", 1, 7.75, 0),
         f"xrofs{k}": ("rep", f"ofs{k}", 1, 25, 0),
     })
 # cap_cmim: top plate, bottom plate, w, l
