@@ -109,14 +109,14 @@ oplog:
 	echo "oplog: $$(echo $$logs | wc -w) run logs, $$(grep -l 'received NaN' $$logs | wc -l) with the limiter's NaN and $$(grep -l vmax $$logs | wc -l) with rppd vmax warnings, each settled by completed gmin stepping"; \
 	exit $$bad
 
-# gain budget from a sweep of one unit at every corner
-BUDGET_RUNS = build/signoff/unit_ft.sim
+# gain budget from one unit and one cascode side at every corner
+BUDGET_RUNS = build/budget/runs
 budget:
-	mkdir -p build/budget
+	rm -rf build/budget && mkdir -p build/budget
 	for corner in $(CORNERS); do \
+	  signoff sim budget/unit_ft.toml unit_ft cascode --corner $$corner -j 2 --out $(BUDGET_RUNS)/$$corner || exit 1; \
 	  for bench in unit_ft cascode; do \
-	    signoff sim budget/unit_ft.toml $$bench --corner $$corner || exit 1; \
-	    grep -E '^[a-z_0-9]+ = ' $(BUDGET_RUNS).$$bench/spec/$$bench/$$corner/run.log > build/budget/$${bench%_ft}_$$corner.txt || exit 1; \
+	    grep -E '^[a-z_0-9]+ = ' $(BUDGET_RUNS)/$$corner/spec/$$bench/$$corner/run.log > build/budget/$${bench%_ft}_$$corner.txt || exit 1; \
 	  done; \
 	done
 	$(PYTHON) budget/gain_budget.py

@@ -1,19 +1,29 @@
-* One side of a stage cascode at 140 GHz: available gain with and without wire inductance
+* One side of a stage cascode at 140 GHz: available gain with and without the drawn wires
+.include circuits/dband_core.spice
 
-* three CE and three CB units of one side at 1.4 mA each; the emitters sit on a virtual ground in differential drive
+* core at rest
+* The coils are DC shorts, so each base sits on its vb and each collector on vcc. The stage-2
+* collector currents give the corner's current a unit, and vcas2 the CB base level.
+xcore vb1 vb1 vcc vcc vb2 vb2 c2p c2n vb3 vb3 vcc vcc vb1 vb2 vb3 iref en vcc 0 dband_core
+vdd vcc 0 {vdd}
+vc2p vcc c2p 0
+vc2n vcc c2n 0
+vrail rail 0 1.5
+iiref rail iref 100u
+ven ensrc 0 {ven}
+ren ensrc en 1k
+
+* two CE and two CB units of one side; the emitters and CB bases end on virtual grounds in differential drive
 xce1 m b e 0 npn13G2 Nx=1
 xce2 m b e 0 npn13G2 Nx=1
-xce3 m b e 0 npn13G2 Nx=1
 xcb1 c cb m 0 npn13G2 Nx=1
 xcb2 c cb m 0 npn13G2 Nx=1
-xcb3 c cb m 0 npn13G2 Nx=1
 
-* wires measured on the first cut: 5 pH and 0.5 ohm to the emitters, 10 pH and 1 ohm to the CB bases
-le e er 5p
-re er 0 0.5
-lcb cb cbr 10p
-rcb cbr cbi 1
-xcvcas cbi 0 cap_cmim w=18.3u l=18.3u
+* drawn wires of dband/wires.py: 7 um of 1.8 um TopMetal1 to the emitters, 5.05 um of 4.84 um Metal1 to the CB bases
+le e er 2.78p
+re er 0 0.070
+lcb cb cbr 1.51p
+rcb cbr cbi 0.115
 vcas cbi 0 dc 1.5
 
 * base bias behind 1 H, signal through 1 F
@@ -24,32 +34,41 @@ vp1 p1 0 dc 0 ac 1
 vsense vcol c 0
 vp2 vcol 0 dc {vdd} ac 0
 
-.nodeset v(xce1.t)=10 v(xce2.t)=10 v(xce3.t)=10 v(xcb1.t)=10 v(xcb2.t)=10 v(xcb3.t)=10
+.nodeset v(xce1.t)=10 v(xce2.t)=10 v(xcb1.t)=10 v(xcb2.t)=10
 .options method=gear reltol=1e-4
 .control
-let target = 3 * 1.4e-3
-let vbe = 0.88
+let target = 0
+let vbe = 0
+let vcas_now = 0
 let error = 1
 let n = 0
 
-* base voltage for the target current, vcas riding 0.7 V above it
+* current a unit and bias levels of stage 2
+op
+let target = (i(vc2p) + i(vc2n)) / 4
+let vbe = v(vb2)
+let vcas_now = v(xcore.vcas2)
+destroy all
+if target < 0.5e-3 | target > 2.5e-3
+  echo "cascode: stage 2 of the core runs at $&target A a unit"
+  quit 1
+end
+alter vcas dc = $&vcas_now
+
+* base voltage for the stage's current
 while n < 40 & abs(error) > 1e-4
   alter vbase dc = $&vbe
-  let vcas_now = vbe + 0.7
-  alter vcas dc = $&vcas_now
   op
-  let error = ln(target) - ln(i(vsense))
-  let vbe = vbe + 0.025 * error
+  let error = ln(2 * target) - ln(i(vsense))
+  let vbe = vbe + 0.02 * error
   let n = n + 1
   destroy all
 end
 if abs(error) > 1e-4
-  echo "cascode: the base bias did not reach the target current"
+  echo "cascode: the base bias did not reach the stage's current"
   quit 1
 end
 alter vbase dc = $&vbe
-let vcas_now = vbe + 0.7
-alter vcas dc = $&vcas_now
 
 * with and without the wires
 let gmax = vector(2)
@@ -95,12 +114,15 @@ while pass < 2
   let pass = pass + 1
 end
 
+let ic_unit = 1e3 * target
 let gmax_wires = gmax[0]
 let gmax_bare = gmax[1]
 let u_wires = ustable[0]
 let u_bare = ustable[1]
 let k_wires = kfactor[0]
 let k_bare = kfactor[1]
+echo "ic_unit_ma = $&ic_unit"
+echo "vcas_v = $&vcas_now"
 echo "gmax_wires_db = $&gmax_wires"
 echo "gmax_bare_db = $&gmax_bare"
 echo "u_wires = $&u_wires"

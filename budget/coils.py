@@ -17,10 +17,10 @@ import floorplan  # noqa: E402
 # are edited and the script is run again, and it searches for the geometry that meets them.
 TARGETS = {
     # name: primary, secondary at 140 GHz (pH)
-    "balun_in": (39.8, 41.7),
-    "interstage1": (97.8, 31.8),
-    "interstage2": (109.4, 33.7),
-    "balun_out": (76.4, 15.8),
+    "balun_in": (45.2, 46.8),
+    "interstage1": (59.9, 40.4),
+    "interstage2": (66.7, 36.2),
+    "balun_out": (84.8, 18.5),
 }
 TOLERANCE = 0.015
 

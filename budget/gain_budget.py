@@ -1,9 +1,4 @@
-"""Gain budget of the D-band amplifier at 140 GHz, with its corner and matching lines.
-
-Reads build/budget/unit_<corner>.txt and build/budget/cascode_<corner>.txt for every corner in
-signoff/dband_amp.limits.toml: the "name = number" lines that benches/unit_ft.sp and benches/cascode.sp print,
-copied from that corner's run.log.
-"""
+"""Gain budget of the D-band amplifier at 140 GHz, from the unit and cascode runs of make budget."""
 
 import argparse
 import math
@@ -18,37 +13,42 @@ ROOT = Path(__file__).resolve().parent.parent
 
 FREQUENCY_GHZ = 140.0
 
+# Measured S21 at 140 GHz and slow_hot, extracted core: (label, extracted dB, with the drawn wires dB,
+# run). None is a figure not yet measured, which the budget prints as such and never counts.
+SLOW_HOT_S21 = {
+    "corners": ("chain searched for the corners together", 13.3, 12.5,
+                "sparam and sparam_wires, passive values of the search over slow_cold, slow_hot and fast_cold"),
+    "alone": ("chain searched for slow_hot alone", 15.7, None,
+              "sparam, passive values of the search at slow_hot alone, no band or match constraint"),
+    "no_resonator": ("chain for the corners without the port resonator", None, None,
+                     "sparam and sparam_wires, pad capacitor and lead to the pad taken out"),
+    "coils_high": ("chain for the corners, every coil 5 percent high", None, None,
+                   "make coils, lscale 1.05"),
+}
+
+# Measured 20-seed worst at the stage-2 collectors, lowest and highest over the corners: imbalance
+# bench, extracted core
+IMBALANCE_MEASURED = {"gain_db": (0.23, 0.33), "phase_deg": (2.4, 3.3)}
+
 # coils
 COIL_Q = 16.0
-COUPLING = 0.55
+COUPLINGS = {"input balun": 0.56, "interstage 1": 0.55, "interstage 2": 0.56, "output balun": 0.45}
 MATCHING_LOSS_DB = 0.5
 
 # typical schematic
 STAGE_GAIN_DB = 12.5
-BAND_SHAPING_DB = -0.5
-TARGET_DB = 20.0
-WIRING_DB = -1.0
+STAGES = 3
 UNIT_MARGIN_DB = 1.0
+
+# The two-stage budget allowed 1 dB for the extracted core wiring, so each stage is charged half of that.
+EXTRACTION_DB_PER_STAGE = -0.5
 
 # matching
 UNIT_AREA_SIGMA = 0.10
 SAMPLES = 20
 
-# Measured steps of the slow_hot line on the redrawn core, each from the sparam and sparam_wires decks
-# at slow_hot on a copy of the tree with that change alone: (step, dB extracted, dB with the drawn wires,
-# counted in the sum); the 15 percent current step is an alternative to the 30 percent one
-SLOW_HOT_START = ("redrawn core, networks of the first layout", 10.88, 8.87)
-SLOW_HOT_STEPS = [
-    ("stacked input balun (k 0.51), interstage on one outline", 0.60, 0.80, True),
-    ("band moved up, every coil 5 percent smaller", -0.36, -0.06, False),
-    ("double-tuned output with a port resonator", -0.83, -1.06, False),
-    ("stage current 15 percent higher at slow_hot", 0.65, 0.61, False),
-    ("stage current 30 percent higher at slow_hot", 1.08, 1.02, True),
-    ("CB-base wire resistance a fifth of the drawn one", 0.00, 0.52, True),
-]
-
 UNIT_FIGURES = ("ic_ma", "ft_ghz", "fmax_ghz", "u_140_db", "ic_peak_ma", "ft_peak_ghz")
-CASCODE_FIGURES = ("gmax_wires_db", "gmax_bare_db", "k_wires", "k_bare")
+CASCODE_FIGURES = ("ic_unit_ma", "gmax_wires_db", "gmax_bare_db", "k_wires", "k_bare")
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -69,8 +69,9 @@ def read_limits(path):
         raise BudgetError(f"{path}: not TOML ({error})") from None
 
     corners = [corner["name"] for corner in limits.get("corner", [])]
-    if "tt" not in corners:
-        raise BudgetError(f"{path}: no corner named tt")
+    for corner in ("tt", "slow_hot"):
+        if corner not in corners:
+            raise BudgetError(f"{path}: no corner named {corner}")
     rows = {row["name"]: row for row in limits.get("spec", [])}
 
     def bound(name, key):
@@ -88,6 +89,13 @@ def read_unit(path):
     for name in ("ft_ghz", "fmax_ghz", "ft_peak_ghz"):
         if figures[name] <= FREQUENCY_GHZ:
             raise BudgetError(f"{path}: {name} = {figures[name]} is not above {FREQUENCY_GHZ:g} GHz")
+    return figures
+
+
+def read_cascode(path):
+    figures = read_figures(path, CASCODE_FIGURES)
+    if not 0.5 <= figures["ic_unit_ma"] <= 2.5:
+        raise BudgetError(f"{path}: cascode run at {figures['ic_unit_ma']} mA a unit")
     return figures
 
 
@@ -124,10 +132,31 @@ def read_figures(path, wanted):
     return figures
 
 
-def coil_pair_gain():
+def coil_pair_gain(coupling):
     # maximum available gain of two coupled lossy coils, x = k^2 Q1 Q2
-    x = COUPLING**2 * COIL_Q * COIL_Q
+    x = coupling**2 * COIL_Q * COIL_Q
     return x / (1.0 + math.sqrt(1.0 + x)) ** 2
+
+
+def networks():
+    """(label, dB) of each network: its coil pair at MAG less the matching loss."""
+    items = []
+    for name, coupling in COUPLINGS.items():
+        coil_db = 10.0 * math.log10(coil_pair_gain(coupling))
+        items.append((f"{name} (k {coupling:g}: coils {coil_db:.2f}, matching -{MATCHING_LOSS_DB:.2f})",
+                      coil_db - MATCHING_LOSS_DB))
+    return items
+
+
+def difference(first, second):
+    return None if first is None or second is None else first - second
+
+
+def band_shaping():
+    """Measured cost of shaping the band for the corners at slow_hot: (extracted, with the wires)."""
+    _, corners_extracted, corners_wired, _ = SLOW_HOT_S21["corners"]
+    _, alone_extracted, alone_wired, _ = SLOW_HOT_S21["alone"]
+    return difference(corners_extracted, alone_extracted), difference(corners_wired, alone_wired)
 
 
 def expected_largest_normal(draws):
@@ -145,53 +174,110 @@ def imbalance(delta, rejection, angle_deg):
 
 
 def row(label, value, unit="dB"):
-    print(f"  {label:<62} {value:+7.2f} {unit}")
+    print(f"  {label:<66} {value:+7.2f} {unit}")
 
 
-def main():
+def cell(value, width, sign=False):
+    if value is None:
+        return f"{'n/m':>{width}}"
+    return f"{value:+{width}.2f}" if sign else f"{value:{width}.2f}"
+
+
+def slow_hot_line(s21_min, estimate):
+    """Print the measured slow_hot line beside the corner line's (extracted, with the wires) estimate.
+    Returns S21 with the wires and every coil 5 percent high (None while a figure is missing) and the
+    figures not yet measured."""
+    label_corners, corners_extracted, corners_wired, _ = SLOW_HOT_S21["corners"]
+    label_alone, alone_extracted, alone_wired, _ = SLOW_HOT_S21["alone"]
+    shaping = band_shaping()
+    resonator = (difference(SLOW_HOT_S21["no_resonator"][1], corners_extracted),
+                 difference(SLOW_HOT_S21["no_resonator"][2], corners_wired))
+    coils = difference(SLOW_HOT_S21["coils_high"][1], corners_extracted)
+    # make coils runs sparam alone, so the wired figure takes the extracted step where it has none
+    coils_wired = difference(SLOW_HOT_S21["coils_high"][2], corners_wired)
+    if coils_wired is None and coils is not None:
+        coils_wired = coils
+    tolerant = (None if coils is None else corners_extracted + coils,
+                None if coils_wired is None or corners_wired is None else corners_wired + coils_wired)
+
+    print()
+    print("slow_hot line from measured runs, S21 at 140 GHz (n/m: not measured)")
+    print(f"  {'':<58} {'extracted':>9} {'wires':>7}")
+    lines = [
+        (label_alone, alone_extracted, alone_wired, False),
+        ("band shaping for the corners", *shaping, True),
+        (label_corners, corners_extracted, corners_wired, False),
+        ("without the port resonator", *resonator, True),
+        ("every coil 5 percent high", coils, coils_wired, True),
+        ("S21 with every coil 5 percent high", *tolerant, False),
+    ]
+    for label, extracted, wired, step in lines:
+        print(f"  {label:<58} {cell(extracted, 9, step)} {cell(wired, 7, step)}")
+
+    unmeasured = [label for label, extracted, wired, _ in SLOW_HOT_S21.values() if extracted is None]
+    unmeasured += [f"{label} with the wires" for key, (label, extracted, wired, _) in SLOW_HOT_S21.items()
+                   if key != "coils_high" and extracted is not None and wired is None]
+    for label in unmeasured:
+        print(f"  not yet measured: {label}")
+    if coils is not None and SLOW_HOT_S21["coils_high"][2] is None:
+        print("  the coil step with the wires is the extracted one")
+    for name, guess, measured in (("extracted", estimate[0], corners_extracted),
+                                  ("with the wires", estimate[1], corners_wired)):
+        if measured is not None:
+            print(f"  corner line at slow_hot {name}: {guess:.2f} dB, measured {measured:.2f} dB"
+                  f" ({measured - guess:+.2f} dB, {(measured - guess) / len(COUPLINGS):+.2f} dB a network)")
+
+    if tolerant[1] is None:
+        print(f"  S21 with the wires and every coil 5 percent high: not yet measured, against {s21_min:g} dB")
+    elif tolerant[1] < s21_min:
+        print(f"  shortfall with the wires and every coil 5 percent high: {s21_min - tolerant[1]:.2f} dB"
+              f" against {s21_min:g} dB")
+    return tolerant[1], unmeasured
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description="Gain budget of the D-band amplifier at 140 GHz.")
-    parser.add_argument("--units", type=Path, default=ROOT / "build" / "budget", help="folder of unit_<corner>.txt")
+    parser.add_argument("--units", type=Path, default=ROOT / "build" / "budget",
+                        help="folder of unit_<corner>.txt and cascode_<corner>.txt")
     parser.add_argument("--limits", type=Path, default=ROOT / "signoff" / "dband_amp.limits.toml")
-    parser.add_argument("--units-per-side", type=int, default=4, help="npn13G2 units in one side of stage 2")
+    parser.add_argument("--units-per-side", type=int, default=2, help="npn13G2 units in one side of stage 2")
     parser.add_argument("--cm-rejection", type=float, default=4.0,
                         help="differential over common-mode load impedance of one collector half")
     parser.add_argument("--cm-angle-deg", type=float, default=0.0, help="angle of the common-mode impedance")
-    parser.add_argument("--strict", action="store_true", help="exit 1 when the worst extracted corner misses the limit")
-    arguments = parser.parse_args()
+    parser.add_argument("--strict", action="store_true",
+                        help="exit 1 unless both the corner line and the measured slow_hot line close")
+    arguments = parser.parse_args(argv)
     if arguments.units_per_side < 1 or arguments.cm_rejection <= 0.0:
         parser.error("--units-per-side and --cm-rejection must be positive")
 
     try:
         corners, s21_min, gain_imbalance_max, phase_imbalance_max = read_limits(arguments.limits)
         units = {corner: read_unit(arguments.units / f"unit_{corner}.txt") for corner in corners}
-        cascodes = {corner: read_figures(arguments.units / f"cascode_{corner}.txt", CASCODE_FIGURES)
-                    for corner in corners}
+        cascodes = {corner: read_cascode(arguments.units / f"cascode_{corner}.txt") for corner in corners}
     except BudgetError as error:
         print(f"gain_budget: {error}", file=sys.stderr)
         return 2
     typical = units["tt"]
-
-    # networks
-    coil_db = 10.0 * math.log10(coil_pair_gain())
-    network_db = coil_db - MATCHING_LOSS_DB
+    shaping_db = band_shaping()[0]
+    if shaping_db is None:
+        print("gain_budget: the band-shaping cost needs both extracted slow_hot figures", file=sys.stderr)
+        return 2
 
     # typical schematic
-    items = [
-        (f"input balun network (coils {coil_db:.2f}, matching -{MATCHING_LOSS_DB:.2f})", network_db),
-        ("stage 1 cascode", STAGE_GAIN_DB),
-        ("interstage transformer", network_db),
-        ("stage 2 cascode", STAGE_GAIN_DB),
-        ("output balun network", network_db),
-        ("band-shaping allowance", BAND_SHAPING_DB),
-    ]
+    network_items = networks()
+    stage_items = [(f"stage {stage} cascode", STAGE_GAIN_DB) for stage in range(1, STAGES + 1)]
+    items = [network_items[0]]
+    for stage, network in zip(stage_items, network_items[1:]):
+        items += [stage, network]
+    items.append(("band shaping for the corners (measured at slow_hot)", shaping_db))
     schematic_db = sum(value for _, value in items)
-    print(f"Gain budget at {FREQUENCY_GHZ:g} GHz (coils Q = {COIL_Q:g}, k = {COUPLING:g})")
+    extraction_db = STAGES * EXTRACTION_DB_PER_STAGE
+    print(f"Gain budget at {FREQUENCY_GHZ:g} GHz (coils Q = {COIL_Q:g})")
     for label, value in items:
         row(label, value)
-    row(f"typical schematic (target {TARGET_DB:g} dB)", schematic_db)
-    row("core wiring after extraction", WIRING_DB)
-    if abs(schematic_db - TARGET_DB) > 0.1:
-        print(f"  the items sum to {schematic_db:.2f} dB, not the target of {TARGET_DB:g} dB")
+    row("typical schematic", schematic_db)
+    row(f"core wiring after extraction ({EXTRACTION_DB_PER_STAGE:g} dB a stage)", extraction_db)
+    row("typical extracted", schematic_db + extraction_db)
 
     # stage gain against one unit
     unit_u_db = db(typical["fmax_ghz"] / FREQUENCY_GHZ)
@@ -201,57 +287,51 @@ def main():
     row("U of one unit, 20 log10(fmax/f)", unit_u_db)
     row("U of one unit, simulated at 140 GHz", typical["u_140_db"])
     row(f"one-unit bound, 20 log10(fmax/f) less a {UNIT_MARGIN_DB:g} dB margin", unit_bound_db)
+    row(f"cascode side at {cascodes['tt']['ic_unit_ma']:.2f} mA a unit, available gain bare", cascodes["tt"]["gmax_bare_db"])
     row("planned stage gain", STAGE_GAIN_DB)
-    if STAGE_GAIN_DB > unit_bound_db:
-        print(f"  the planned stage gain is {STAGE_GAIN_DB - unit_bound_db:.2f} dB above the one-unit bound;"
-              " only a run of the cascode itself can show that its CB makes this up")
+    if STAGE_GAIN_DB > cascodes["tt"]["gmax_bare_db"]:
+        print(f"  the planned stage gain is {STAGE_GAIN_DB - cascodes['tt']['gmax_bare_db']:.2f} dB above"
+              " the cascode's available gain at tt")
 
     # corners
-    # Each stage is charged the available gain of its cascode at the corner: MAG where K > 1, else the
-    # maximum stable gain, which no match can reach, so such a corner is flagged. The networks keep
-    # their typical loss, the wires are those of the cascode bench, and extraction costs WIRING_DB more.
-    network_total_db = 3.0 * network_db + BAND_SHAPING_DB
+    # Every stage is charged the available gain of the cascode bench at the corner: MAG where K > 1,
+    # else the maximum stable gain, which no match can reach, so such a corner is flagged. Stage 3
+    # runs at the same density with three units a side, which scales the impedances and leaves the
+    # available gain nearly as it is. The networks keep their coil estimate, the band shaping is the
+    # measured one, and extraction costs its allowance on top of the bare or the wired cascodes.
+    network_total_db = sum(value for _, value in network_items) + shaping_db
     print()
-    print("Corners from cascode runs: two stages at their available gain, networks and band shaping "
-          f"{network_total_db:+.2f} dB")
-    print(f"  {'corner':<10} {'bare dB':>8} {'K bare':>7} {'wires dB':>9} {'K wires':>8}"
-          f" {'schematic dB':>13} {'with wires':>11} {'extracted dB':>13}")
-    extracted = {}
+    print(f"Corners from cascode runs: {STAGES} stages at their available gain, networks and band shaping"
+          f" {network_total_db:+.2f} dB, extraction {extraction_db:+.2f} dB")
+    print(f"  {'corner':<10} {'mA/unit':>7} {'bare dB':>8} {'K bare':>7} {'wires dB':>9} {'K wires':>8}"
+          f" {'schematic dB':>13} {'extracted dB':>13} {'with wires':>11}")
+    estimates = {}
     flagged = []
     for corner in corners:
         cascode = cascodes[corner]
-        schematic = 2.0 * cascode["gmax_bare_db"] + network_total_db
-        wired = 2.0 * cascode["gmax_wires_db"] + network_total_db
-        extracted[corner] = wired + WIRING_DB
+        schematic = STAGES * cascode["gmax_bare_db"] + network_total_db
+        wired = STAGES * cascode["gmax_wires_db"] + network_total_db + extraction_db
+        estimates[corner] = (schematic + extraction_db, wired)
         mark = ""
         if cascode["k_wires"] <= 1.0 or cascode["k_bare"] <= 1.0:
             flagged.append(corner)
             mark = "  K < 1: maximum stable gain"
-        print(f"  {corner:<10} {cascode['gmax_bare_db']:8.2f} {cascode['k_bare']:7.2f}"
+        print(f"  {corner:<10} {cascode['ic_unit_ma']:7.2f} {cascode['gmax_bare_db']:8.2f} {cascode['k_bare']:7.2f}"
               f" {cascode['gmax_wires_db']:9.2f} {cascode['k_wires']:8.2f}"
-              f" {schematic:13.2f} {wired:11.2f} {extracted[corner]:13.2f}{mark}")
+              f" {schematic:13.2f} {schematic + extraction_db:13.2f} {wired:11.2f}{mark}")
     judged = [corner for corner in corners if corner not in flagged]
     if not judged:
-        raise SystemExit("gain_budget: every corner has K < 1, so no corner has an available gain")
-    worst = min(judged, key=extracted.get)
-    row(f"worst extracted corner, {worst}, against a limit of {s21_min:g}", extracted[worst])
+        print("gain_budget: every corner has K < 1, so no corner has an available gain", file=sys.stderr)
+        return 2
+
+    # the specification's row is on the extracted core, and our own row adds the drawn wires
+    worst = min(judged, key=lambda corner: min(estimates[corner]))
+    worst_db = min(estimates[worst])
+    row(f"worst corner, {worst}, extracted or with the wires, against {s21_min:g}", worst_db)
     if flagged:
         print(f"  not judged (potentially unstable cascode, gain not available): {', '.join(flagged)}")
 
-    # slow_hot line from measured changes
-    label, extracted_db, wired_db = SLOW_HOT_START
-    print()
-    print("slow_hot line from measured changes, each on its own against the start (not additive)")
-    print(f"  {'step':<62} {'extracted':>9} {'wires':>7}")
-    print(f"  {label:<62} {extracted_db:9.2f} {wired_db:7.2f}")
-    for step, extracted_step, wired_step, _ in SLOW_HOT_STEPS:
-        print(f"  {step:<62} {extracted_step:+9.2f} {wired_step:+7.2f}")
-    best_extracted = extracted_db + sum(step[1] for step in SLOW_HOT_STEPS if step[3])
-    best_wired = wired_db + sum(step[2] for step in SLOW_HOT_STEPS if step[3])
-    print(f"  {'sum of the gains, as if they added':<62} {best_extracted:9.2f} {best_wired:7.2f}")
-    for name, value in (("extracted", best_extracted), ("with the drawn wires", best_wired)):
-        if value < s21_min:
-            print(f"  shortfall {name}: {s21_min - value:.2f} dB against {s21_min:g} dB")
+    tolerant, unmeasured = slow_hot_line(s21_min, estimates["slow_hot"])
 
     # matching
     sigma = UNIT_AREA_SIGMA * math.sqrt(2.0 / arguments.units_per_side)
@@ -265,26 +345,46 @@ def main():
           f" side-to-side current sigma {100 * sigma:.2f}%")
     print(f"  worst of {SAMPLES} samples: {largest:.3f} sigma (expected largest |normal|), dI/I = {100 * delta:.2f}%")
     print(f"  common-mode impedance angle {arguments.cm_angle_deg:g} deg")
-    print(f"  {'common-mode load':<40} {'gain dB':>8} {'phase deg':>10}")
-    print(f"  {'equal to the differential load':<40} {bare_gain:8.2f} {bare_phase:10.2f}")
+    print(f"  {'common-mode load':<44} {'gain dB':>12} {'phase deg':>12}")
+    print(f"  {'equal to the differential load':<44} {bare_gain:12.2f} {bare_phase:12.2f}")
     label = f"differential / common mode = {arguments.cm_rejection:g}"
-    print(f"  {label:<40} {kept_gain:8.2f} {kept_phase:10.2f}")
+    print(f"  {label:<44} {kept_gain:12.2f} {kept_phase:12.2f}")
+    gain_low, gain_high = IMBALANCE_MEASURED["gain_db"]
+    phase_low, phase_high = IMBALANCE_MEASURED["phase_deg"]
+    print(f"  {f'measured, worst of {SAMPLES} seeds at each corner':<44} {f'{gain_low:.2f} to {gain_high:.2f}':>12}"
+          f" {f'{phase_low:.1f} to {phase_high:.1f}':>12}")
     print(f"  limits: gain {gain_imbalance_max:g} dB, phase {phase_imbalance_max:g} deg")
     for label, gain, phase in (("without common-mode rejection", bare_gain, bare_phase),
-                               (f"with rejection {arguments.cm_rejection:g}", kept_gain, kept_phase)):
+                               (f"with rejection {arguments.cm_rejection:g}", kept_gain, kept_phase),
+                               ("measured", gain_high, phase_high)):
         verdict = "within" if gain <= gain_imbalance_max and phase <= phase_imbalance_max else "outside"
         print(f"  {label}: {verdict} the limits")
 
     # verdict
     print()
-    shortfall = s21_min - extracted[worst]
-    if shortfall > 0.0:
-        print(f"BUDGET DOES NOT CLOSE: extracted S21 at {worst} is {extracted[worst]:.2f} dB,"
-              f" {shortfall:.2f} dB short of {s21_min:g} dB")
-        return 1 if arguments.strict else 0
-    print(f"Budget closes: worst extracted S21 {extracted[worst]:.2f} dB at {worst},"
-          f" {-shortfall:.2f} dB above {s21_min:g} dB")
-    return 0
+    shortfall = s21_min - worst_db
+    closes = shortfall <= 0.0
+    if closes:
+        print(f"Corner line closes: worst S21 {worst_db:.2f} dB at {worst}, {-shortfall:.2f} dB above {s21_min:g} dB")
+    else:
+        print(f"Corner line does not close: S21 at {worst} is {worst_db:.2f} dB, {shortfall:.2f} dB short"
+              f" of {s21_min:g} dB")
+    if tolerant is None:
+        print(f"Measured slow_hot line open: {len(unmeasured)} figures not yet measured")
+    elif tolerant < s21_min:
+        closes = False
+        print(f"Measured slow_hot line does not close: {tolerant:.2f} dB with the wires and every coil"
+              f" 5 percent high, {s21_min - tolerant:.2f} dB short of {s21_min:g} dB")
+    else:
+        print(f"Measured slow_hot line closes: {tolerant:.2f} dB with the wires and every coil 5 percent high,"
+              f" {tolerant - s21_min:.2f} dB above {s21_min:g} dB")
+    if not closes:
+        print("BUDGET DOES NOT CLOSE")
+    elif tolerant is None:
+        print("BUDGET OPEN: the measured slow_hot line is not complete")
+    else:
+        print("BUDGET CLOSES")
+    return 1 if arguments.strict and (not closes or tolerant is None) else 0
 
 
 if __name__ == "__main__":

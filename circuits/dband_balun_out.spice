@@ -1,33 +1,25 @@
 * Output balun network
 .subckt dband_balun_out c3p c3n rfout vcc gnd
 
-* 58.8 pH centre-tapped primary on the stage-3 collectors, 13.7 pH secondary from rfout to gnd.
-* The primary is kept small because its two halves are also the collector common-mode
-* load: at 130 pH they resonated with the collector capacitance near 170 GHz, and unit
-* mismatch then gave 0.85 dB and 6 degrees of stage-3 imbalance. The rest is the drawn
-* geometry, as printed by budget/coils.py
-xt c3p vcc c3n rfsec stap gnd gnd dband_xfmr lp=84.330p ls=16.862p k=0.446 kr=1.280 khp=0.298 khs=-0.118
-+ rdcp=0.980 rdcs=0.067 cee=0.28f cex=1.50f cet=1.50f cte=1.81f ctt=3.03f
-+ llp=7.02p lls=8.09p klp=0.168 kls=0.406 ltp=0.55p lts=0.48p
+* 85.1 pH centre-tapped primary on the stage-3 collectors (two turns on TopMetal1, 34.9 um),
+* 18.7 pH secondary from the pad lead to gnd (one turn on TopMetal2, 2 um inside it). The rest is
+* the drawn geometry, as printed by budget/coils.py
+xt c3p vcc c3n rfsec stap gnd gnd dband_xfmr lp=85.06p ls=18.70p k=0.469 kr=1.288 khp=0.313 khs=-0.105
++ rdcp=1.014 rdcs=0.073 cee=0.31f cex=1.62f cet=1.65f cte=1.94f ctt=3.28f
++ llp=6.64p lls=7.40p klp=0.164 kls=0.399 ltp=0.55p lts=0.48p
 
-* primary tuning, 3.1 fF across the collectors
-xcdiff c3p c3n cap_cmim w=1.48u l=1.48u
+* primary tuning, 2.8 fF across the collectors
+xcdiff c3p c3n cap_cmim w=1.37u l=1.37u
 
-* secondary tuning
-xctune rfsec gnd cap_cmim w=3.14u l=3.14u
+* secondary tuning, 16.1 fF
+xctune rfsec gnd cap_cmim w=3.28u l=3.28u
 
-* Port resonator: the TopMetal2 lead to the pad and a capacitor at the pad give the match a
-* second resonance. The lead's loss is that of a winding, Q = 16 at 140 GHz.
-lport rfsec nport 21.44p
-rport nport rfout 1.179
-xcpad rfout gnd cap_cmim w=3.70u l=3.70u
-
-* Balance trim, about 1 fF from c3p to gnd. It matches what the interwinding capacitance to the
-* single-ended secondary adds at c3n, which left 0.26 dB of stage-3 imbalance without mismatch.
-* One MIM is 2 fF at the smallest, so two sit in series, with 10 kohm to hold their middle at DC.
-xctrim1 c3p ntrim cap_cmim w=1.14u l=1.14u
-xctrim2 ntrim gnd cap_cmim w=1.14u l=1.14u
-xrtrim ntrim gnd gnd rppd w=0.5u l=19u
+* Port resonator: the TopMetal2 lead to the pad (33.8 pH, about 52 um at 4 um wide) and
+* 18.7 fF at the pad give the match a second resonance. The lead's loss is that of a
+* winding, Q = 16 at 140 GHz.
+lport rfsec nport 33.83p
+rport nport rfout 1.860
+xcpad rfout gnd cap_cmim w=3.53u l=3.53u
 
 * vcc bypass at the primary tap, damped
 xcvcc vcc nv cap_cmim w=25.80u l=25.80u

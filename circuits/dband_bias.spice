@@ -42,8 +42,8 @@ xmofs3 ofs3 iref gnd gnd sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.
 * 31 uA per 10u finger at about 0.25 V overdrive; the vcas outputs run at the edge of
 * saturation at slow_cold. 1 mA diode
 xmpdio pgate pgate vcc vcc sg13_hv_pmos w=320u l=0.5u ng=32 as=57p ad=61p ps=396u pd=344u
-* replica: 0.78 mA straight in and 0.22 mA through each rv, 1.45 mA in all; the RF units
-* run a little cooler than the replica and take about 1.3 mA at that
+* replica: 0.39 mA straight in and 0.36 mA through each rv, 1.45 mA in all; the RF units
+* take about 1.3 mA each at tt
 xmprep rep pgate vcc vcc sg13_hv_pmos w=130u l=0.5u ng=13 as=25p ad=25p ps=152u pd=152u
 xmpcas1 vcas1 pgate vcc vcc sg13_hv_pmos w=120u l=0.5u ng=12 as=23p ad=24p ps=146u pd=128u
 xmpcas2 vcas2 pgate vcc vcc sg13_hv_pmos w=120u l=0.5u ng=12 as=23p ad=24p ps=146u pd=128u
@@ -58,7 +58,7 @@ xmpoff pgate enh vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.6
 xcret iref pgate cap_cmim w=4.5u l=4.5u
 
 * Replica
-* One unit at 1.2 mA serves all three stages, which run at that density. rcol brings its
+* One unit at 1.45 mA serves all three stages, which run at the same density. rcol brings its
 * Vce down to that of the RF CE units, about 0.7 V, so both heat alike and each vb follows
 * the thermal drift through its rf.
 xqrep repc repb gnd gnd npn13G2 Nx=1
@@ -66,12 +66,14 @@ xqrep repc repb gnd gnd npn13G2 Nx=1
 xrcol rep repc gnd rppd w=4u l=2.5u
 * 2 kohm: 4 times rf1 and rf2 and 6 times rf3 match the drop of the CE base currents
 xrbase rep repb gnd rppd w=1u l=7.5u
-* 500 ohm, 1.0 ns with the 2.0 pF base bypass
+* 500 ohm, 0.5 ns with the 1.0 pF base bypass
 xrf1 rep vb1 gnd rppd w=2u l=3.7u
 xrf2 rep vb2 gnd rppd w=2u l=3.7u
 * 333 ohm for the six CE units of stage 3
 xrf3 rep vb3 gnd rppd w=3u l=3.7u
-* each vcas about 0.7 V above the replica node; its current goes on into the replica
+* Each vcas sits about 0.7 V above the replica node, and its current goes on into the replica.
+* rv C_vcas is the last time constant of the wake-up (0.36 mA into 0.67 pF of vcas bypass),
+* so rv is kept near 1.9 kohm and the vcas outputs carry half of the replica current.
 xrv1 vcas1 rep gnd rppd w=1u l=7.75u
 xrv2 vcas2 rep gnd rppd w=1u l=7.75u
 xrv3 vcas3 rep gnd rppd w=1u l=7.75u

@@ -12,12 +12,13 @@ COMMON = {"vb1": "xamp.vb1", "vb2": "xamp.vb2", "vb3": "xamp.vb3", "vcas1": "xam
           "vcas2": "xamp.xcore.vcas2", "vcas3": "xamp.xcore.vcas3", "vcc": "vcc"}
 PINS = [f"{kind}{stage}" for stage in UNITS for kind in "bc"]
 
-# Each kick has a window of 600 ps, over four times the slowest ringing time constant found
-# (about 130 ps), so a decaying response is well down by its late part and an undamped one is not. The first swing is read over the first 200 ps, the late one over 400 to 590 ps.
+# Each kick has a window of 500 ps, nearly four times the slowest ringing time constant found
+# (about 130 ps), so a decaying response is well down by its late part and an undamped one is not.
+# The first swing is read over the first 170 ps, the late one over 330 to 490 ps.
 START = 50e-12
-WINDOW = 600e-12
-FIRST = (0.0, 200e-12)
-LATE = (400e-12, 590e-12)
+WINDOW = 500e-12
+FIRST = (0.0, 170e-12)
+LATE = (330e-12, 490e-12)
 
 # A pulse of 0.5 ps with 0.25 ps edges: 4 mA gives 2 fC. The differential kicks take a tenth of that,
 # because 2 fC across a stage pin pair swings the stage-3 collectors by 0.4 to 0.8 V, far outside
@@ -27,10 +28,10 @@ CURRENT = {"cm": "4m", "dm": "0.4m"}
 
 # Trapezoidal integration, because Gear's own damping hides the very ringing that is looked for:
 # with a 0.2 ps step Gear reads a lossless tank's late-over-first ratio as 0.64 at 140 GHz and 0.02
-# at 250 GHz. The trapezoidal rule at 0.3 ps reads it as 1.00 up to 300 GHz, and a tank whose true
-# ratio is 0.20 as 0.21 to 0.23. Its own ringing on stiff nodes after a kick stays below 1e-4 of the
-# first swing, and the 0.3 ps step keeps a run of the extracted amplifier at 70 to 100 s a corner.
-STEP = 0.3e-12
+# at 250 GHz. The trapezoidal rule adds no damping at any step: at 0.3 ps it reads a lossless tank
+# as 1.00 up to 300 GHz, and a tank whose true ratio is 0.20 as 0.21 to 0.23. A 0.4 ps step keeps a run
+# of the extracted three-stage amplifier under 2 minutes a corner on a loaded machine.
+STEP = 0.4e-12
 
 
 def kicks():

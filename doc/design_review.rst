@@ -265,3 +265,115 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
      - Each block's shortest bench once at each crossing, outside CI.
      - ``make crossings``
      - Run once on this design (results in build/crossings/results.txt). S21 at 140 GHz is 17.8, 25.8, 15.0 and 29.8 dB and the band at least 15.5 GHz. S22 misses at fast, 85 C and 1.8 V (-7.98 dB) and at fast devices with slow passives (-7.45 dB). Vce of the CE is 0.561 V at slow devices with fast passives and 90 uA. At fast devices with slow passives the wake-up takes 19.45 ns at 110 uA, and the settling script refuses the disabled current there as still moving (8.7 then 6.7 nA over the two halves of its window), so 90 and 100 uA give no figure. Listed as crossings on the pending list.
+
+Three stages
+------------
+
+Two stages could not reach 12 dB at slow_hot, so the plan took the third stage that the specification names for later work. Before the circuit work the corner-margin landing was reviewed on a clean clone (R18 to R23), and one fresh reviewer worked five faults through the three-stage plan (G1 to G5). The design as built was then reviewed once more by a fresh reviewer who read only the specification and a written plan of the change (the unit counts, the shared replica, the port resonator and the coil geometry), with small decks of the reviewer's own but none of the project's circuits (H1 to H5). The results below are from ``signoff run signoff/dband_amp.toml`` on the three-stage core (the run of the README results table), or from the make target or bench named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 12 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R18
+     - The Metal5 ground spines and the stage straps closed a 115 by 96 um loop round the interstage coil place, a shorted turn of about k = 0.2 that the coil model left out.
+     - moderate
+     - No closed metal loop round any coil place; a GDS check.
+     - ``layout/loops.py``, run by ``make layout``, and tests/test_loops.py
+     - The left ground spine is slotted at every coil place and vcc is a tree. loops.py joins each net's metal through its vias and reports any hole that contains a coil place: none on the three-stage core, and it finds the 114.7 by 97.9 um loop on the two-stage GDS. Met.
+   * - R19
+     - With the base bypass fault the wakeup bench printed settle_ns = inf, which signoff reads as no value, the same as a crashed bench.
+     - moderate
+     - The window's length as a finite lower bound that fails the row, with a note that it is one.
+     - fault base_bypass_prefix_wakeup, tests/test_settle.py
+     - «R19»
+   * - R20
+     - CI took 32.5 minutes: the model fault reran the whole model bench with its compression sweep at five corners, cmkick took 4.5 to 7.5 minutes a corner, and the wakeup ran twice at 100 uA.
+     - moderate
+     - Compression sweep in its own bench, the kicks in one transient with 0.5 ns windows, no duplicate wakeup run.
+     - .ci/run
+     - «R20»
+   * - R21
+     - The output match was a notch: S22 reached -2.9 dB within 5 GHz of 140 GHz at fast_cold.
+     - serious
+     - Own rows for the worst S11 and S22 over 135 to 145 GHz; a second resonance at the output.
+     - rows s11_band, s22_band, s11_band_wires, s22_band_wires
+     - «R21»
+   * - R22
+     - Two stages cannot reach 12 dB at slow_hot: the whole amplifier's maximum available gain there was 12.38 dB.
+     - serious
+     - A third stage.
+     - rows s21, s21_wires, s21_wires_margin
+     - «R22»
+   * - R23
+     - Over 100 seeds at slow_cold the two-stage stage 2 reached 0.533 dB with no margin, and fewer units a side would raise the spread.
+     - serious
+     - Set the stage-2 unit count together with the collector common-mode impedance, shown over 100 seeds.
+     - ``signoff sim signoff/dband_amp.toml imbalance --corner CORNER --samples 100`` at slow_cold and fast_hot
+     - «R23»
+   * - G1
+     - The generator with a replica per stage draws 4.5 to 5.1 mA, and cutting the PMOS diode or the detector tails slows the wake-up.
+     - moderate
+     - Budget the generator at 4 to 5 mA with the diode and tails kept; share replicas where density and count allow.
+     - rows power_enabled, power_tt, core_supply
+     - «G1»
+   * - G2
+     - A fourth network narrows the band to 13 to 15 GHz, and with every coil 5 percent high the slow corners' upper edge falls below 140 GHz.
+     - serious
+     - Place the poles of all four networks together with the coil tolerance among the cases, and carry the band-shaping cost in the budget.
+     - the search over the passive values (doc/failures.md), ``make coils``, ``make budget``
+     - «G2»
+   * - G3
+     - The stage-3 collectors see the output balun as the stage-2 collectors did, about 0.62 dB over 20 seeds with three units a side.
+     - serious
+     - Choose the output balun on the output stage first over 20 seeds at every corner; what cannot meet both balance and channel match stays pending.
+     - rows gain3_imbalance, phase3_imbalance and their systematic rows
+     - «G3»
+   * - G4
+     - The budget left out the port resonator and the coil tolerance, so at 1.0 mA a unit S21 with the wires is 11.9 dB.
+     - moderate
+     - Both are lines of the budget; about 1.2 mA a unit; S21 with the wires at slow_hot held to 13 dB.
+     - ``make budget``, row s21_wires_margin
+     - «G4»
+   * - G5
+     - cmkick grows from 5 to 7 nodes and a differential kick adds 6, about 49 core-minutes more.
+     - moderate
+     - Both kicks in one transient with short windows.
+     - bench kick (rows cm_ring, dm_ring)
+     - «G5»
+   * - H1
+     - At slow_cold and 1.8 V an iref-proportional vcas offset leaves the CE under 0.6 V at 90 uA and the CB under 0.15 V at 110 uA.
+     - serious
+     - Tie vcas to vcc or make its drop follow a Vbe.
+     - rows vcb_stage1 to vcb_stage3 and vce_stage1 to vce_stage3, plain and at 90 and 110 uA
+     - «H1»
+   * - H2
+     - The vcas PMOS outputs run out of headroom near 1.8 V, and through the shared replica every unit loses 7 to 10 percent of its current; the replica heats more than a unit.
+     - serious
+     - Sink the rv currents separately and run the replica at the units' current and Vce.
+     - wakeup bench (enabled_mw at every corner), rows s21 and wakeup
+     - «H2»
+   * - H3
+     - With two units a side in stage 2 the 20-seed imbalance row fails with about 60 to 80 percent probability.
+     - serious
+     - Run 100 seeds before fixing the count; three or four units, or a lower collector common-mode impedance.
+     - rows gain_imbalance, phase_imbalance; the 100-seed runs of R23
+     - «H3»
+   * - H4
+     - The port-resonator output balun with three units a side in stage 3 gives about 0.62 dB over 20 seeds.
+     - moderate
+     - Choose the output balun on stage 3 first.
+     - rows gain3_imbalance and the stage-3 systematic rows
+     - «H4»
+   * - H5
+     - S21 at slow_hot has no margin once every coil is 5 percent high, and the search left out the coil cases, tt and fast_hot.
+     - moderate
+     - State S21 at slow_hot with the wires and the coils 5 percent high; add those cases.
+     - ``make coils``, row s21_wires_margin
+     - «H5»

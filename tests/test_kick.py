@@ -79,17 +79,17 @@ def test_deck_kicks_every_node_once(tmp_path):
     sources = [line for line in text.splitlines() if line.startswith("ikick_")]
     assert len(sources) == 13 == len(kicks())
     assert "ikick_vb1 0 xamp.vb1 pwl(0 0 50p 0 50.25p 4m 50.75p 4m 51p 0)" in text
-    assert "ikick_vcas3 0 xamp.xcore.vcas3 pwl(0 0 3050p 0 " in text
-    assert "ikick_vcc 0 vcc pwl(0 0 3650p 0 " in text
-    assert "ikick_b1 xamp.kb1n xamp.kb1p pwl(0 0 4250p 0 4250.25p 0.4m 4250.75p 0.4m 4251p 0)" in text
-    assert "ikick_c3 xamp.kc3n xamp.kc3p pwl(0 0 7250p 0 " in text
+    assert "ikick_vcas3 0 xamp.xcore.vcas3 pwl(0 0 2550p 0 " in text
+    assert "ikick_vcc 0 vcc pwl(0 0 3050p 0 " in text
+    assert "ikick_b1 xamp.kb1n xamp.kb1p pwl(0 0 3550p 0 3550.25p 0.4m 3550.75p 0.4m 3551p 0)" in text
+    assert "ikick_c3 xamp.kc3n xamp.kc3p pwl(0 0 6050p 0 " in text
     for source in sources:
         expected = 2e-15 if source.split()[1] == "0" else 0.2e-15
         assert charge(source) == pytest.approx(expected, rel=1e-9)
     assert "lsupply vsup vstrap 100p" in text and "rsupply vstrap vcc 0.5" in text
     assert "xamp rfin rfout vcc 0 iref en dband_amp_wires" in text
     assert ".options method=trap" in text
-    assert "tran 0.3p 7850p 0 0.3p" in text
+    assert "tran 0.4p 6550p 0 0.4p" in text
 
 
 def test_command_without_bench_environment_fails():

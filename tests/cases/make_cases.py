@@ -292,12 +292,12 @@ def settle_cases():
     (CASES / "wakeup_short_row_tran.txt").write_text("".join(short))
 
 
-# kicks: seven common-mode ones, then six differential ones, every 600 ps from 50 ps. In each window a
-# triangle of the kicked mode peaks 50 ps after the kick, another 500 ps after it, and a spike 300 ps
+# kicks: seven common-mode ones, then six differential ones, every 500 ps from 50 ps. In each window a
+# triangle of the kicked mode peaks 50 ps after the kick, another 420 ps after it, and a spike 250 ps
 # after it falls between the first and the late window, where it must be ignored. The late triangle
 # is the ratio times the first one, in the mode's largest signal.
 KICK_START_PS = 50
-KICK_WINDOW_PS = 600
+KICK_WINDOW_PS = 500
 KICK_PINS = ["b1", "c1", "b2", "c2", "b3", "c3"]
 KICK_COMMON = ["vb1", "vb2", "vb3", "vcas1", "vcas2", "vcas3", "vcc"]
 KICK_CM_RATIO = [0.1, 0.2, 0.45, 0.05, 0.3, 0.15, 0.25]
@@ -311,7 +311,7 @@ def triangle(time, peak, height, half_width=50e-12):
 def kick_table(name, dm_ratio=KICK_DM_RATIO, stop_ps=None):
     kicks = [(node, "cm", ratio) for node, ratio in zip(KICK_COMMON, KICK_CM_RATIO)]
     kicks += [(pin, "dm", ratio) for pin, ratio in zip(KICK_PINS, dm_ratio)]
-    offsets = [0, 50, 100, 150, 200, 250, 300, 350, 400, 450, 500, 550, 590]
+    offsets = list(range(0, 490, 10)) + [490]
     picoseconds = [KICK_START_PS + index * KICK_WINDOW_PS + offset for index in range(len(kicks)) for offset in offsets]
     picoseconds = [0] + picoseconds + [KICK_START_PS + len(kicks) * KICK_WINDOW_PS]
     if stop_ps is not None:
@@ -327,25 +327,25 @@ def kick_table(name, dm_ratio=KICK_DM_RATIO, stop_ps=None):
         # the largest signal of the mode: 10 mV common, 100 mV differential
         largest = f"{mode}_c1" if mode == "cm" else f"{mode}_c3"
         height = 10e-3 if mode == "cm" else 100e-3
-        columns[largest] += triangle(time, start + 50e-12, height) + triangle(time, start + 500e-12, ratio * height)
+        columns[largest] += triangle(time, start + 50e-12, height) + triangle(time, start + 420e-12, ratio * height)
         columns[f"{mode}_b2"] += triangle(time, start + 50e-12, 0.5 * height)
-        columns[f"{mode}_b1"] += triangle(time, start + 300e-12, 5 * height)
+        columns[f"{mode}_b1"] += triangle(time, start + 250e-12, 5 * height)
 
         # the other mode rings late in the window, which this kick's ratio must not see
-        columns[f"{other}_b3"] += triangle(time, start + 500e-12, 50e-3)
+        columns[f"{other}_b3"] += triangle(time, start + 420e-12, 50e-3)
         if mode == "cm":
             columns[f"node_{node}"] += triangle(time, start + 50e-12, 2e-3)
 
     # the vcc node itself rings later than any common-mode pin: 4 mV, so its ratio is 0.4
     vcc = (KICK_START_PS + KICK_COMMON.index("vcc") * KICK_WINDOW_PS) * 1e-12
-    columns["node_vcc"] += triangle(time, vcc + 500e-12, 4e-3)
+    columns["node_vcc"] += triangle(time, vcc + 420e-12, 4e-3)
     return write_table(name, ["time", *names], [time, *columns.values()])
 
 
 def kick_cases():
     kick_table("kick_tran.txt")
     kick_table("kick_growing_tran.txt", dm_ratio=KICK_DM_RATIO[:2] + [1.6] + KICK_DM_RATIO[3:])
-    kick_table("kick_cut_tran.txt", stop_ps=KICK_START_PS + 12 * KICK_WINDOW_PS + 500)
+    kick_table("kick_cut_tran.txt", stop_ps=KICK_START_PS + 12 * KICK_WINDOW_PS + 400)
 
 
 if __name__ == "__main__":

@@ -1,16 +1,20 @@
 # D-band receive amplifier on IHP SG13G2
 
-This IP is a compact receive amplifier for one element of a dense phased-array backhaul radio at 140 GHz. It is two differential npn13G2 cascode stages between three lumped transformers. The input transformer turns the single-ended 50 ohm input into a differential drive, the interstage transformer couples the stages with two stagger-tuned resonances, and the output transformer turns the stage-2 collectors back into a single-ended 50 ohm output. Every signal current flows in a differential loop, so the coil centre taps are virtual grounds and carry the supply and the base bias. A bias generator mirrors a 100 uA reference into both stages and switches them off when EN is low, so the amplifier can sleep between time-division bursts.
+This IP is a compact receive amplifier for one element of a dense phased-array backhaul radio at 140 GHz. It is three differential npn13G2 cascode stages between four lumped transformers. The input transformer turns the single-ended 50 ohm input into a differential drive, two interstage transformers couple stage 1 to stage 2 and stage 2 to stage 3, each with two stagger-tuned resonances, and the output transformer turns the stage-3 collectors back into a single-ended 50 ohm output. Every signal current flows in a differential loop, so the coil centre taps are virtual grounds and carry the supply and the base bias. A bias generator mirrors a 100 uA reference into the three stages and switches them off when EN is low, so the amplifier can sleep between time-division bursts.
 
 ```
-          vb1                        vcc   vb2                        vcc
-           |                          |     |                          |
-rfin --[balun_in]-- b1p/b1n --[stage1]-- c1p/c1n --[interstage]-- b2p/b2n --[stage2]-- c2p/c2n --[balun_out]-- rfout
-                                  |vcas1                              |vcas2
-         iref, en --[bias]--------+-----------------------------------+------- vb1, vb2
+          vb1                  vcc   vb2                    vcc   vb3                    vcc
+           |                    |     |                      |     |                      |
+rfin --[balun_in]-- b1 --[stage1]-- c1 --[interstage1]-- b2 --[stage2]-- c2 --[interstage2]-- b3 --[stage3]-- c3 --[balun_out]-- rfout
+                             |vcas1                       |vcas2                       |vcas3
+         iref, en --[bias]---+----------------------------+----------------------------+------ vb1, vb2, vb3
 ```
 
-The drawn core is stage 1, stage 2 and the bias generator (416 by 121 um in `layout/dband_core.py`). Stage 1, the place of the interstage coil and stage 2 sit in one column on the mirror axis, so each coil faces its stage pins across ground free of core metal: the input balun below stage 1, the interstage coil in a 50 um square with a 10 um keep-out between stage 1's collectors and stage 2's bases, and the output balun above stage 2. The bias generator sits beside the column, and its lines reach each stage down the stage's axis. The coil outlines and keep-outs are drawn on a marker layer, `layout/floorplan.py` holds them with the pin positions, and the coil model takes its end leads from there. Each stage runs its npn13G2 units at 1.4 mA with 0.7 V across the CE units, three units a side in stage 1 and four in stage 2. The coils are lumped models outside the core, with their tuning and bypass capacitors, and every coil value comes from a drawn geometry (below). Signoff's area figure (see the results) is the bounding box of the core with the coil places, against 1.146 mm2 for one antenna cell.
+(b1 stands for b1p and b1n, and so on.) The specification describes two stages and names a third as later work. Two stages gave 11.5 dB at slow_hot after six recorded attempts, because the whole two-stage amplifier's maximum available gain there was 12.4 dB, so the design takes the third stage now (see doc/failures.md).
+
+The drawn core is the three stages and the bias generator (`layout/dband_core.py`). The stages sit in one column on the mirror axis with a coil place between each pair: the input balun below stage 1, interstage 1 between stage 1 and stage 2, interstage 2 between stage 2 and stage 3, and the output balun above stage 3. Each place has a 10 um keep-out free of core metal, and every RF and tap pin sits at the core edge that faces its coil. The bias generator sits beside the column, and its lines reach each stage down the stage's axis. No closed metal loop encloses a coil place (a loop would be a shorted turn): the ground spine on one side is slotted at every place, and `layout/loops.py` checks the drawn GDS for such loops every time the core is drawn. The coil outlines and keep-outs are drawn on a marker layer, `layout/floorplan.py` holds them with the pin positions, and the coil model takes its end leads from there.
+
+Stages 1 and 2 have two CE and two CB units a side and stage 3 has three, all at about 1.3 mA a unit at tt with 0.65 V across the CE units. One replica unit in the bias generator sets the base voltage of all three stages, each through its own feed resistor, clamp and bypass. The coils are lumped models outside the core, with their tuning and bypass capacitors, and every coil value comes from a drawn geometry (below). Signoff's area figure (see the results) is the bounding box of the core with the coil places, against 1.146 mm2 for one antenna cell.
 
 ![Drawn core](doc/dband_core_layout.png)
 
@@ -95,12 +99,12 @@ While designing, `signoff sim signoff/dband_amp.toml BENCH --corner CORNER` runs
 
 | Path | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit per block: dband_balun_in, dband_stage1, dband_interstage, dband_stage2, dband_balun_out, dband_bias, dband_core, dband_amp, and the coil model dband_xfmr |
-| layout/ | `dband_core.py`, the klayout.db script of the core, its drawing helpers, and `floorplan.py`, the coil places and pin positions |
-| benches/ | ngspice decks: sparam, sparam_off, wakeup, imbalance, noise, cmkick (a sub-picosecond kick into each centre tap and vcas node, vcc through 100 pH), bias_alone, core_supply, compression, unit_ft and cascode |
-| model/ | the Verilog-A model `dband_amp.va`, its block runs, fit and bench (`python3 -m model.bench`, the bench model), and the parameter cards of each corner in model/cards/ (written by `make datasheet`) |
-| dband/ | measurement code: S-parameters, mu and bandwidth (`dband.sparam`), settling and supply figures (`dband.settle`), the bench with the drawn wire inductance (`dband.wires`), tone fundamentals (`dband.tone`), compression points (`dband.compression`) and the datasheet plots and tables (`dband.datasheet`) |
-| budget/ | the gain budget (`gain_budget.py`), the coil geometry (`coils.py`), and the configurations of the unit sweep, the crossing corners and the compression sweep |
+| circuits/ | one SPICE subcircuit per block: dband_balun_in, dband_stage1, dband_interstage1, dband_stage2, dband_interstage2, dband_stage3, dband_balun_out, dband_bias, dband_core, dband_amp, and the coil model dband_xfmr |
+| layout/ | `dband_core.py`, the klayout.db script of the core, its drawing helpers, `floorplan.py`, the coil places and pin positions, and `loops.py`, the check that no closed metal loop encloses a coil place |
+| benches/ | ngspice decks: sparam, sparam_off, wakeup, imbalance, noise, bias_alone, core_supply, compression, unit_ft and cascode |
+| model/ | the Verilog-A model `dband_amp.va`, its block runs, fit and benches (`python3 -m model.bench`, the bench model; `python3 -m model.compression`, the model's own compression sweep), and the parameter cards of each corner in model/cards/ (written by `make datasheet`) |
+| dband/ | measurement code: S-parameters, mu, bandwidth and the channel match (`dband.sparam`), settling and supply figures (`dband.settle`), the bench with the drawn wire inductance (`dband.wires`), the common-mode and differential kicks in one transient with the drawn wires (`dband.kick`), tone fundamentals (`dband.tone`), compression points (`dband.compression`) and the datasheet plots and tables (`dband.datasheet`) |
+| budget/ | the gain budget (`gain_budget.py`), the coil geometry and its search for target inductances (`coils.py`), and the configurations of the unit sweep, the crossing corners and the compression sweep |
 | signoff/ | the configurations of the amplifier and of the drawn core, the locked limits, and the pending list |
 | tests/ | pytest cases with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its plots in doc/plots/ (written by `make datasheet`), failures, design review, coils, and the layout picture |
