@@ -16,19 +16,21 @@ FREQUENCY_GHZ = 140.0
 # Measured S21 at 140 GHz and slow_hot, extracted core: (label, extracted dB, with the drawn wires dB,
 # run). None is a figure not yet measured, which the budget prints as such and never counts.
 SLOW_HOT_S21 = {
-    "corners": ("chain searched for the corners together", 13.3, 12.5,
-                "sparam and sparam_wires, passive values of the search over slow_cold, slow_hot and fast_cold"),
+    "corners": ("chain searched for the corners together", 13.24, 12.27,
+                "signoff run signoff/dband_amp.toml, rows s21 and s21_wires at slow_hot"),
     "alone": ("chain searched for slow_hot alone", 15.7, None,
-              "sparam, passive values of the search at slow_hot alone, no band or match constraint"),
-    "no_resonator": ("chain for the corners without the port resonator", None, None,
-                     "sparam and sparam_wires, pad capacitor and lead to the pad taken out"),
-    "coils_high": ("chain for the corners, every coil 5 percent high", None, None,
-                   "make coils, lscale 1.05"),
+              "sparam, passive values of the search at slow_hot alone, no band or match constraint, "
+              "on the first coil geometry of the three-stage design"),
+    "no_resonator": ("chain for the corners without the port resonator", 12.54, 11.64,
+                     "sparam and sparam_wires at slow_hot on a copy with the lead to the pad and the pad "
+                     "capacitor taken out"),
+    "coils_high": ("chain for the corners, every coil 5 percent high", 13.01, None,
+                   "make coils, lscale 1.05, sparam at slow_hot"),
 }
 
 # Measured 20-seed worst at the stage-2 collectors, lowest and highest over the corners: imbalance
-# bench, extracted core
-IMBALANCE_MEASURED = {"gain_db": (0.23, 0.33), "phase_deg": (2.4, 3.3)}
+# bench, extracted core, signoff run signoff/dband_amp.toml
+IMBALANCE_MEASURED = {"gain_db": (0.27, 0.35), "phase_deg": (3.0, 4.6)}
 
 # coils
 COIL_Q = 16.0

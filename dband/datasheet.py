@@ -31,7 +31,7 @@ MODEL_AGREEMENT_DB = 1.0
 OP1DB_LEAST_DBM = -3.0
 
 # wake-up windows
-WAKE_SHOWN = 40e-9
+WAKE_SHOWN = 29e-9
 FINAL_SPAN = 10e-9
 
 SIZE = (6, 4)
@@ -40,7 +40,7 @@ DPI = 100
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 CURVE_COLUMNS = ["pin_dbm", "pout_dbm", "gain_db"]
 ENVELOPE_COLUMNS = ["time_after_edge_s", "tone_amplitude_v"]
-WAKE_COLUMNS = ["v(en)", "ic_c1p", "ic_c1n", "ic_c2p", "ic_c2n"]
+WAKE_COLUMNS = ["v(en)", "ic_c1p", "ic_c1n", "ic_c2p", "ic_c2n", "ic_c3p", "ic_c3n"]
 MODEL_RESONATORS = {1: ["1"], 2: ["2a", "2b"], 3: ["3a", "3b"]}
 MODEL_KEYS = ([f"{kind}{name}" for names in MODEL_RESONATORS.values() for name in names for kind in "fq"]
               + [f"g{block}" for block in MODEL_RESONATORS]
@@ -192,7 +192,7 @@ def stage_wakeup(path):
 
     # final value: mean over the last 10 ns of the window
     stages = {}
-    for stage, pair in (("stage 1", ("ic_c1p", "ic_c1n")), ("stage 2", ("ic_c2p", "ic_c2n"))):
+    for stage, pair in (("stage 1", ("ic_c1p", "ic_c1n")), ("stage 2", ("ic_c2p", "ic_c2n")), ("stage 3", ("ic_c3p", "ic_c3n"))):
         current = column[pair[0]] + column[pair[1]]
         final = mean_between(time, current, stop - FINAL_SPAN, stop)
         if final <= 0:
@@ -371,8 +371,10 @@ def plot_wakeup(stages, envelopes, edge, footnote, path):
     for corner, (time, currents, _) in stages.items():
         left.plot(time * 1e9, currents["stage 1"], color=COLOURS[corner], lw=1, label=corner)
         left.plot(time * 1e9, currents["stage 2"], color=COLOURS[corner], lw=1, ls="--")
+        left.plot(time * 1e9, currents["stage 3"], color=COLOURS[corner], lw=1, ls=":")
     left.plot([], [], color="0.4", lw=1, label="stage 1")
     left.plot([], [], color="0.4", lw=1, ls="--", label="stage 2")
+    left.plot([], [], color="0.4", lw=1, ls=":", label="stage 3")
     left.set_ylabel("collector current / final", fontsize=8)
     left.set_title("transistors", fontsize=9)
     left.legend(fontsize=6, loc="lower right")

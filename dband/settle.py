@@ -118,17 +118,28 @@ def settled_mean(time, supply, begin, end, band, label):
 
 
 def supply_figures(time, supply, vdd, windows, stretches, band):
+    """enabled_mw and disabled_ua. A reading that has not settled gives no figure, so its rows read no
+    value and fail, while the settling figures of the same run still stand."""
     if not stretches:
         raise MeasurementError("no disabled stretch before an enable edge, so no disabled current")
     longest = max(stretches, key=lambda stretch: stretch[1] - stretch[0])
-    enabled = settled_mean(time, supply, *windows[-1], band, "enabled")
-    disabled = settled_mean(time, supply, *longest, band, "disabled")
+    readings = {}
+    for name, (begin, end) in (("enabled", windows[-1]), ("disabled", longest)):
+        try:
+            readings[name] = settled_mean(time, supply, begin, end, band, name)
+        except MeasurementError as error:
+            print(f"note: {error}, so {name} supply figures are not given", file=sys.stderr)
 
     # magnitudes are printed, so a disabled reading of the other sign would pass unseen
-    if enabled * disabled < 0:
-        raise MeasurementError(f"disabled supply current {disabled:.6g} A flows the other way from the "
-                               f"enabled {enabled:.6g} A")
-    return {"enabled_mw": abs(enabled) * vdd * 1e3, "disabled_ua": abs(disabled) * 1e6}
+    if len(readings) == 2 and readings["enabled"] * readings["disabled"] < 0:
+        raise MeasurementError(f"disabled supply current {readings['disabled']:.6g} A flows the other way from the "
+                               f"enabled {readings['enabled']:.6g} A")
+    figures = {}
+    if "enabled" in readings:
+        figures["enabled_mw"] = abs(readings["enabled"]) * vdd * 1e3
+    if "disabled" in readings:
+        figures["disabled_ua"] = abs(readings["disabled"]) * 1e6
+    return figures
 
 
 def collector_columns(names, prefix, path):

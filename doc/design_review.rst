@@ -269,7 +269,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 Three stages
 ------------
 
-Two stages could not reach 12 dB at slow_hot, so the plan took the third stage that the specification names for later work. Before the circuit work the corner-margin landing was reviewed on a clean clone (R18 to R23), and one fresh reviewer worked five faults through the three-stage plan (G1 to G5). The design as built was then reviewed once more by a fresh reviewer who read only the specification and a written plan of the change (the unit counts, the shared replica, the port resonator and the coil geometry), with small decks of the reviewer's own but none of the project's circuits (H1 to H5). The results below are from ``signoff run signoff/dband_amp.toml`` on the three-stage core (the run of the README results table), or from the make target or bench named.
+Two stages could not reach 12 dB at slow_hot, so the plan took the third stage that the specification names for later work. Before the circuit work the corner-margin landing was reviewed on a clean clone (R18 to R23), and one fresh reviewer worked five faults through the three-stage plan (G1 to G5). The design as built was then reviewed once more by one fresh reviewer who read only the specification and a written plan of the change (the unit counts, the shared replica, the port resonator and the coil geometry), with small decks of the reviewer's own but none of the project's circuits (H1 to H5). The results below are from ``signoff run signoff/dband_amp.toml`` on the three-stage core (the run of the README results table), or from the make target or bench named.
 
 .. list-table::
    :header-rows: 1
@@ -292,88 +292,88 @@ Two stages could not reach 12 dB at slow_hot, so the plan took the third stage t
      - moderate
      - The window's length as a finite lower bound that fails the row, with a note that it is one.
      - fault base_bypass_prefix_wakeup, tests/test_settle.py
-     - «R19»
+     - With the fault the settling script gives the window's length, 199.95 ns, with a note that it is a lower bound, and fails the row at every corner (see the README). Where the faulty circuit's disabled current has not settled either, that reading alone is left out, so its own row reads no value while settle_ns still fails wakeup. Met.
    * - R20
      - CI took 32.5 minutes: the model fault reran the whole model bench with its compression sweep at five corners, cmkick took 4.5 to 7.5 minutes a corner, and the wakeup ran twice at 100 uA.
      - moderate
      - Compression sweep in its own bench, the kicks in one transient with 0.5 ns windows, no duplicate wakeup run.
      - .ci/run
-     - «R20»
+     - The model bench keeps the small-signal fit, the wake-up and the closed-form compression point (about 1 minute a corner), and the model's compression sweep is the bench model_compression, which no fault reruns. The kicks share one transient of 13 windows of 0.5 ns at 0.4 ps steps (about 100 s a corner under load). The wakeup runs once at 100 uA. CI time is in the closing record of this change.
    * - R21
      - The output match was a notch: S22 reached -2.9 dB within 5 GHz of 140 GHz at fast_cold.
      - serious
      - Own rows for the worst S11 and S22 over 135 to 145 GHz; a second resonance at the output.
      - rows s11_band, s22_band, s11_band_wires, s22_band_wires
-     - «R21»
+     - S11 over 135 to 145 GHz holds -8.86 dB or better at every corner. S22 over the channel is -9.93 dB at tt but -4.08 dB at fast_cold and -5.44 dB at fast_hot, with -8.16 dB or better at the slow corners, after three recorded attempts with a port resonator at the output (doc/failures.md). Pending.
    * - R22
      - Two stages cannot reach 12 dB at slow_hot: the whole amplifier's maximum available gain there was 12.38 dB.
      - serious
      - A third stage.
      - rows s21, s21_wires, s21_wires_margin
-     - «R22»
+     - S21 at 140 GHz is 13.24 dB at slow_hot and 28.76 dB at tt on the extracted core, and 12.27 dB at slow_hot with the drawn wires, so s21 and s21_wires are met. The own target of 13 dB with the wires at slow_hot is missed by 0.73 dB and stays pending with three attempts.
    * - R23
      - Over 100 seeds at slow_cold the two-stage stage 2 reached 0.533 dB with no margin, and fewer units a side would raise the spread.
      - serious
      - Set the stage-2 unit count together with the collector common-mode impedance, shown over 100 seeds.
      - ``signoff sim signoff/dband_amp.toml imbalance --corner CORNER --samples 100`` at slow_cold and fast_hot
-     - «R23»
+     - Two units a side in stage 2 did not set the spread: stage 1's mismatch reached the stage-2 collectors as common mode through interstage 1 (doc/failures.md). With both interstage primaries near 60 pH and tuned by capacitors across the collectors, the locked rows hold over 20 seeds at every corner (0.351 dB and 4.58 degrees at worst). Over 100 seeds: slow_cold mean 0.143 dB, sigma 0.109 dB, worst 0.502 dB (1 of 100 over 0.5 dB); fast_hot mean 0.176 dB, sigma 0.127 dB, worst 0.552 dB and 5.38 degrees (3 and 2 of 100 over). At the stage-3 collectors: slow_cold mean 0.342 dB, worst 1.08 dB; fast_hot mean 0.393 dB, worst 1.15 dB. The 100-seed figures stay on the pending list.
    * - G1
      - The generator with a replica per stage draws 4.5 to 5.1 mA, and cutting the PMOS diode or the detector tails slows the wake-up.
      - moderate
      - Budget the generator at 4 to 5 mA with the diode and tails kept; share replicas where density and count allow.
      - rows power_enabled, power_tt, core_supply
-     - «G1»
+     - One replica serves all three stages, each with its own feed resistor, clamp, bypass and pull-down, and the PMOS diode and detector tails are kept. The generator draws about 2.9 mA, the core 22.0 mA at tt, and the amplifier 41.83 mW at tt (below 43.9 mW and the own 42 mW row), 47.77 mW at the fast corners. Met.
    * - G2
      - A fourth network narrows the band to 13 to 15 GHz, and with every coil 5 percent high the slow corners' upper edge falls below 140 GHz.
      - serious
      - Place the poles of all four networks together with the coil tolerance among the cases, and carry the band-shaping cost in the budget.
      - the search over the passive values (doc/failures.md), ``make coils``, ``make budget``
-     - «G2»
+     - The passive values were set by a search over the extracted amplifier at slow_cold, slow_hot and fast_cold, with and without the drawn wires, and with the 20-seed stage-2 imbalance at slow_cold in its objective (an exploration script, not a Z-parameter chain model). The band is 16.6 GHz or more at every corner. The same chain searched for slow_hot alone gives 15.7 dB against 13.2 dB, so the band shaping for the corners costs about 2.4 dB, a line of the budget. With every coil 5 percent high every locked row holds (upper band edge 141.2 GHz at slow_cold); with every coil 5 percent low S22 at 140 GHz misses at the fast corners. The coil tolerance stays pending.
    * - G3
      - The stage-3 collectors see the output balun as the stage-2 collectors did, about 0.62 dB over 20 seeds with three units a side.
      - serious
      - Choose the output balun on the output stage first over 20 seeds at every corner; what cannot meet both balance and channel match stays pending.
      - rows gain3_imbalance, phase3_imbalance and their systematic rows
-     - «G3»
+     - The output balun keeps a single-ended secondary with the port resonator, and its trim on c3p was removed. Without mismatch the stage-3 collectors differ by 0.29 to 0.35 dB and 2.38 to 2.73 degrees, and over 20 seeds by up to 1.17 dB and 4.98 degrees. The trims tried move gain and phase together (doc/failures.md). The three rows at the stage-3 collectors stay pending; the locked rows at the stage-2 collectors are met.
    * - G4
      - The budget left out the port resonator and the coil tolerance, so at 1.0 mA a unit S21 with the wires is 11.9 dB.
      - moderate
      - Both are lines of the budget; about 1.2 mA a unit; S21 with the wires at slow_hot held to 13 dB.
      - ``make budget``, row s21_wires_margin
-     - «G4»
+     - ``make budget`` carries the port resonator (0.70 dB extracted, 0.63 dB with the wires, measured by taking it out), the coil tolerance (0.23 dB with every coil 5 percent high) and the band shaping (2.4 dB). The units run 1.3 mA at tt and 1.17 mA at slow_hot. S21 with the wires at slow_hot is 12.27 dB, and 12.04 dB with the coil step added, against the own target of 13 dB, which stays pending.
    * - G5
      - cmkick grows from 5 to 7 nodes and a differential kick adds 6, about 49 core-minutes more.
      - moderate
      - Both kicks in one transient with short windows.
      - bench kick (rows cm_ring, dm_ring)
-     - «G5»
+     - One transient carries seven common-mode kicks and six differential ones, 0.5 ns apart, with the drawn wires and vcc through 100 pH. cm_ring is 0.106 at worst and dm_ring 4.9e-6 (the differential response dies out within the window). Met.
    * - H1
      - At slow_cold and 1.8 V an iref-proportional vcas offset leaves the CE under 0.6 V at 90 uA and the CB under 0.15 V at 110 uA.
      - serious
      - Tie vcas to vcc or make its drop follow a Vbe.
      - rows vcb_stage1 to vcb_stage3 and vce_stage1 to vce_stage3, plain and at 90 and 110 uA
-     - «H1»
+     - Not seen in the built circuit: each vcas has a clamp PMOS on the mirror gate that stops it following iref. Vcb is 0.171 V or more and Vce 0.642 V or more at slow_cold over 90 to 110 uA. Met.
    * - H2
      - The vcas PMOS outputs run out of headroom near 1.8 V, and through the shared replica every unit loses 7 to 10 percent of its current; the replica heats more than a unit.
      - serious
      - Sink the rv currents separately and run the replica at the units' current and Vce.
      - wakeup bench (enabled_mw at every corner), rows s21 and wakeup
-     - «H2»
+     - Confirmed in part: the units run 1.17 mA at slow_hot and 1.21 mA at slow_cold against 1.31 mA at tt (3.5 percent from the PMOS mirror's gain, the rest from the CB base currents leaving the vcas feeds), which the budget counts. The replica runs at 1.45 mA with rcol bringing its Vce to that of the CE units; the wake-up, which would show a thermal mismatch as a tail, is 13.57 ns at worst. No fix built.
    * - H3
      - With two units a side in stage 2 the 20-seed imbalance row fails with about 60 to 80 percent probability.
      - serious
      - Run 100 seeds before fixing the count; three or four units, or a lower collector common-mode impedance.
      - rows gain_imbalance, phase_imbalance; the 100-seed runs of R23
-     - «H3»
+     - Confirmed for the first tuning (0.85 dB and 7.2 degrees over 20 seeds at slow_cold) and repaired by the interstage primaries near 60 pH, not by more units; see R23. Met on the locked rows.
    * - H4
      - The port-resonator output balun with three units a side in stage 3 gives about 0.62 dB over 20 seeds.
      - moderate
      - Choose the output balun on stage 3 first.
      - rows gain3_imbalance and the stage-3 systematic rows
-     - «H4»
+     - Confirmed: 1.17 dB over 20 seeds at fast_cold at the stage-3 collectors. Pending, see G3.
    * - H5
      - S21 at slow_hot has no margin once every coil is 5 percent high, and the search left out the coil cases, tt and fast_hot.
      - moderate
      - State S21 at slow_hot with the wires and the coils 5 percent high; add those cases.
      - ``make coils``, row s21_wires_margin
-     - «H5»
+     - Confirmed in part: with every coil 5 percent high S21 at slow_hot is 13.01 dB extracted; with the wires it would be about 12.0 dB by the budget's coil step. tt and fast_hot were not cases of the search; the signoff run checks them, and ``make coils`` the coil cases. Pending as s21_wires_margin and coil_tolerance.

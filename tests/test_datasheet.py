@@ -45,8 +45,8 @@ def wakeup_table(path):
     en = np.where(((time > 300e-9) & (time < 500e-9)) | (time > 600e-9), 1.2, 0.0)
     since = np.where(time > 300e-9, time - 300e-9, 0)
     current = np.where(en > 0, 1e-3 * (1 - np.exp(-since / 3e-9)), 0.0)
-    rows = [" time v(en) i_vcc ic_c1p ic_c1n ic_c2p ic_c2n"]
-    rows += [" ".join(f"{value:.9e}" for value in (t, e, 10 * c, c, c, 2 * c, 2 * c))
+    rows = [" time v(en) i_vcc ic_c1p ic_c1n ic_c2p ic_c2n ic_c3p ic_c3n"]
+    rows += [" ".join(f"{value:.9e}" for value in (t, e, 10 * c, c, c, 2 * c, 2 * c, 3 * c, 3 * c))
              for t, e, c in zip(time, en, current)]
     write(path, "\n".join(rows) + "\n")
 

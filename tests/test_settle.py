@@ -234,11 +234,14 @@ def test_edge_kick_stays_out_of_the_supply_readings():
     check_known_answer(figures(result.stdout))
 
 
-def test_disabled_current_still_moving_fails():
-    # the leak climbs 5 uA every 3 ns after 70 ns, so the halves of 97.0 to 100 ns differ by 2.5 uA
+def test_disabled_current_still_moving_gives_no_figure():
+    # the leak climbs 5 uA every 3 ns after 70 ns, so the halves of 97.0 to 100 ns differ by 2.5 uA;
+    # disabled_ua is left out, so its row reads no value, and the settling figures still stand
     result = run(*case("wakeup_drifting_tran.txt"), "--supply", "i(vdd)", "--vdd", "1.9")
-    assert result.returncode != 0
-    assert result.stdout == ""
+    assert result.returncode == 0
+    assert "disabled_ua" not in result.stdout
+    assert re.search(r"^enabled_mw = ", result.stdout, re.M)
+    assert float(re.search(r"^settle_ns = (\S+)", result.stdout, re.M)[1]) == pytest.approx(WINDOW1_NS, abs=2e-3)
     found = re.search(r"disabled supply current is not settled: (\S+) A then (\S+) A", result.stderr)
     assert found, result.stderr
     assert float(found[1]) == pytest.approx(-5e-6 * (1 + (97.7537 - 70) / 3), rel=1e-4)

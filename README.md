@@ -14,7 +14,7 @@ rfin --[balun_in]-- b1 --[stage1]-- c1 --[interstage1]-- b2 --[stage2]-- c2 --[i
 
 The drawn core is the three stages and the bias generator (`layout/dband_core.py`). The stages sit in one column on the mirror axis with a coil place between each pair: the input balun below stage 1, interstage 1 between stage 1 and stage 2, interstage 2 between stage 2 and stage 3, and the output balun above stage 3. Each place has a 10 um keep-out free of core metal, and every RF and tap pin sits at the core edge that faces its coil. The bias generator sits beside the column, and its lines reach each stage down the stage's axis. No closed metal loop encloses a coil place (a loop would be a shorted turn): the ground spine on one side is slotted at every place, and `layout/loops.py` checks the drawn GDS for such loops every time the core is drawn. The coil outlines and keep-outs are drawn on a marker layer, `layout/floorplan.py` holds them with the pin positions, and the coil model takes its end leads from there.
 
-Stages 1 and 2 have two CE and two CB units a side and stage 3 has three, all at about 1.3 mA a unit at tt with 0.65 V across the CE units. One replica unit in the bias generator sets the base voltage of all three stages, each through its own feed resistor, clamp and bypass. The coils are lumped models outside the core, with their tuning and bypass capacitors, and every coil value comes from a drawn geometry (below). Signoff's area figure (see the results) is the bounding box of the core with the coil places, against 1.146 mm2 for one antenna cell.
+Stages 1 and 2 have two CE and two CB units a side and stage 3 has three, all at about 1.3 mA a unit at tt with 0.71 V across the CE units. One replica unit in the bias generator sets the base voltage of all three stages, each through its own feed resistor, clamp and bypass. The coils are lumped models outside the core, with their tuning and bypass capacitors, and every coil value comes from a drawn geometry (below). Signoff's area figure (see the results) is the bounding box of the core with the coil places, against 1.146 mm2 for one antenna cell.
 
 ![Drawn core](doc/dband_core_layout.png)
 
@@ -22,45 +22,54 @@ The picture is made by `make layout-png` from the GDS that `make layout` draws w
 
 ## Results
 
-Every figure below is from `signoff run signoff/dband_amp.toml`, as `make check` runs it, with the core extracted from its layout (capacitance only) and the coils and passive blocks as schematics, unless the row names another run. The worst corner is given where the row holds at every corner. Signoff's own table marks these rows "on the schematic" because the passive blocks with the coils stay schematics; the core in every one of them is its extraction.
+Every figure below is from `signoff run signoff/dband_amp.toml`, as `make check` runs it, with the core extracted from its layout (capacitance only) and the coils and passive blocks as schematics, unless the row names another run. The worst corner is given where the row holds at every corner. Signoff's own table marks these rows "on the schematic" because the passive blocks with the coils stay schematics; the core in every one of them is its extraction. Rows marked "own" are the project's own rows beside the specification's.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| S21 at 140 GHz | at least 12 dB | 22.66 dB | 11.48 dB at slow_hot (32.08 dB at fast_cold) | open, six attempts recorded |
-| -3 dB bandwidth containing 140 GHz | at least 15 GHz | 17.85 GHz (128.7 to 146.5 GHz, peak 136 GHz) | 16.65 GHz at fast_cold | met |
-| S11 at 140 GHz | -8 dB or better | -10.15 dB | -9.42 dB at slow_hot | met |
-| S22 at 140 GHz | -8 dB or better | -11.33 dB | -6.74 dB at fast_cold, -7.49 dB at fast_hot | open, six attempts recorded |
-| mu, 1 to 300 GHz, enabled | above 1 | 1.0028 | 1.0028, at 1 GHz at every corner | met |
-| mu, 1 to 300 GHz, disabled | above 1 | 1.0028 | 1.0028 | met |
-| wake-up to 2 percent of each side's collector current, 10 pF on iref | 20 ns or less | 12.93 ns | 14.02 ns at slow_hot | met |
-| wake-up with iref at 90 uA and at 110 uA (own rows) | 20 ns or less | 13.10 and 12.55 ns | 14.74 ns at slow_hot, 90 uA | met |
-| Vcb of the CB units at rest, 90, 100 and 110 uA (own rows) | 0.15 V or more | | 0.173 V at slow_cold, 110 uA | met |
-| Vce of the CE units at rest at slow_cold, 90 to 110 uA (own rows) | 0.6 V or more | | 0.641 V at 90 uA | met |
-| enabled power, tt (row) and every corner (wakeup bench) | 50 mW or less at tt | 43.87 mW | slow_cold 38.38, slow_hot 38.10, fast_cold 48.88, fast_hot 49.31 mW; at 110 uA 47.58 mW at tt and 53.92 mW at fast_hot | met |
-| disabled supply current, fast_hot | 20 uA or less | | 0.0092 uA (0.0011 uA at fast_cold) | met |
+| S21 at 140 GHz | at least 12 dB | 28.76 dB | 13.24 dB at slow_hot (41.85 dB at fast_cold) | met |
+| -3 dB bandwidth containing 140 GHz | at least 15 GHz | 17.13 GHz (130.3 to 147.4 GHz, peak 139 GHz) | 16.63 GHz at fast_cold | met |
+| S11 at 140 GHz | -8 dB or better | -13.33 dB | -10.07 dB at fast_cold | met |
+| S22 at 140 GHz | -8 dB or better | -15.90 dB | -9.42 dB at fast_cold | met |
+| worst S11 over 135 to 145 GHz (own) | -8 dB or better | -11.53 dB | -8.86 dB at fast_cold | met |
+| worst S22 over 135 to 145 GHz (own) | -8 dB or better | -9.93 dB | -4.08 dB at fast_cold, -5.44 dB at fast_hot | open, three attempts recorded |
+| mu, 1 to 300 GHz, enabled | above 1 | 1.0073 | 1.0073, at 1 GHz at every corner | met |
+| mu, 1 to 300 GHz, disabled | above 1 | 1.0073 | 1.0073 | met |
+| wake-up to 2 percent of all six collector currents, 10 pF on iref | 20 ns or less | 12.13 ns | 13.57 ns at slow_hot | met |
+| wake-up with iref at 90 uA and at 110 uA (own) | 20 ns or less | 12.49 and 11.66 ns | 14.43 ns at slow_hot, 90 uA | met |
+| Vcb of the CB units at rest, stages 1 to 3, 90, 100 and 110 uA (own) | 0.15 V or more | 0.294 V | 0.171 V at slow_cold, 110 uA, stage 2 | met |
+| Vce of the CE units at rest at slow_cold, stages 1 to 3, 90 to 110 uA (own) | 0.6 V or more | | 0.642 V at 90 uA, stage 3 | met |
+| enabled power, tt | 50 mW or less | 41.83 mW | slow_cold 35.62, slow_hot 34.86, fast_cold 47.77, fast_hot 47.77 mW (wakeup bench) | met |
+| enabled power at tt, below the two-stage design's 43.9 mW (own) | 42 mW or less | 41.83 mW | | met |
+| disabled supply current, fast_hot | 20 uA or less | | 0.0062 uA (0.0102 uA at slow_hot) | met |
 | current into iref while disabled (wakeup bench) | stated, no limit | 100 uA | 100 uA | |
-| gain imbalance, 20 samples at every corner | 0.5 dB or less | | 0.321 dB | met |
-| phase imbalance, 20 samples at every corner | 5 degrees or less | | 2.57 degrees | met |
-| gain imbalance without mismatch (own row) | 0.1 dB or less | 0.014 dB | 0.034 dB at fast_hot | met |
-| phase imbalance without mismatch (own row) | 1 degree or less | 1.16 degrees | 1.33 degrees at slow_cold | open, three attempts recorded |
-| core area, bounding box with the coil places | 1,146,000 um2 or less | 101,920 um2 | | met |
-| S21 with the drawn wire L and R (own row) | at least 12 dB | 21.28 dB | 9.67 dB at slow_hot | open |
-| S11, S22, bandwidth and mu with the drawn wire L and R (own rows) | as above | -10.12 dB, -8.86 dB, 18.59 GHz, 1.0028 | S11 -8.83 dB at slow_hot, S22 -6.75 dB at slow_cold, bandwidth 18.38 GHz at fast_cold | S22 open, the rest met |
-| common-mode ringing after a centre-tap kick (own row) | 0.5 or less | 0.152 | 0.154 at fast_hot | met |
-| replica feed time constant, bias generator alone, schematic (own row) | 2 ns or less | 0.99 ns | 1.20 ns at slow_cold | met |
-| highest node on an sg13_lv terminal, bias generator alone, schematic (own row) | 1.2 V or less | 0.93 V | 1.02 V at fast_cold | met |
-| enabled supply current of the core alone (`signoff run signoff/dband_core.toml`, own row) | 26 mA or less | 23.09 mA | 24.65 mA at fast_hot | met |
-| noise figure at 140 GHz (stretch, .noise estimate) | 10 dB or less | 8.93 dB | 11.77 dB at slow_hot | stretch, gates nothing |
-| output 1 dB compression at 140 GHz (stretch, model) | -3 dBm or more | 3.83 dBm | 1.13 dBm at slow_hot | stretch, met |
-| output 1 dB compression at 140 GHz, transistors at tt (`make compression`, outside CI) | stated, no limit | 3.74 dBm | | |
-| model S21 against the transistors at 140 GHz, same corner (model and extracted core) | within 1 dB | 0.22 dB | 0.38 dB at slow_hot | met |
-| model wake-up to the 140 GHz tone within 1 dB of steady state (model) | 20 ns or less | 11.15 ns | 12.59 ns at slow_hot | met |
+| gain imbalance at the stage-2 collectors, 20 samples at every corner | 0.5 dB or less | | 0.351 dB at fast_hot | met |
+| phase imbalance at the stage-2 collectors, 20 samples at every corner | 5 degrees or less | | 4.58 degrees at fast_cold | met |
+| stage-2 imbalance without mismatch (own) | 0.1 dB, 1 degree or less | 0.079 dB, 0.055 degrees | 0.098 dB at slow_hot, 0.143 degrees at slow_cold | met |
+| gain imbalance at the stage-3 collectors, 20 samples at every corner (own) | 0.5 dB or less | | 1.17 dB at fast_cold | open, three attempts recorded |
+| phase imbalance at the stage-3 collectors, 20 samples at every corner (own) | 5 degrees or less | | 4.98 degrees at slow_hot | met |
+| stage-3 imbalance without mismatch (own) | 0.1 dB, 1 degree or less | 0.32 dB, 2.57 degrees | 0.35 dB at fast_hot, 2.73 degrees at slow_hot | open, three attempts recorded |
+| core area, bounding box with the four coil places | 1,146,000 um2 or less | 117,213 um2 | | met |
+| S21 with the drawn wire L and R (own) | at least 12 dB | 27.23 dB | 12.27 dB at slow_hot | met |
+| S21 with the drawn wire L and R at slow_hot (own) | at least 13 dB | | 12.27 dB | open, three attempts recorded |
+| S11, S22, bandwidth and mu at 140 GHz with the drawn wire L and R (own) | as above | -15.81 dB, -14.34 dB, 17.86 GHz, 1.0073 | S11 -12.79 dB and S22 -10.47 dB at fast_cold, bandwidth 17.28 GHz at slow_cold | met |
+| worst S11 and S22 over 135 to 145 GHz with the drawn wire L and R (own) | -8 dB or better | -13.28 and -8.54 dB | S11 -10.80 dB at fast_cold; S22 -5.39 dB at fast_cold | S22 open |
+| common-mode ringing after a kick into each centre tap and vcas node (own) | 0.5 or less | 0.084 | 0.106 at slow_cold | met |
+| differential ringing after a kick into each stage's bases and collectors (own) | 0.5 or less | 2.8e-6 | 4.9e-6 at slow_hot | met |
+| replica feed time constant, bias generator alone, schematic (own) | 2 ns or less | 1.19 ns | 1.43 ns at slow_cold | met |
+| highest node on an sg13_lv terminal, bias generator alone, schematic (own) | 1.2 V or less | 0.91 V | 0.95 V at slow_cold | met |
+| enabled supply current of the core alone (`signoff run signoff/dband_core.toml`, own) | 26 mA or less | 22.02 mA | 23.88 mA at fast_cold | met |
+| noise figure at 140 GHz (stretch, .noise estimate) | 10 dB or less | 8.56 dB | 12.18 dB at slow_hot | stretch, gates nothing |
+| output 1 dB compression at 140 GHz (stretch, model) | -3 dBm or more | 1.28 dBm | -2.82 dBm at slow_hot | stretch, met |
+| model compression sweep against its closed form (own stretch, bench model_compression) | 0.2 dB or less | 0.020 dB | 0.026 dB at fast_cold | stretch, met |
+| output 1 dB compression at 140 GHz, transistors at tt (`make compression`, outside CI) | stated, no limit | 1.77 dBm (input -25.96 dBm) | | |
+| model S21 against the transistors at 140 GHz, same corner (model and extracted core) | within 1 dB | 0.19 dB | 0.60 dB at slow_hot | met |
+| model wake-up to the 140 GHz tone within 1 dB of steady state (model) | 20 ns or less | 11.13 ns | 12.75 ns at slow_hot | met |
 
-The least mu sits at 1 GHz, where the coils make the network nearly lossless. Above 50 GHz, where the amplifier has gain, the least is 1.0136 to 1.0141 enabled and disabled at every corner, each time at 50 GHz itself, so mu only rises through the band (printed by the sparam benches as mu_above50_min and mu_above50_ghz). The core's own configuration, `signoff run signoff/dband_core.toml`, ends SIGNOFF PASS: DRC clean, LVS matched, the supply row met and the planted layout fault caught.
+The least mu sits at 1 GHz, where the coils make the network nearly lossless. Above 50 GHz, where the amplifier has gain, the least is 1.046 to 1.050 at every corner, each time at 50 GHz itself, so mu only rises through the band (printed by the sparam bench as mu_above50_min and mu_above50_ghz). The core's own configuration, `signoff run signoff/dband_core.toml`, ends SIGNOFF PASS: DRC clean, LVS matched, the supply row met and the planted layout fault caught.
 
-The stages draw 4.2 and 5.6 mA a side, more than the 3 and 3.5 mA of the specification's bias plan, because the cascode's gain at slow_hot levels off only near 1.4 mA a unit. Power is still under the limit at tt, and the power at each corner is stated above. The reference current may be 90 to 110 uA, and the wake-up and the cascode headroom hold over that range.
+The stages run about 1.3 mA a unit at tt and 1.17 mA at slow_hot, where the PMOS mirror's gain is 3.5 percent lower and the CB base currents leave the vcas feeds. The specification's bias plan of about 3 and 3.5 mA a side and 25 mW was written for two stages; three stages at 2.6, 2.6 and 3.9 mA a side and the bias generator's 2.9 mA draw 41.8 mW at tt, below the two-stage design's 43.9 mW. The reference current may be 90 to 110 uA, and the wake-up and the cascode headroom hold over that range. Over 100 seeds (`signoff sim signoff/dband_amp.toml imbalance --samples 100`) the stage-2 collectors reach 0.502 dB at slow_cold (mean 0.143 dB, sigma 0.109 dB, 1 of 100 over 0.5 dB) and 0.552 dB and 5.38 degrees at fast_hot (mean 0.176 dB, sigma 0.127 dB, 3 of 100 over 0.5 dB), which the pending list records.
 
-The planted faults are all caught at every corner in the same run: the interstage tuning capacitor with a wrong SI prefix fails s21_tt, and the input balun's vb1 bypass capacitor with a wrong SI prefix (about 2 nF) fails wakeup on the transistors and model_wakeup through the fitted turn-on pole.
+The planted faults are all caught at every corner in the same run: the interstage-2 tuning capacitor with a wrong SI prefix fails s21_tt, and the input balun's vb1 bypass capacitor with a wrong SI prefix (about 1 nF) fails wakeup on the transistors and model_wakeup through the fitted turn-on pole, each on a finite lower bound.
 
 The datasheet, `doc/datasheet.md`, gives the pins and operating conditions, the power-down behaviour, the plots and the behavioural model, and refers to this table for the figures.
 
@@ -68,19 +77,20 @@ Every open figure and every part not built yet is listed with its reason in `sig
 
 ### Coil tolerance and crossings
 
-`make coils` runs sparam at every corner with every coil inductance 5 percent low and 5 percent high (extracted core, run on this design). With the coils 5 percent low every row holds except S22 at the fast corners (-4.07 dB at fast_cold, -4.93 dB at fast_hot). With the coils 5 percent high the band still holds 140 GHz at every corner (its upper edge is 140.4 GHz at slow_cold and 140.7 GHz at slow_hot), and S22 misses at the slow corners (-7.57 dB at slow_cold, -7.79 dB at slow_hot). S21 at slow_hot is 11.53 and 10.95 dB. The coil tolerance stands on the pending list.
+`make coils` runs sparam at every corner with every coil inductance 5 percent low and 5 percent high (extracted core, run on this design). With the coils 5 percent high every locked row holds at every corner: the band's upper edge is 141.2 GHz at slow_cold and S21 is 13.01 dB at slow_hot. With the coils 5 percent low S22 at 140 GHz misses at the fast corners (-5.86 dB at fast_cold, -7.20 dB at fast_hot) and S21 at slow_hot is 12.38 dB. S22 over 135 to 145 GHz misses in both runs. The coil tolerance stands on the pending list.
 
-`make crossings` runs each block's shortest bench once, on the extracted core, at slow and cold, at fast and hot with a 1.8 V supply, and with slow devices on fast passives and the reverse (run on this design). Every block works there, but some results miss. S22 is -7.98 dB at fast, 85 C and 1.8 V and -7.45 dB at fast devices with slow passives. Vce of the CE units is 0.561 V with slow devices on fast passives at 90 uA. With fast devices on slow passives the wake-up takes 19.45 ns at 110 uA, and the settling script refuses the disabled current at 90 and 100 uA there as still moving. They stand on the pending list as crossings, and `doc/design_review.rst` (X2) gives the rest.
+`make crossings` runs each block's shortest bench once, on the extracted core, at slow and cold, at fast and hot with a 1.8 V supply, and with slow devices on fast passives and the reverse, each at 90, 100 and 110 uA where the wakeup bench runs (run on this design). Every locked row holds at every crossing. The wake-up takes 19.60 ns at fast devices with slow passives and 110 uA, the longest of all runs. Vce of the CE units is 0.559 V with slow devices on fast passives at 90 uA, and S22 over 135 to 145 GHz misses at fast and hot with 1.8 V (-5.89 dB) and at fast devices with slow passives (-6.65 dB). These stand on the pending list as crossings.
 
 ## Coils
 
-Both windings of each transformer share one outline, stacked on TopMetal2 and TopMetal1, and the tuning capacitors take up the ratio. The input balun is two single turns, the interstage and output baluns a two-turn winding with a single turn a few micrometres inside it. The output primary stays at 59 pH because its two halves are the stage-2 collector common-mode load, which sets the balance (see doc/failures.md). Each end lead runs 10 um from its core pin to the outline (`layout/floorplan.py`), and each tap bypass sits at its tap. The values below are printed by `python3 budget/coils.py` (inductance by Greenhouse's segment method with Grover's bar formulas, interwinding capacitance by a 2-D field solve), and `doc/coils.md` gives the geometry and assumptions in full. Q is 16 at 140 GHz in every winding and rises with frequency through a skin-effect ladder.
+Both windings of each transformer share one outline, stacked on TopMetal2 and TopMetal1, and the tuning capacitors take up the ratio. The input balun is two single turns, the interstages and the output balun a two-turn winding with a single turn on or just inside its outline. Both interstage primaries are kept near 60 pH, with a capacitor across the collectors, because their halves are the collector common-mode load of stages 1 and 2, which sets the stage-2 balance (see doc/failures.md). The output balun's secondary reaches the pad through a lead of 33.8 pH with 18.7 fF at the pad, a second resonance for the output match. Each coil sits centred in its place in `layout/floorplan.py`, its end leads run from the core pins to the winding, and each tap bypass sits at its tap. The values below are printed by `python3 budget/coils.py`, which searches the geometry for target inductances (inductance by Greenhouse's segment method with Grover's bar formulas, interwinding capacitance by a 2-D field solve), and `doc/coils.md` gives the geometry and assumptions in full. Q is 16 at 140 GHz in every winding and rises with frequency through a skin-effect ladder.
 
 | Coil | Primary | Secondary | k | Outer side (um) | R_dc (ohm) | Interwinding C (fF) |
 |---|---|---|---|---|---|---|
-| balun_in | 31.8 pH, 1 turn, 8 um (rfin) | 33.4 pH, 1 turn, 8 um, tap vb1 | 0.51 | 33.5 and 33.5 | 0.14 and 0.22 | 12.7 |
-| interstage | 83.0 pH, 2 turns, 6 um, tap vcc | 27.0 pH, 1 turn, 10 um, tap vb2 | 0.51 | 37.6 and 34.6 | 0.87 and 0.10 | 15.4 |
-| balun_out | 58.9 pH, 2 turns, 5 um, tap vcc | 13.6 pH, 1 turn, 10 um (rfout) | 0.39 | 30.6 and 26.6 | 0.89 and 0.07 | 10.4 |
+| balun_in | 45.7 pH, 1 turn, 7.5 um (rfin) | 47.3 pH, 1 turn, 8 um, tap vb1 | 0.55 | 39.40 and 39.90 | 0.181 and 0.278 | 15.9 |
+| interstage1 | 59.9 pH, 2 turns, 10 um, tap vcc | 40.9 pH, 1 turn, 12 um, tap vb2 | 0.52 | 45.20 and 45.20 | 0.557 and 0.118 | 20.6 |
+| interstage2 | 67.6 pH, 2 turns, 9 um, tap vcc | 36.4 pH, 1 turn, 12 um, tap vb3 | 0.53 | 43.90 and 42.90 | 0.612 and 0.110 | 19.9 |
+| balun_out | 85.1 pH, 2 turns, 5 um, tap vcc | 18.7 pH, 1 turn, 12 um (rfout) | 0.47 | 34.90 and 32.90 | 1.014 and 0.073 | 14.3 |
 
 ## Use
 

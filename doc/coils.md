@@ -9,7 +9,7 @@ Both windings of each of the four transformers share one outline, one winding on
 | interstage2 | c2p, c2n, tap vcc, two turns | b3p, b3n, tap vb3 |
 | balun_out | c3p, c3n, tap vcc, two turns | rfout to gnd, single turn |
 
-Each end lead runs from its pin on the core to the outline of the coil's place, 10 um for every coil in the floor plan of `layout/floorplan.py`, which the script reads along with the place sides (40, 50, 50 and 45 um). Each tap bypass capacitor sits at its tap, so only 3 um of tap lead carries RF, and the line from there to the core pin carries DC and the bias feed. The balanced windings leave on the side facing the core. The single-ended winding of each balun (rfin, rfout) is turned to face its RF pad instead, so both ends of the balanced winding lie under its middle.
+Each end lead runs from its pin on the core to the outline of the coil's place, 10 um for every coil in the floor plan of `layout/floorplan.py`, which the script reads along with the place sides (40, 50, 50 and 45 um), and then on to the winding, because each coil sits centred in its place and an inset winding lies further in. Each tap bypass capacitor sits at its tap, so only 3 um of tap lead carries RF, and the line from there to the core pin carries DC and the bias feed. The balanced windings leave on the side facing the core. The single-ended winding of each balun (rfin, rfout) is turned to face its RF pad instead, so both ends of the balanced winding lie under its middle.
 
 ## Choosing the geometry
 
@@ -21,14 +21,14 @@ The table below was printed by `python3 budget/coils.py` for the targets in the 
 
 | Coil | Winding | Target (pH) | L (pH) | Turns | Metal | Width, space (um) | Outer side (um) | Mohan L (pH) | R_dc (ohm) | kh | End lead (pH), pair k | Tap lead (pH) | k | kr | C_ps (fF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| balun_in | primary (no tap) | 39.8 | 39.3 | 1 | TopMetal2 | 9.5 | 40.00 | 47.8 | 0.137 | -0.054 | 3.40, 0.334 | 0.48 | 0.562 | -8.699 | 17.6 |
-|  | secondary | 41.7 | 41.3 | 1 | TopMetal1 | 9.5 | 40.00 | 47.8 | 0.224 | -0.052 | 3.69, 0.314 | 0.55 |  | |  |
-| interstage1 | primary | 97.8 | 98.9 | 2 | TopMetal1 | 6.5, 2 | 41.70 | 123.3 | 0.864 | 0.305 | 3.69, 0.134 | 0.55 | 0.547 | 0.617 | 19.8 |
-|  | secondary | 31.8 | 32.2 | 1 | TopMetal2 | 12 | 40.70 | 38.9 | 0.102 | -0.070 | 3.40, 0.334 | 0.48 |  | |  |
-| interstage2 | primary | 109.4 | 110.7 | 2 | TopMetal1 | 6.5, 2 | 43.50 | 136.5 | 0.903 | 0.323 | 3.69, 0.134 | 0.55 | 0.558 | 0.672 | 21.0 |
-|  | secondary | 33.7 | 33.7 | 1 | TopMetal2 | 12 | 41.50 | 40.5 | 0.104 | -0.068 | 3.40, 0.334 | 0.48 |  | |  |
-| balun_out | primary | 76.4 | 77.4 | 2 | TopMetal1 | 5, 2 | 33.70 | 101.1 | 0.980 | 0.298 | 3.69, 0.134 | 0.55 | 0.446 | 1.280 | 13.2 |
-|  | secondary (no tap) | 15.8 | 16.0 | 1 | TopMetal2 | 12 | 31.20 | 20.8 | 0.067 | -0.118 | 3.40, 0.334 | 0.48 |  | |  |
+| balun_in | primary (no tap) | 45.2 | 45.7 | 1 | TopMetal2 | 7.5 | 39.40 | 56.6 | 0.181 | -0.044 | 3.68, 0.340 | 0.48 | 0.552 | -9.896 | 15.9 |
+|  | secondary | 46.8 | 47.3 | 1 | TopMetal1 | 8 | 39.90 | 55.1 | 0.278 | -0.043 | 3.71, 0.315 | 0.55 |  | |  |
+| interstage1 | primary | 59.9 | 59.9 | 2 | TopMetal1 | 10, 2 | 45.20 | 79.1 | 0.557 | 0.154 | 5.04, 0.149 | 0.55 | 0.524 | 0.250 | 20.6 |
+|  | secondary | 40.4 | 40.9 | 1 | TopMetal2 | 12 | 45.20 | 48.4 | 0.118 | -0.058 | 4.68, 0.359 | 0.48 |  | |  |
+| interstage2 | primary | 66.7 | 67.6 | 2 | TopMetal1 | 9, 2 | 43.90 | 87.5 | 0.612 | 0.195 | 5.43, 0.153 | 0.55 | 0.526 | 0.344 | 19.9 |
+|  | secondary | 36.2 | 36.4 | 1 | TopMetal2 | 12 | 42.90 | 43.5 | 0.110 | -0.064 | 5.61, 0.374 | 0.48 |  | |  |
+| balun_out | primary | 84.8 | 85.1 | 2 | TopMetal1 | 5, 2 | 34.90 | 109.9 | 1.014 | 0.313 | 6.64, 0.164 | 0.55 | 0.469 | 1.288 | 14.3 |
+|  | secondary (no tap) | 18.5 | 18.7 | 1 | TopMetal2 | 12 | 32.90 | 23.8 | 0.073 | -0.105 | 7.40, 0.399 | 0.48 |  | |  |
 
 ## How the values are found
 

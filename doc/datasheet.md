@@ -1,16 +1,16 @@
 # dband_amp: D-band receive amplifier, IHP SG13G2
 
-dband_amp is a receive amplifier for one element of a phased-array backhaul radio at 140 GHz, small enough to sit in every antenna cell. It has two differential npn13G2 cascode stages between three lumped transformers and runs from a single 1.9 V supply. The input transformer turns the 50 ohm input into a differential drive, the interstage transformer couples the stages with two stagger-tuned resonances, and the output transformer gives a single-ended 50 ohm output. The coil centre taps are virtual grounds and carry the supply and the base bias. A bias generator mirrors a 100 uA reference into both stages and turns them off while EN is low, so the amplifier can sleep between time-division bursts and wake within 20 ns.
+dband_amp is a receive amplifier for one element of a phased-array backhaul radio at 140 GHz, small enough to sit in every antenna cell. It has three differential npn13G2 cascode stages between four lumped transformers and runs from a single 1.9 V supply. The input transformer turns the 50 ohm input into a differential drive, the interstage transformer couples the stages with two stagger-tuned resonances, and the output transformer gives a single-ended 50 ohm output. The coil centre taps are virtual grounds and carry the supply and the base bias. A bias generator mirrors a 100 uA reference into both stages and turns them off while EN is low, so the amplifier can sleep between time-division bursts and wake within 20 ns.
 
 ```
-          vb1                        vcc   vb2                        vcc
-           |                          |     |                          |
-rfin --[balun_in]-- b1p/b1n --[stage1]-- c1p/c1n --[interstage]-- b2p/b2n --[stage2]-- c2p/c2n --[balun_out]-- rfout
-                                  |vcas1                              |vcas2
-         iref, en --[bias]--------+-----------------------------------+------- vb1, vb2
+          vb1                  vcc   vb2                    vcc   vb3                    vcc
+           |                    |     |                      |     |                      |
+rfin --[balun_in]-- b1 --[stage1]-- c1 --[interstage1]-- b2 --[stage2]-- c2 --[interstage2]-- b3 --[stage3]-- c3 --[balun_out]-- rfout
+                             |vcas1                       |vcas2                       |vcas3
+         iref, en --[bias]---+----------------------------+----------------------------+------ vb1, vb2, vb3
 ```
 
-Stage 1, stage 2 and the bias generator form the drawn core. The transformers with their tuning and bypass capacitors are lumped models placed outside it, and their values come from a drawn coil geometry (README, section Coils).
+The three stages and the bias generator form the drawn core. The transformers with their tuning and bypass capacitors are lumped models placed outside it, and their values come from a drawn coil geometry (README, section Coils).
 
 ## Pins
 
@@ -44,7 +44,7 @@ The figures of every row, with the limit, the typical value and the worst corner
 - model: the Verilog-A model of this datasheet, fitted at the same corner,
 - layout: the drawn GDS.
 
-The transistor compression point in the results table comes from `make compression` at tt, a sweep of 22 input levels of a 140 GHz tone on the whole amplifier with the extracted core. Each level is read over the last 8 periods of a 350 ps tone, started from the enabled operating point. On the first layout, tones of 3 ns at four levels near compression (exploration runs of the same deck, not kept) lost another 0.06 dB of gain while the bias feed settled, which put the steady-state point about 0.2 dB below the 350 ps figure.
+The transistor compression point in the results table comes from `make compression` at tt, a sweep of 21 input levels of a 140 GHz tone on the whole amplifier with the extracted core. Each level is read over the last 8 periods of a 350 ps tone, started from the enabled operating point. On the first layout, tones of 3 ns at four levels near compression (exploration runs of the same deck, not kept) lost another 0.06 dB of gain while the bias feed settled, which put the steady-state point about 0.2 dB below the 350 ps figure.
 
 ## Gain against the reference current
 
@@ -52,9 +52,9 @@ The stage currents follow iref, so the gain does too. S21 at 140 GHz on the extr
 
 | iref (uA) | S21 at tt (dB) | S21 at slow_hot (dB) |
 |---|---|---|
-| 90 | 21.99 | 10.83 |
+| 90 | 27.77 | 12.29 |
 | 100 | README results | README results |
-| 110 | 23.16 | 11.95 |
+| 110 | 29.49 | 13.91 |
 
 ## Plots
 
@@ -78,7 +78,7 @@ Compression at 140 GHz, the model at every corner and the transistors at tt:
 
 ## Area
 
-The drawn core holds stage 1, the place of the interstage coil and stage 2 in one column, with the bias generator beside it (README, first section). The area row is the bounding box of the core with the three coil places. One antenna cell, a half-wavelength square at 140 GHz, is 1.146 mm2.
+The drawn core holds the three stages in one column with the places of the four coils below, between and above them, and the bias generator beside the column (README, first section). The area row is the bounding box of the core with the four coil places. One antenna cell, a half-wavelength square at 140 GHz, is 1.146 mm2.
 
 ![Drawn core](dband_core_layout.png)
 
@@ -86,27 +86,29 @@ The drawn core holds stage 1, the place of the interstage coil and stage 2 in on
 
 While EN is low the stages and the bias generator draw only leakage from vcc. The reference diode keeps conducting, so the reference current into iref flows in both states and the iref line stays at its enabled level. This keeps the line's 10 pF from having to be recharged at each wake-up.
 
-After the EN edge the collector currents stay near zero for several nanoseconds, depending on the corner, and then rise within about 2 ns as the clamps charge both base nodes. A 31 fF capacitor from the PMOS mirror gate to iref returns the charge that the mirror outputs pull from the reference line at the edge, so the currents approach their final values from below rather than overshooting. The wake-up is held at 90, 100 and 110 uA of reference current (README results).
+After the EN edge the collector currents stay near zero for several nanoseconds, depending on the corner, while the PMOS mirror gate settles and the shared replica node charges the three base bypasses, and then they rise within about 2 ns as the clamps take over. The last percent is the vcas nodes settling through rv. A 31 fF capacitor from the PMOS mirror gate to iref returns the charge that the mirror outputs pull from the reference line at the edge, so the currents approach their final values from below rather than overshooting. The wake-up is held at 90, 100 and 110 uA of reference current (README results).
 
 ![Wake-up](plots/wakeup.png)
 
 ## Behavioural model
 
-model/dband_amp.va is the amplifier as a unilateral two-port with an EN input, for system simulations of the array. The gain is the product of two resonators,
+model/dband_amp.va is the amplifier as a unilateral two-port with an EN input, for system simulations of the array. The gain is a chain of five resonators in three blocks, one for each stage with its networks,
 
-    x1 = g1 b V(rfin) / (1 + j q1 (f/f1 - f1/f))
-    x2 = g2 x1 / (1 + j q2 (f/f2 - f2/f)),
+    x1  = g1 b V(rfin) / (1 + j q1 (f/f1 - f1/f))
+    x2  = g2 x1 / ((1 + j q2a (f/f2a - f2a/f)) (1 + j q2b (f/f2b - f2b/f)))
+    x3  = g3 x2 / ((1 + j q3a (f/f3a - f3a/f)) (1 + j q3b (f/f3b - f3b/f))),
 
-and x2 passes through vsat tanh(x2/vsat) into a Norton source behind the output admittance. Resonator 1 stands for stage 1 with the input network (g1 in A/V, from the voltage at rfin to the stage-1 differential current). Resonator 2 stands for the interstage, stage 2 and the output network (g2 in ohm, from that current to the output source voltage). Each port is a conductance with a capacitor or an inductor that gives the block's impedance at 140 GHz. The bias level b follows EN with one pole, tau db/dt + b = (1 + tanh((V(en) - ven_on)/ven_width))/2, so the gain turns on from the EN edge.
+and x3 passes through vsat tanh(x3/vsat) into a Norton source behind the output admittance. b is the bias level, which follows EN with one time constant tau. Block 1 is stage 1 with the input balun (g1 in A/V, from the voltage at rfin to the stage-1 differential current). Block 2 is interstage 1 with stage 2 (A/A), and block 3 is interstage 2, stage 3 and the output balun (g3 in ohm). Each interstage is a double-tuned transformer, so its block takes two resonators; the input balun shows one in the band. Both ports are a conductance with a capacitance or an inductance, fitted at 140 GHz.
 
-The bench model of `signoff/dband_amp.toml` fits the parameters at each corner from four block runs on the extracted core, never from the whole amplifier:
+The bench model of `signoff/dband_amp.toml` fits the parameters at each corner from block runs on the extracted core, never from the whole amplifier:
 
-1. stage 1 with the input network, collectors held at vcc (input impedance and the resonator-1 curve),
-2. the interstage, stage 2 and the output network driven by a differential current at the stage-1 collectors, with stage 1 at rest and its bases on vb1 (output impedance and the resonator-2 curve),
-3. the bias generator with the base bypass capacitors of the passive blocks and the stages as its load, from a 100 ps EN edge (tau),
-4. stage 2 with its networks driven by a 140 GHz current stepped over 13 levels (vsat).
+1. stage 1 with the input balun, collectors held at vcc (input impedance and the block-1 curve),
+2. interstage 1 and stage 2 driven by a differential current at the stage-1 collectors, with the other stages at rest (the block-2 curve),
+3. interstage 2, stage 3 and the output balun driven at the stage-2 collectors (output impedance and the block-3 curve),
+4. the bias generator with the base bypass capacitors of the passive blocks and the stages as its load, from a 100 ps EN edge (tau),
+5. stages 2 and 3 with their networks driven by a 140 GHz current stepped over 7 levels (vsat). Stage 2 is driven too, because with two units a side it compresses near the output stage's level.
 
-Each resonator's centre and Q are a least-squares fit of its block's magnitude from 120 to 160 GHz, and its gain makes the magnitude exact at 140 GHz. tau is set so that the model's gain comes within 1 dB when the product of the two stages' collector currents (each over its final value) last does. The bias generator delays the rise by several ns, which no single pole follows, and this is the figure the model is used for. vsat puts the tanh 1 dB point at the drive where stage 2 compresses by 1 dB. The port impedances are the block values at 140 GHz. ven_on (0.6 V), ven_width (30 mV) and the EN pin capacitance cen (20 fF) are not fitted.
+Each block's resonators are a least-squares fit of its magnitude in dB from 120 to 160 GHz, and its gain makes the magnitude exact at 140 GHz. tau is set so that the model's gain comes within 1 dB when the product of the three stages' collector currents (each over its final value) last does. The output compression point of the row op1db is the model's own in closed form, from vsat and the output network. The bench model_compression sweeps the model's 140 GHz tone in a transient and checks that closed form (own stretch row op1db_closed_form).
 
 The fitted parameters of each corner are in doc/plots/tables.md and in the cards of model/cards/. The model's S21 at 140 GHz against the transistors is in the README results. Away from 140 GHz a single resonator for each block is too flat (about 10 dB high at 100 GHz at tt on the first layout), so the model is not meant for out-of-band blockers. It carries no noise, no reverse transmission and no supply dependence beyond its corner card.
 

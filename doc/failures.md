@@ -136,9 +136,9 @@ With one replica for the three stages and each stage's base bypass at 2 pF, the 
 
 1. First cut: two units a side in stages 1 and 2, three in stage 3, one replica at 1.25 mA, which left the units at 1.17 mA at tt and 1.04 mA at slow_hot. With the two-stage networks scaled and searched on the schematic with estimated wire loads, S21 at slow_hot was 12.0 dB, 13.9 dB at best over the search, against 31 to 40 dB at fast_cold.
 2. Replica raised to 1.45 mA, so the units run 1.31 mA at tt and 1.17 mA at slow_hot, and the coils drawn again from targets on stacked outlines (k 0.55 to 0.56 in the input balun and interstages, 0.45 to 0.47 in the output balun). On the extracted core the corner search gives 13.0 to 13.9 dB at slow_hot and 12.3 to 12.9 dB with the drawn wires, where the same chain searched for slow_hot alone reaches 15.7 dB. Holding 140 GHz inside the band at every corner therefore costs about 2.4 dB at slow_hot.
-3. Port resonator at the output and the drawn CB-base wire at 4.8 um instead of 0.24 um. Without the port resonator, S21 at slow_hot falls by 1.1 dB with the wires, and S22 over 135 to 145 GHz rises to -3.5 dB. The wide CB-base wire brings the loss of the drawn wires down to about 0.9 dB over three stages, against 1.8 dB over two stages before.
+3. Port resonator at the output and the drawn CB-base wire at 4.8 um instead of 0.24 um. Taking the port resonator out of the final design lowers S21 at slow_hot by 0.70 dB extracted and 0.63 dB with the wires, and S22 at 140 GHz rises to -5.8 dB there (sparam and sparam_wires on a copy). The wide CB-base wire brings the loss of the drawn wires down to about 1.0 dB over three stages, against 1.8 dB over two stages before.
 
-Analysis: the locked row holds with about 1.5 to 2 dB in hand on the extracted core (README results table). The own target of 13 dB with the drawn wires at slow_hot is missed by a few tenths of a decibel. The stages run at 1.17 mA a unit there because the PMOS mirror's gain falls by 3.5 percent at slow_hot and the CB base currents leave the vcas feeds, and the band shaping for the corners costs 2.4 dB. More current at slow_hot would cost power at every corner, where the power row at tt has 2 mW left. It stays on the pending list as s21_wires_margin.
+Analysis: the locked row holds with 1.24 dB in hand on the extracted core, and s21_wires with 0.27 dB (README results table). The own target of 13 dB with the drawn wires at slow_hot is missed by 0.73 dB. The stages run at 1.17 mA a unit there because the PMOS mirror's gain falls by 3.5 percent at slow_hot and the CB base currents leave the vcas feeds, the band shaping for the corners costs 2.4 dB, and the smaller interstage primaries that hold the stage-2 balance cost about 1 dB (see the next entry). More current at slow_hot would cost power at every corner, where the own power row at tt has 0.17 mW left. It stays on the pending list as s21_wires_margin.
 
 ## Stage-2 balance with two units a side (rows gain_imbalance and phase_imbalance)
 
@@ -146,22 +146,23 @@ Over 20 seeds at slow_cold the first tuned chain gave 0.42 dB and 6.45 degrees a
 
 1. Three units a side in stage 2, schematic with wire estimates: the spread did not change (gain sigma 0.224 and 0.226 dB, phase sigma 1.92 and 1.91 degrees), so the stage-2 units themselves do not set it. Four units a side in stage 1 took the gain sigma to 0.127 dB. Most of the imbalance at the stage-2 collectors comes from stage 1, as common mode carried through interstage 1.
 2. The half-to-half coupling of interstage 2's primary raised from 0.32 to 0.6 as a diagnostic: the gain sigma fell from 0.224 to 0.100 dB and the phase sigma from 1.92 to 0.84 degrees. The damping resistor at the vcc tap and the interwinding capacitance of interstage 1 made no difference. The common-mode inductance of the primary's halves is what turns common-mode current into common-mode voltage at the stage-2 collectors.
-3. Interstage 2's primary taken from 110 to 61 pH, with a capacitor across the stage-2 collectors to tune it, and the chain searched again. Over 20 seeds at every corner the stage-2 collectors then stay within 0.23 to 0.33 dB and 2.4 to 3.3 degrees, at a cost of about 0.5 dB of S21 at slow_hot against the search with the larger primary. Kept. The final figures and the 100-seed runs are in the README results table and the design review (R23).
+3. Interstage 2's primary taken from 110 to 61 pH, with a capacitor across the stage-2 collectors to tune it, and the chain searched again. Over 20 seeds at every corner the stage-2 collectors then stay within 0.23 to 0.33 dB and 2.4 to 3.3 degrees, at a cost of about 0.5 dB of S21 at slow_hot against the search with the larger primary. Kept.
+4. With the coils drawn again from targets the interstage couplings changed (interstage 1's kr from 0.62 to 0.52 and khp from 0.31 to 0.27), and the stage-2 collectors went back to 0.85 dB and 7.2 degrees over 20 seeds at slow_cold. Interstage 1's primary was then taken from 98 to 60 pH as well, with 5.8 fF across the stage-1 collectors, which lowers the common-mode voltage that stage 1's mismatch makes at its collectors, and the chain was searched with the 20-seed imbalance at slow_cold in the objective. Over 20 seeds at every corner the stage-2 collectors stay within 0.351 dB and 4.58 degrees, and S21 at slow_hot is 13.24 dB against about 14.3 dB with the larger primary. Kept. The 100-seed runs are in the README results and the design review (R23).
 
 ## Stage-3 balance at the output balun (own rows gain3_imbalance and the stage-3 systematic rows)
 
-Without mismatch the stage-3 collectors differ by about 0.5 dB and 1.8 degrees, and over 20 seeds by up to 0.8 dB, with the 1 fF trim on c3p that the two-stage output balun carried.
+With the 1 fF trim on c3p that the two-stage output balun carried, the stage-3 collectors differ by about 0.5 dB and 1.8 degrees without mismatch and by up to 0.8 dB over 20 seeds at slow_cold.
 
 1. Trim moved to c3n or removed: without the trim the gain part is 0.05 to 0.15 dB and the phase 2.5 to 2.7 degrees at tt, slow_cold and fast_cold; on c3n 0.6 dB and 3.4 degrees.
 2. Trims that even out the interwinding capacitance to the single-ended secondary's hot end (about 1 fF from c3p to the secondary and from c3n to gnd): the phase grows to 3.4 to 3.5 degrees.
 3. A scan of ideal capacitors from each collector to gnd and to the secondary's hot end: each femtofarad moves the gain by about 0.4 dB and the phase by less than 0.4 degrees, in the same direction for both, so no capacitor trim brings both within 0.1 dB and 1 degree.
 
-Analysis: the stages ahead of the output balun clean the common mode (1.5 degrees at the stage-3 bases' driver, 0.13 degrees at b3), and the output balun itself puts 2.5 degrees into the stage-3 collectors. The remedies the plan names (a grounded shield under the secondary's hot end, the secondary fed at the mirror axis, four units in stage 3) change the coil's geometry or the power: a shield needs a metal between TopMetal1 and TopMetal2, which the stack does not have, and four units a side in stage 3 cost 2.6 mA. The trim is removed and the stage-3 rows stay on the pending list with their best figures.
+Analysis: without mismatch the stage-2 collectors and the stage-3 bases are within 0.02 and 0.13 degrees (imbalance deck with the nodes printed, tt), so the output balun itself puts about 2.5 degrees into the stage-3 collectors. The remedies the plan names (a grounded shield under the secondary's hot end, the secondary fed at the mirror axis, four units in stage 3) change the coil's geometry or the power: a shield needs a metal between TopMetal1 and TopMetal2, which the stack does not have, and four units a side in stage 3 cost 2.6 mA. The trim is removed. On the final design the stage-3 collectors differ by 0.29 to 0.35 dB and 2.38 to 2.73 degrees without mismatch and by up to 1.17 dB over 20 seeds (`signoff run signoff/dband_amp.toml`), and the three stage-3 rows stay on the pending list.
 
 ## Output match over the channel (own rows s22_band and s22_band_wires)
 
 1. The two-stage output balun scaled and searched with the rest of the chain: S22 over 135 to 145 GHz reaches -5.5 dB at fast_cold while every other corner holds -8 dB.
-2. Port resonator (a TopMetal2 lead of 17 to 27 pH to the pad with about 21 fF at the pad) searched with the chain: -4.8 to -6.3 dB at fast_cold, -8.3 dB or better at the slow corners, and S22 at 140 GHz itself -9 dB or better at every corner.
+2. Port resonator (a TopMetal2 lead of 17 to 34 pH to the pad with about 19 to 21 fF at the pad) searched with the chain: -4.1 to -6.3 dB at fast_cold, -8.2 dB or better at the slow corners, and S22 at 140 GHz itself -9.4 dB or better at every corner. The final design gives -4.08 dB at fast_cold and -5.44 dB at fast_hot (`signoff run signoff/dband_amp.toml`).
 3. The same search weighting the channel as heavily as S21 at slow_hot: -6.3 dB at fast_cold while S21 at slow_hot fell below 10 dB. Rejected.
 
 Analysis: the collector capacitance of stage 3 moves by about 13 percent between the slow and fast HBT cards, so the output resonances move by 6 percent, 8 GHz, and a match over 10 GHz then needs a third resonance or a lower output Q, which costs gain where slow_hot is short. The row stays on the pending list with its best figure.
