@@ -269,7 +269,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 Three stages
 ------------
 
-Two stages could not reach 12 dB at slow_hot, so the plan took the third stage that the specification names for later work. Before the circuit work the corner-margin landing was reviewed on a clean clone (R18 to R23), and one fresh reviewer worked five faults through the three-stage plan (G1 to G5). The design as built was then reviewed once more by one fresh reviewer who read only the specification and a written plan of the change (the unit counts, the shared replica, the port resonator and the coil geometry), with small decks of the reviewer's own but none of the project's circuits (H1 to H5). The results below are from ``signoff run signoff/dband_amp.toml`` on the three-stage core (the run of the README results table), or from the make target or bench named.
+Two stages could not reach 12 dB at slow_hot, so the plan took the third stage that the specification names for later work. Before the circuit work the corner-margin landing was reviewed on a clean clone (R18 to R23), and one fresh reviewer worked five faults through the three-stage plan (G1 to G5). The design as built was then reviewed by a fresh reviewer who read only the specification and a written plan of the change (the unit counts, the shared replica, the port resonator and the coil geometry), with small decks of the reviewer's own but none of the project's circuits (H1 to H5). The changes made after that review (the faster wake-up, the interstage primaries near 60 pH, the output trim removed, the search with the imbalance in its objective) were reviewed the same way by another fresh reviewer (J1 to J3). The results below are from ``signoff run signoff/dband_amp.toml`` on the three-stage core (the run of the README results table), or from the make target or bench named.
 
 .. list-table::
    :header-rows: 1
@@ -377,3 +377,21 @@ Two stages could not reach 12 dB at slow_hot, so the plan took the third stage t
      - State S21 at slow_hot with the wires and the coils 5 percent high; add those cases.
      - ``make coils``, row s21_wires_margin
      - Confirmed in part: with every coil 5 percent high S21 at slow_hot is 13.01 dB extracted; with the wires it would be about 12.0 dB by the budget's coil step. tt and fast_hot were not cases of the search; the signoff run checks them, and ``make coils`` the coil cases. Pending as s21_wires_margin and coil_tolerance.
+   * - J1
+     - With the drawn wires and every coil 5 percent high, S21 at slow_hot would be 12.3 - 0.7 = 11.6 dB, under 12 dB.
+     - serious
+     - Back to 13 dB with the wires (wider CB-base wires, a TopMetal2 turn in the interstage primaries, more stage-3 current), and the coil case as a recorded row.
+     - ``make coils``, ``make budget``, row s21_wires_margin
+     - Confirmed in part. The measured coil step at slow_hot is 0.23 dB, not 0.7 dB: S21 is 13.01 dB extracted with every coil 5 percent high, and about 12.0 dB with the wires by that step. The 13 dB own target stays pending as s21_wires_margin with three attempts; the CB-base wires are already 4.8 um wide.
+   * - J2
+     - The 20-seed pass is no margin, because the search had the same seeds in its objective; over 100 seeds stage 2 reaches 0.55 dB, and stage 3 carries 0.3 dB and 2.5 degrees without mismatch.
+     - serious
+     - Judge the balance on unseen seeds and the 100-seed worst; restore the output trim or feed the secondary at the mirror axis.
+     - the 100-seed runs of R23, rows gain3_imbalance and the stage-3 systematic rows
+     - Confirmed. The 20-seed locked rows hold (0.351 dB, 4.58 degrees), and the 100-seed runs, which the search never saw, give 1 and 3 of 100 over 0.5 dB at slow_cold and fast_hot; they stay on the pending list as imbalance_100_seeds. On the design of the time the trim gave 0.5 dB and 1.8 degrees without mismatch at the stage-3 collectors, against 0.05 to 0.15 dB and 2.5 to 2.7 degrees without it (doc/failures.md), so it stays out; the stage-3 rows are pending (G3).
+   * - J3
+     - With the vcas drop proportional to iref, Vcb at slow_cold, 1.8 V and 110 uA is about 0.085 V against 0.15 V.
+     - moderate
+     - A vcas drop independent of iref and the rppd corner.
+     - rows vcb_stage1 to vcb_stage3 at 90 and 110 uA
+     - Not seen in the built circuit: each vcas has a clamp PMOS on the mirror gate that stops it following iref, and Vcb at slow_cold and 110 uA is 0.171 V (stage 2, the lowest). Met; the offset itself still follows iref below the clamp.
