@@ -25,7 +25,7 @@ set wr_vecnames
 
 * Available input power of each step in dBm, 1 dB apart round compression. Every value
 * sits in its own parentheses, because compose reads "-40 -38" as one expression.
-compose pin_dbm values (-60) (-55) (-50) (-45) (-42) (-40) (-38) (-37) (-36) (-35) (-34) (-33) (-32) (-31) (-30) (-29) (-28) (-26) (-22) (-18) (-14)
+compose pin_dbm values (-60) (-55) (-50) (-45) (-40) (-36) (-33) (-31) (-30) (-29) (-28) (-27) (-26) (-25) (-24) (-23) (-22) (-20) (-18) (-14)
 let amplitude = sqrt(8 * 50 * 1e-3 * 10^(pin_dbm / 10))
 
 * 49 periods (350 ps) for every step. The stop is a round number because $& prints six

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -99,7 +100,9 @@ def test_schematic_core_is_flattened(tmp_path):
     assert "dband_stage" not in text
     assert "xs1_qce_p1 xs1_m1p b1p gnd gnd npn13G2 Nx=1" in text
     assert "xs3_qcb_n3 c3n vcas3 xs3_m3n gnd npn13G2 Nx=1" in text
-    assert "xs2_cvcas_p vcas2 gnd cap_cmim w=14.9u l=14.9u" in text
+    # the bypass keeps whatever size the stage schematic gives it, renamed as extraction names it
+    bypass = re.search(r"^xcvcas_p vcas2 gnd (cap_cmim .*)$", (ROOT / "circuits/dband_stage2.spice").read_text(), re.M)
+    assert f"xs2_cvcas_p vcas2 gnd {bypass[1].strip()}" in text
     assert "xbias iref en vcc gnd vb1 vb2 vb3 vcas1 vcas2 vcas3 dband_bias" in text
     wired = wired_core(text)
     assert wired.count(" wiree3n gnd npn13G2") == 3

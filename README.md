@@ -61,7 +61,7 @@ Every figure below is from `signoff run signoff/dband_amp.toml`, as `make check`
 | noise figure at 140 GHz (stretch, .noise estimate) | 10 dB or less | 8.56 dB | 12.18 dB at slow_hot | stretch, gates nothing |
 | output 1 dB compression at 140 GHz (stretch, model) | -3 dBm or more | 1.28 dBm | -2.82 dBm at slow_hot | stretch, met |
 | model compression sweep against its closed form (own stretch, bench model_compression) | 0.2 dB or less | 0.020 dB | 0.026 dB at fast_cold | stretch, met |
-| output 1 dB compression at 140 GHz, transistors at tt (`make compression`, outside CI) | stated, no limit | 1.77 dBm (input -25.96 dBm) | | |
+| output 1 dB compression at 140 GHz, transistors at tt (`make compression`, outside CI) | stated, no limit | 1.79 dBm (input -25.95 dBm) | | |
 | model S21 against the transistors at 140 GHz, same corner (model and extracted core) | within 1 dB | 0.19 dB | 0.60 dB at slow_hot | met |
 | model wake-up to the 140 GHz tone within 1 dB of steady state (model) | 20 ns or less | 11.13 ns | 12.75 ns at slow_hot | met |
 

@@ -44,7 +44,7 @@ The figures of every row, with the limit, the typical value and the worst corner
 - model: the Verilog-A model of this datasheet, fitted at the same corner,
 - layout: the drawn GDS.
 
-The transistor compression point in the results table comes from `make compression` at tt, a sweep of 21 input levels of a 140 GHz tone on the whole amplifier with the extracted core. Each level is read over the last 8 periods of a 350 ps tone, started from the enabled operating point. On the first layout, tones of 3 ns at four levels near compression (exploration runs of the same deck, not kept) lost another 0.06 dB of gain while the bias feed settled, which put the steady-state point about 0.2 dB below the 350 ps figure.
+The transistor compression point in the results table comes from `make compression` at tt, a sweep of 20 input levels of a 140 GHz tone on the whole amplifier with the extracted core. Each level is read over the last 8 periods of a 350 ps tone, started from the enabled operating point. On the first layout, tones of 3 ns at four levels near compression (exploration runs of the same deck, not kept) lost another 0.06 dB of gain while the bias feed settled, which put the steady-state point about 0.2 dB below the 350 ps figure.
 
 ## Gain against the reference current
 
