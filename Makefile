@@ -1,18 +1,24 @@
 # D-band receive amplifier on IHP SG13G2
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/dband_amp.toml
 CORNER ?= tt
 
-.PHONY: all setup build sim test signoff pending check budget coils crossings oplog compression datasheet dr1 dr2 dr3 dr4 dr5 dr6 dr7 clean
+.PHONY: all setup build sim test signoff pending check budget coils coil-netlists tune crossings oplog compression datasheet dr1 dr2 dr3 dr4 dr5 dr6 dr7 clean
 
 all: sim
 
-setup:
+setup: $(VENV)/bin/python
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+
+# Debian's python3 without python3-venv leaves a folder with no pip behind, so a failed
+# creation removes it
+$(VENV)/bin/python:
+	python3 -m venv $(VENV) || { rm -rf $(VENV); exit 1; }
 
 # the circuits are netlists and the measurement code is Python; the core's GDS is drawn here,
 # and the model bench compiles the Verilog-A again in each run folder
@@ -47,8 +53,9 @@ CROSSINGS = slow_cold fast_hot_low slow_devices_fast_passives fast_devices_slow_
 
 # A copy of the tracked tree and the drawn core with one default of the coil model changed ($(1)
 # folder, $(2) sed expression); the copy must differ, so a sed that no longer matches stops the target.
+# The benches run build/venv/bin/python from the copy's root, so the copy links the project's venv.
 define variant
-rm -rf $(1) && mkdir -p $(1)/build && git ls-files | tar -cf - -T - | tar -xf - -C $(1) && cp -r build/gds $(1)/build/ && sed -i "$(2)" $(1)/circuits/dband_xfmr.spice && ! cmp -s circuits/dband_xfmr.spice $(1)/circuits/dband_xfmr.spice
+rm -rf $(1) && mkdir -p $(1)/build && git ls-files | tar -cf - -T - | tar -xf - -C $(1) && cp -r build/gds $(1)/build/ && ln -s $(CURDIR)/$(VENV) $(1)/build/venv && sed -i "$(2)" $(1)/circuits/dband_xfmr.spice && ! cmp -s circuits/dband_xfmr.spice $(1)/circuits/dband_xfmr.spice
 endef
 
 # sparam at every corner with every coil inductance 5 percent low and 5 percent high
@@ -62,6 +69,15 @@ coils: layout
 	    grep -E "^sparam|^row" build/coils_runs/run.log | sed "s/^/lscale $$scale /" | tee -a build/coils_runs/results.txt; \
 	  done; \
 	done
+
+# coil values and the coupling between the coils from the geometry table, into circuits/
+coil-netlists: setup
+	$(PYTHON) budget/coils.py --write
+
+# search of the tuning capacitors over the corners on the extracted core, outside CI (about 20
+# minutes); it writes the sizes it finds into circuits/ and prints the balance on its own seeds
+tune: layout
+	$(PYTHON) budget/tune.py --write
 
 # output 1 dB compression at 140 GHz, tt, extracted core, outside CI; a run with no figure fails
 COMPRESSION_RUN = build/signoff/compression.sim.compression/spec/compression/tt
@@ -151,12 +167,22 @@ dr7:
 clean:
 	rm -rf build
 
-# drawn core into build/gds, and the picture of it that doc/ keeps; a closed metal loop round a
-# coil place stops the drawing
-.PHONY: layout layout-png
-layout:
-	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/dband_core.py -rd output=build/gds/dband_core.gds
+# drawn core and the whole amplifier round it into build/gds, and the pictures of them that doc/
+# keeps; a closed metal loop round a coil place, or a winding that does not read back as the
+# geometry table gives it, stops the build
+KLAYOUT = KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz
+.PHONY: layout layout-gds layout-png
+layout: layout-gds
+	$(PYTHON) layout/loops.py build/gds/dband_amp.gds
+	$(PYTHON) layout/readback.py build/gds/dband_amp.gds
+
+# The drawing alone, for a planted winding fault: signoff takes a build that stops as no catch,
+# so the read-back must judge the fault in the bench drawn instead.
+layout-gds:
+	$(KLAYOUT) -r layout/dband_core.py -rd output=build/gds/dband_core.gds
 	$(PYTHON) layout/loops.py build/gds/dband_core.gds
+	$(KLAYOUT) -r layout/dband_amp.py -rd output=build/gds/dband_amp.gds -rd core=build/gds/dband_core.gds
 
 layout-png: layout
-	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/dband_core.py -rd gds=build/gds/dband_core.gds -rd png=doc/dband_core_layout.png
+	$(KLAYOUT) -r layout/dband_core.py -rd gds=build/gds/dband_core.gds -rd png=doc/dband_core_layout.png
+	$(KLAYOUT) -r layout/dband_amp.py -rd gds=build/gds/dband_amp.gds -rd png=doc/dband_amp_layout.png

@@ -2,6 +2,7 @@
 .include circuits/dband_core.spice
 .include circuits/dband_amp.spice
 xamp rfin rfout vcc 0 iref en dband_amp
+.include circuits/dband_coupling.spice
 
 * supply, reference and enable
 vdd vcc 0 {vdd}

@@ -7,13 +7,12 @@
 * stage-1 collector common-mode load, and the common mode that stage-1 mismatch makes there
 * reaches the stage-2 collectors through this coil, so the primary is kept near 60 pH and a
 * capacitor across the collectors tunes it: at 98 pH the stage-2 collectors reached 0.85 dB and
-* 7.2 degrees over 20 seeds. The rest is the drawn geometry, as printed by budget/coils.py
-xt c1p vcc c1n b2p vb2 b2n gnd dband_xfmr lp=59.89p ls=40.89p k=0.524 kr=0.250 khp=0.154 khs=-0.058
-+ rdcp=0.557 rdcs=0.118 cee=3.43f cex=0.05f cet=2.95f cte=1.43f ctt=4.84f
-+ llp=5.04p lls=4.68p klp=0.149 kls=0.359 ltp=0.55p lts=0.48p
+* 7.2 degrees over 20 seeds. Values and the drawn geometry come from
+* budget/coils.py
+xt c1p vcc c1n b2p vb2 b2n gnd dband_coil_interstage1
 
-* primary tuning, 5.8 fF across the stage-1 collectors
-xcprim c1p c1n cap_cmim w=1.96u l=1.96u
+* primary tuning, 5.4 fF across the stage-1 collectors
+xcprim c1p c1n cap_cmim w=1.90u l=1.90u
 
 * vcc bypass at the primary tap, damped
 xcvcc vcc nv cap_cmim w=25.80u l=25.80u

@@ -6,16 +6,14 @@
 * halves are the stage-2 collector common-mode load, which mismatch in stages 1 and 2 works
 * against, so the primary is kept near 60 pH and a capacitor across the collectors tunes it:
 * at 110 pH the stage-2 collectors reached 6.5 degrees over 20 seeds. The rest is the drawn
-* geometry, as printed by budget/coils.py
-xt c2p vcc c2n b3p vb3 b3n gnd dband_xfmr lp=67.61p ls=36.40p k=0.526 kr=0.344 khp=0.195 khs=-0.064
-+ rdcp=0.612 rdcs=0.110 cee=3.09f cex=0.08f cet=2.79f cte=1.55f ctt=4.91f
-+ llp=5.43p lls=5.61p klp=0.153 kls=0.374 ltp=0.55p lts=0.48p
+* geometry in budget/coils.py
+xt c2p vcc c2n b3p vb3 b3n gnd dband_coil_interstage2
 
-* primary tuning, 4.8 fF across the stage-2 collectors
-xcprim c2p c2n cap_cmim w=1.78u l=1.78u
+* primary tuning, 3.6 fF across the stage-2 collectors
+xcprim c2p c2n cap_cmim w=1.54u l=1.54u
 
 * secondary tuning, 3.0 fF across the stage-3 bases
-xctune b3p b3n cap_cmim w=1.41u l=1.41u
+xctune b3p b3n cap_cmim w=1.42u l=1.42u
 
 * vcc bypass at the primary tap, damped
 xcvcc vcc nv cap_cmim w=25.80u l=25.80u

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from dband.io import MeasurementError, read_table, report, run_deck
-from dband.wires import UNITS, bench_environment, wired_amplifier
+from dband.wires import UNITS, bench_environment, coupling_cards, wired_amplifier
 
 # kicked nodes, in the order of their windows
 COMMON = {"vb1": "xamp.vb1", "vb2": "xamp.vb2", "vb3": "xamp.vb3", "vcas1": "xamp.xcore.vcas1",
@@ -65,7 +65,7 @@ def deck(header, netlist, step=STEP):
     return f"""* kicks into the amplifier with the drawn core wires
 {wired_amplifier(header, netlist)}
 xamp rfin rfout vcc 0 iref en dband_amp_wires
-
+{coupling_cards()}
 * supply through 100 pH and 0.5 ohm, a short strap to the pad ring
 vdd vsup 0 {{vdd}}
 lsupply vsup vstrap 100p

@@ -225,14 +225,30 @@ def wired_amplifier(header, netlist):
 
 
 AMPLIFIER = "xamp rfin rfout vcc 0 iref en dband_amp\n"
+COUPLING = "circuits/dband_coupling.spice"
+
+
+def coupling_cards():
+    """The coupling between the coils, at the scale a row sets (SIGNOFF_COUPLING), else as drawn."""
+    text = (ROOT / COUPLING).read_text()
+    scale = os.environ.get("SIGNOFF_COUPLING", "1")
+    try:
+        float(scale)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_COUPLING is '{scale}', not a number") from None
+    text, count = re.subn(r"^\.param coupling=\S+$", f".param coupling={scale}", text, flags=re.M)
+    if count != 1:
+        raise MeasurementError(f"{COUPLING} sets its coupling {count} times, not once")
+    return text
 
 
 def sparam_bench():
-    """benches/sparam.sp without its title and its includes of the circuits."""
+    """benches/sparam.sp without its title, its circuits in place of its includes of them."""
     bench = (ROOT / "benches/sparam.sp").read_text()
-    for line in (AMPLIFIER, "wrs2p sparam.s2p\n"):
+    for line in (AMPLIFIER, "wrs2p sparam.s2p\n", f".include {COUPLING}\n"):
         if line not in bench:
             raise MeasurementError(f"benches/sparam.sp has no line '{line.strip()}'")
+    bench = bench.replace(f".include {COUPLING}\n", coupling_cards())
     return re.sub(r"^\.include circuits/.*\n", "", bench.split("\n", 1)[1], flags=re.M)
 
 

@@ -180,7 +180,7 @@ def bypass_lines(netlist_text, cell, tap, suffix):
         if not fields or fields[0][0].lower() != "x":
             continue
         named = [field for field in fields if "=" not in field]
-        if named[-1].lower() != "dband_xfmr":
+        if not re.fullmatch(r"dband_xfmr|dband_coil_\w+", named[-1].lower()):
             instances.append((fields, named[1:-1]))
 
     reached, found, frontier = {tap}, [], [tap]

@@ -7,30 +7,45 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
+import floorplan  # noqa: E402
 import loops  # noqa: E402
 
-# a 40 um coil place with its 10 um keep-out, centred on the origin
-PLACE = 20.0
-KEEP_OUT = 10.0
+# the metal of a case lies round the input balun's place, a 40 um outline with its 10 um keep-out
+CENTRE = floorplan.COILS["balun_in"]["centre"]
+OUTLINES = {name: floorplan.outline(coil) for name, coil in floorplan.COILS.items()}
 
 
-def ring(cell, layer, half, width):
-    for x1, y1, x2, y2 in ((-half, -half, half, -half + width), (-half, half - width, half, half),
-                           (-half, -half, -half + width, half), (half - width, -half, half, half)):
-        cell.shapes(layer).insert(klayout.DBox(x1, y1, x2, y2))
+def ring(cell, layer, box, width):
+    x1, y1, x2, y2 = box
+    for side in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2), (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)):
+        cell.shapes(layer).insert(klayout.DBox(*side))
 
 
-def write_case(folder, name, bars, cuts=(), marker=True):
-    """A small GDS written at run time: metal bars (layer, x1, y1, x2, y2) round the coil place, and cuts."""
+def write_case(folder, name, bars, cuts=(), marker=True, outlines=OUTLINES, top_cell=False, subcell=None, core_bars=()):
+    """A small GDS written at run time: metal bars (layer, x1, y1, x2, y2 in um from the centre of the
+    input balun's place) and cuts, with coil outlines and keep-outs marked, in a cell dband_core that
+    a top cell dband_amp may place at the origin. With subcell the bars and cuts go into a cell of
+    that name, which the top cell places beside the core, and core_bars stay in the core."""
     layout = klayout.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("case")
+    core = layout.create_cell("dband_core")
+    drawn = core if subcell is None else layout.create_cell(subcell)
     if marker:
         mark = layout.layer(189, 4)
-        ring(top, mark, PLACE, 0.5)
-        ring(top, mark, PLACE + KEEP_OUT, 0.25)
-    for (layer, datatype), *box in list(bars) + list(cuts):
-        top.shapes(layout.layer(layer, datatype)).insert(klayout.DBox(*box))
+        for x1, y1, x2, y2 in outlines.values():
+            ring(core, mark, (x1, y1, x2, y2), 0.5)
+            ring(core, mark, (x1 - floorplan.KEEP_OUT, y1 - floorplan.KEEP_OUT,
+                              x2 + floorplan.KEEP_OUT, y2 + floorplan.KEEP_OUT), 0.25)
+    x, y = CENTRE
+    for (layer, datatype), x1, y1, x2, y2 in core_bars:
+        core.shapes(layout.layer(layer, datatype)).insert(klayout.DBox(x + x1, y + y1, x + x2, y + y2))
+    for (layer, datatype), x1, y1, x2, y2 in list(bars) + list(cuts):
+        drawn.shapes(layout.layer(layer, datatype)).insert(klayout.DBox(x + x1, y + y1, x + x2, y + y2))
+    if top_cell or subcell:
+        top = layout.create_cell("dband_amp")
+        top.insert(klayout.CellInstArray(core.cell_index(), klayout.Trans()))
+        if subcell:
+            top.insert(klayout.CellInstArray(drawn.cell_index(), klayout.Trans()))
     path = folder / f"loops_{name}.gds"
     options = klayout.SaveLayoutOptions()
     options.gds2_write_timestamps = False
@@ -45,6 +60,7 @@ METAL4, METAL5, VIA4 = (50, 0), (67, 0), (66, 0)
 SIDES = [(METAL5, -40, -40, -36, 40), (METAL5, 36, -40, 40, 40),
          (METAL4, -40, -40, 40, -36), (METAL4, -40, 36, 40, 40)]
 CORNER_CUTS = [(VIA4, x, y, x + 0.19, y + 0.19) for x in (-38, 38) for y in (-38, 38)]
+SLOTTED = SIDES[:3] + [(METAL4, -40, 36, -1, 40), (METAL4, 1, 36, 40, 40)]
 
 
 def test_closed_ring_on_one_metal_fails(tmp_path, capsys):
@@ -69,8 +85,7 @@ def test_ring_without_vias_is_no_loop(tmp_path):
 
 
 def test_slotted_ring_passes(tmp_path):
-    slotted = SIDES[:3] + [(METAL4, -40, 36, -1, 40), (METAL4, 1, 36, 40, 40)]
-    assert loops.main([write_case(tmp_path, "slotted", slotted, CORNER_CUTS)]) == 0
+    assert loops.main([write_case(tmp_path, "slotted", SLOTTED, CORNER_CUTS)]) == 0
 
 
 def test_loop_beside_the_place_passes(tmp_path):
@@ -84,3 +99,63 @@ def test_missing_marker_or_file_fails(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"not a gds file")
     assert loops.main([str(garbled)]) == 2
+
+
+def test_every_place_marked_passes(tmp_path, capsys):
+    path = write_case(tmp_path, "marked", SLOTTED, CORNER_CUTS)
+    assert loops.main([path]) == 0
+    assert "all 4 coil places marked" in capsys.readouterr().out
+    layout, _, places = loops.read(path)
+    assert loops.unmarked(layout, places) == []
+
+
+@pytest.mark.parametrize("left_out", list(floorplan.COILS))
+def test_place_left_out_fails_and_names_it(tmp_path, capsys, left_out):
+    outlines = {name: box for name, box in OUTLINES.items() if name != left_out}
+    assert loops.main([write_case(tmp_path, "left_out", SLOTTED, CORNER_CUTS, outlines=outlines)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split()[3] for line in lines if "is not marked" in line] == [left_out]
+
+
+def test_place_off_the_grid_fails(tmp_path, capsys):
+    # the balun_out mark 2 grid steps up is not the floor plan's place, within 1 step it is
+    x1, y1, x2, y2 = OUTLINES["balun_out"]
+    moved = {**OUTLINES, "balun_out": (x1, y1 + 2 * floorplan.GRID, x2, y2 + 2 * floorplan.GRID)}
+    assert loops.main([write_case(tmp_path, "moved", SLOTTED, CORNER_CUTS, outlines=moved)]) == 1
+    assert "coil place balun_out " in capsys.readouterr().out
+    near = {**OUTLINES, "balun_out": (x1, y1 + 0.6 * floorplan.GRID, x2, y2 + 0.6 * floorplan.GRID)}
+    assert loops.main([write_case(tmp_path, "near", SLOTTED, CORNER_CUTS, outlines=near)]) == 0
+
+
+def test_place_of_another_size_fails(tmp_path, capsys):
+    x1, y1, x2, y2 = OUTLINES["interstage1"]
+    wider = {**OUTLINES, "interstage1": (x1 - 1, y1, x2 + 1, y2)}
+    assert loops.main([write_case(tmp_path, "wider", SLOTTED, CORNER_CUTS, outlines=wider)]) == 1
+    assert "coil place interstage1 " in capsys.readouterr().out
+
+
+def test_core_placed_in_a_top_cell(tmp_path):
+    # the marks and the metal lie in the core cell alone
+    assert loops.main([write_case(tmp_path, "top_cell", SLOTTED, CORNER_CUTS, top_cell=True)]) == 0
+    assert loops.main([write_case(tmp_path, "top_cell_ring", [(METAL5, *box[1:]) for box in SIDES], top_cell=True)]) == 1
+    outlines = {name: box for name, box in OUTLINES.items() if name != "interstage2"}
+    assert loops.main([write_case(tmp_path, "top_cell_left_out", SLOTTED, CORNER_CUTS, outlines=outlines, top_cell=True)]) == 1
+
+
+def test_ring_in_a_coil_cell_is_left_out(tmp_path):
+    # a transformer's own winding is no shorted turn of itself
+    ring = [(METAL5, *box[1:]) for box in SIDES]
+    assert loops.main([write_case(tmp_path, "coil_ring", ring, subcell="coil_balun_in", core_bars=SLOTTED)]) == 0
+    assert loops.main([write_case(tmp_path, "coil_vias", SIDES, CORNER_CUTS, subcell="coil_balun_in", core_bars=SLOTTED)]) == 0
+
+
+def test_ring_in_another_cell_fails(tmp_path, capsys):
+    ring = [(METAL5, *box[1:]) for box in SIDES]
+    assert loops.main([write_case(tmp_path, "cell_ring", ring, subcell="supply_ring", core_bars=SLOTTED)]) == 1
+    assert "72.0 x 72.0 um loop" in capsys.readouterr().out
+    assert loops.main([write_case(tmp_path, "cell_vias", SIDES, CORNER_CUTS, subcell="balun_in_coil", core_bars=SLOTTED)]) == 1
+
+
+def test_nothing_outside_the_coil_cells_fails(tmp_path):
+    ring = [(METAL5, *box[1:]) for box in SIDES]
+    assert loops.main([write_case(tmp_path, "coil_only", ring, subcell="coil_balun_in")]) == 2

@@ -101,7 +101,7 @@ make sim       # set-up, the core drawn, then the S-parameter bench at typical, 
 make check     # set-up, build (the core's GDS too), pytest, signoff run on each configuration in signoff/, then signoff/pending
 ```
 
-The project needs `signoff`, the sign-off tool of this workplace (`signoff help`), together with ngspice, OpenVAF, KLayout, Magic, Netgen and the IHP SG13G2 kit under `PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what is missing, then runs `make sim` and `make check` as a new user would on a fresh clone. Both commands first run `make setup`, which installs the measurement code's Python packages; run it once before any `signoff sim` or `signoff run` by hand.
+The project needs `signoff`, the sign-off tool of this workplace (`signoff help`), together with ngspice, OpenVAF, KLayout, Magic, Netgen and the IHP SG13G2 kit under `PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what is missing, then runs `make sim` and `make check` as a new user would on a fresh clone. Both commands first run `make setup`, which creates a virtual environment in build/venv with the first python3 on the PATH and installs the measurement code's Python packages into it. The benches run their Python from build/venv, so run `make setup` once before any `signoff sim` or `signoff run` by hand.
 
 While designing, `signoff sim signoff/dband_amp.toml BENCH --corner CORNER` runs one bench at one corner with the same models and netlists. `make layout` draws the core into build/gds/, `make budget` runs the unit and cascode sweeps at every corner and prints the gain budget, `make coils` runs sparam with every coil 5 percent low and high, `make crossings` runs each block's shortest bench at the crossings of the ranges, `make oplog` checks that every operating point of the last run converged, `make compression` runs the transistor compression sweep at tt (about 10 minutes), and `make datasheet` draws the datasheet's plots and writes the model cards from the last `signoff run` and compression run. The design review runs are `make dr1` to `make dr7`.
 
