@@ -395,3 +395,79 @@ Two stages could not reach 12 dB at slow_hot, so the plan took the third stage t
      - A vcas drop independent of iref and the rppd corner.
      - rows vcb_stage1 to vcb_stage3 at 90 and 110 uA
      - Not seen in the built circuit: each vcas has a clamp PMOS on the mirror gate that stops it following iref, and Vcb at slow_cold and 110 uA is 0.171 V (stage 2, the lowest). Met; the offset itself still follows iref below the clamp.
+
+The whole amplifier drawn
+-------------------------
+
+The three-stage landing was reviewed on a clean clone (R24 to R28), and one fresh reviewer worked five faults through the plan to draw the whole amplifier (K1 to K5). The results below are from the bench runs named, on the extracted core with the coils drawn from the geometry table of ``layout/coil_geometry.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 12 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - R24
+     - Twice the computed coupling between the coils makes the fast corners potentially unstable (mu -0.30 at fast_cold).
+     - serious
+     - Coupling from the drawn shapes in every amplifier bench, one parameter to scale it, own rows with it doubled.
+     - rows mu_coupling_doubled, cm_ring_coupling_doubled, dm_ring_coupling_doubled
+     - Confirmed and repaired. Element-by-element segment sums first gave mu -0.17 at fast_cold with the coupling as drawn and 0.75 dB of stage-2 imbalance without mismatch (doc/failures.md). With the port lead between ground returns and the coils coupled through their closed loops, mu stays 1.0073 from 1 to 300 GHz with the coupling doubled at every corner, and the kicks decay (0.064 and 0.083 at fast_cold and fast_hot, doubled).
+   * - R25
+     - The stage-2 balance holds only on the seeds it was tuned on.
+     - serious
+     - Own rows at three sigma over 100 samples; tuning on another draw.
+     - rows gain_imbalance_3sigma, phase_imbalance_3sigma
+     - Confirmed. On the search's own draw (seed 2) the drawn design gives 0.61 to 0.79 dB and 4.5 to 6.1 degrees; common-mode degeneration brings it to 0.44 to 0.51 dB and 1.2 to 1.7 degrees in a study, but was not taken into the amplifier in time. Pending.
+   * - R26
+     - The search that set the passive values is not in the project.
+     - moderate
+     - ``budget/tune.py`` and ``make tune``.
+     - ``make tune``
+     - Done. The capacitor sizes of this design come from its run on the drawn coils (166 trials, S21 13.72 dB at slow_hot).
+   * - R27
+     - ``make setup`` fails on a system Python.
+     - moderate
+     - A virtual environment under build/ for every target and bench command.
+     - ``.ci/run`` with Debian's python3 first on PATH
+     - Done; ``make setup`` and pytest passed on a fresh clone with /usr/bin/python3.
+   * - R28
+     - The loop check does not see a missing coil place, and the coil search ranks by k alone.
+     - low
+     - Fail on an unmarked place; rank the interstage primaries by k plus their half-to-half coupling.
+     - tests/test_loops.py, ``budget/coils.py --search``
+     - Done. The drawn primaries reach a half-to-half coupling of 0.26 to 0.32.
+   * - K1
+     - A three-sigma row tuned on its own seeds judges nothing new.
+     - serious
+     - No search reads seeds 1 to 100; ``budget/tune.py`` reports the balance on seed draw 2.
+     - ``make tune``
+     - Done.
+   * - K2
+     - No balance lever is left within the power rows.
+     - serious
+     - Common-mode degeneration first, then the primaries' half-to-half coupling.
+     - rows gain_imbalance_3sigma, phase_imbalance_3sigma
+     - The coupling lever is in the drawn geometry (0.26 to 0.32). Degeneration was drawn in the core (DRC, LVS) and studied, not taken in; pending.
+   * - K3
+     - The coupling moves S21 at slow_hot by up to 0.9 dB against 0.27 dB in hand, and iref at 90 uA is unrun.
+     - serious
+     - Coupling budget 0.2 dB at slow_hot; S21 at slow_hot with 90 uA as an own row.
+     - row s21_iref90, sparam with coupling 0, 1 and 2
+     - S21 at slow_hot is 13.72 dB with the coupling as drawn and 12.80 dB at 90 uA; the doubled coupling moves it by 0.2 dB.
+   * - K4
+     - Doubled coupling judged by mu alone.
+     - serious
+     - The kicks at fast_cold and fast_hot with the coupling doubled.
+     - rows cm_ring_coupling_doubled, dm_ring_coupling_doubled
+     - Met (0.064 and 0.083).
+   * - K5
+     - Nothing ties the drawing to the netlist.
+     - serious
+     - Read-back XOR of the drawn windings against the table; a planted slip in the drawing script.
+     - ``layout/readback.py`` in ``make layout``, tests/faults/winding_turn_short.patch
+     - Every coil reads back with 0.000 um2 of XOR; the planted slip gives 345 um2 on interstage 2. signoff cannot run these as rows (pending, 'tool:').

@@ -18,7 +18,11 @@ Stages 1 and 2 have two CE and two CB units a side and stage 3 has three, all at
 
 ![Drawn core](doc/dband_core_layout.png)
 
-The picture is made by `make layout-png` from the GDS that `make layout` draws with `layout/dband_core.py`.
+![Whole amplifier](doc/dband_amp_layout.png)
+
+The whole amplifier, the core with its four transformers, their capacitors and the port lead, is 345.5 by 450.1 um (155,500 um2, row amp_area of `signoff run signoff/dband_amp_drawn.toml`), against 1,146,000 um2 for one antenna cell.
+
+The pictures are made by `make layout-png` from the GDS files that `make layout` draws with `layout/dband_core.py` and `layout/dband_amp.py`.
 
 ## Results
 
@@ -83,14 +87,20 @@ Every open figure and every part not built yet is listed with its reason in `sig
 
 ## Coils
 
-Both windings of each transformer share one outline, stacked on TopMetal2 and TopMetal1, and the tuning capacitors take up the ratio. The input balun is two single turns, the interstages and the output balun a two-turn winding with a single turn on or just inside its outline. Both interstage primaries are kept near 60 pH, with a capacitor across the collectors, because their halves are the collector common-mode load of stages 1 and 2, which sets the stage-2 balance (see doc/failures.md). The output balun's secondary reaches the pad through a lead of 33.8 pH with 18.7 fF at the pad, a second resonance for the output match. Each coil sits centred in its place in `layout/floorplan.py`, its end leads run from the core pins to the winding, and each tap bypass sits at its tap. The values below are printed by `python3 budget/coils.py`, which searches the geometry for target inductances (inductance by Greenhouse's segment method with Grover's bar formulas, interwinding capacitance by a 2-D field solve), and `doc/coils.md` gives the geometry and assumptions in full. Q is 16 at 140 GHz in every winding and rises with frequency through a skin-effect ladder.
+The four transformers are drawn around the core in the top cell dband_amp (`layout/dband_amp.py`). Both windings of each transformer share one outline, stacked on TopMetal2 and TopMetal1, and the tuning capacitors take up the ratio. The input balun is two single turns, the interstages and the output balun a two-turn primary on TopMetal1 (its crossover on a Metal5 underpass) inside a single turn on TopMetal2. The interstage secondaries' ends face the next stage's bases, and each primary's supply bypass starts in the outer turn's port gap right under its tap. The output balun's secondary reaches rfout through a 33.3 pH TopMetal2 port lead between two ground lines, with the pad capacitor at its end.
 
-| Coil | Primary | Secondary | k | Outer side (um) | R_dc (ohm) | Interwinding C (fF) |
-|---|---|---|---|---|---|---|
-| balun_in | 45.7 pH, 1 turn, 7.5 um (rfin) | 47.3 pH, 1 turn, 8 um, tap vb1 | 0.55 | 39.40 and 39.90 | 0.181 and 0.278 | 15.9 |
-| interstage1 | 59.9 pH, 2 turns, 10 um, tap vcc | 40.9 pH, 1 turn, 12 um, tap vb2 | 0.52 | 45.20 and 45.20 | 0.557 and 0.118 | 20.6 |
-| interstage2 | 67.6 pH, 2 turns, 9 um, tap vcc | 36.4 pH, 1 turn, 12 um, tap vb3 | 0.53 | 43.90 and 42.90 | 0.612 and 0.110 | 19.9 |
-| balun_out | 85.1 pH, 2 turns, 5 um, tap vcc | 18.7 pH, 1 turn, 12 um (rfout) | 0.47 | 34.90 and 32.90 | 1.014 and 0.073 | 14.3 |
+One geometry table, `layout/coil_geometry.py`, holds every coil's outline, widths, insets and orientation. The drawing reads it, and `budget/coils.py --write` (`make coil-netlists`) computes the values from the same shapes and writes `circuits/dband_coils.spice` (each coil's dband_xfmr parameters) and `circuits/dband_coupling.spice` (the K cards between windings and leads of different coils, with one parameter, coupling, that scales them all). A pytest case fails when either file differs from what the table gives, and `layout/readback.py` in `make layout` XORs the drawn windings against the table's shapes (0.000 um2 on every coil). Inductance comes from Greenhouse's segment method with Grover's bar formulas, interwinding capacitance from a 2-D field solve, and Q is 16 at 140 GHz in every winding. Coils couple through their closed loops, each loop's mutual inductance spread over its elements, since the return current of a lone segment is in no element (doc/failures.md). `budget/coils.py --search` finds a geometry for target inductances and ranks the interstage primaries by k and their half-to-half coupling, and `make tune` searches the tuning capacitors over the corners. doc/coils.md gives the assumptions in full. The values, as `build/venv/bin/python budget/coils.py` prints them:
+
+| Coil | Winding | L (pH) | Turns | Metal | Width, space (um) | Outer side (um) | Mohan L (pH) | R_dc (ohm) | kh | End lead (pH), pair k | Tap lead (pH) | k | kr | C_ps (fF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| balun_in | primary (no tap) | 45.7 | 1 | TopMetal2 | 7.5 | 39.40 | 56.6 | 0.181 | -0.044 | 3.78, 0.299 | 0.48 | -0.552 | -0.101 | 15.9 |
+|  | secondary | 47.3 | 1 | TopMetal1 | 8 | 39.90 | 55.1 | 0.278 | -0.043 | 4.27, 0.255 | 1.55 |  | |  |
+| interstage1 | primary | 60.8 | 2 | TopMetal1 | 7, 2 | 34.10 | 64.2 | 0.737 | 0.264 | 9.06, 0.163 | 1.34 | -0.438 | 0.316 | 10.2 |
+|  | secondary | 40.5 | 1 | TopMetal2 | 9.5 | 40.60 | 49.2 | 0.139 | -0.053 | 6.47, 0.339 | 9.91 |  | |  |
+| interstage2 | primary | 67.5 | 2 | TopMetal1 | 8, 2 | 38.00 | 70.2 | 0.686 | 0.267 | 7.79, 0.151 | 1.55 | -0.489 | 0.352 | 12.7 |
+|  | secondary | 36.6 | 1 | TopMetal2 | 12 | 43.00 | 43.7 | 0.110 | -0.064 | 5.77, 0.325 | 9.94 |  | |  |
+| balun_out | primary | 85.7 | 2 | TopMetal1 | 5, 2 | 33.90 | 102.5 | 1.094 | 0.324 | 7.51, 0.148 | 0.94 | -0.466 | 0.775 | 12.8 |
+|  | secondary (no tap) | 18.7 | 1 | TopMetal2 | 12 | 32.90 | 23.8 | 0.073 | -0.105 | 7.02, 0.369 | 0.48 |  | |  |
 
 ## Use
 
@@ -103,18 +113,18 @@ make check     # set-up, build (the core's GDS too), pytest, signoff run on each
 
 The project needs `signoff`, the sign-off tool of this workplace (`signoff help`), together with ngspice, OpenVAF, KLayout, Magic, Netgen and the IHP SG13G2 kit under `PDK_ROOT`. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `.ci/run` installs what is missing, then runs `make sim` and `make check` as a new user would on a fresh clone. Both commands first run `make setup`, which creates a virtual environment in build/venv with the first python3 on the PATH and installs the measurement code's Python packages into it. The benches run their Python from build/venv, so run `make setup` once before any `signoff sim` or `signoff run` by hand.
 
-While designing, `signoff sim signoff/dband_amp.toml BENCH --corner CORNER` runs one bench at one corner with the same models and netlists. `make layout` draws the core into build/gds/, `make budget` runs the unit and cascode sweeps at every corner and prints the gain budget, `make coils` runs sparam with every coil 5 percent low and high, `make crossings` runs each block's shortest bench at the crossings of the ranges, `make oplog` checks that every operating point of the last run converged, `make compression` runs the transistor compression sweep at tt (about 10 minutes), and `make datasheet` draws the datasheet's plots and writes the model cards from the last `signoff run` and compression run. The design review runs are `make dr1` to `make dr7`.
+While designing, `signoff sim signoff/dband_amp.toml BENCH --corner CORNER` runs one bench at one corner with the same models and netlists. `make layout` draws the core and the whole amplifier into build/gds/ and checks the drawing, `make budget` runs the unit and cascode sweeps at every corner and prints the gain budget, `make coils` runs sparam with every coil 5 percent low and high, `make crossings` runs each block's shortest bench at the crossings of the ranges, `make oplog` checks that every operating point of the last run converged, `make compression` runs the transistor compression sweep at tt (about 10 minutes), `make coil-netlists` writes the coil values and the coupling from the geometry table, `make tune` searches the tuning capacitors over the corners (about 15 minutes), and `make datasheet` draws the datasheet's plots and writes the model cards from the last `signoff run` and compression run. The design review runs are `make dr1` to `make dr7`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block: dband_balun_in, dband_stage1, dband_interstage1, dband_stage2, dband_interstage2, dband_stage3, dband_balun_out, dband_bias, dband_core, dband_amp, and the coil model dband_xfmr |
-| layout/ | `dband_core.py`, the klayout.db script of the core, its drawing helpers, `floorplan.py`, the coil places and pin positions, and `loops.py`, the check that no closed metal loop encloses a coil place |
+| layout/ | `dband_core.py` and `dband_amp.py`, the klayout.db scripts of the core and of the whole amplifier, their drawing helpers, `floorplan.py`, the coil places and pin positions, `coil_geometry.py`, the geometry table of the coils, and the checks of the drawing: `loops.py` (no closed metal loop round a coil place, every place marked), `readback.py` (the drawn windings against the table) and `terminals.py` (each coil terminal on the net the schematic gives it) |
 | benches/ | ngspice decks: sparam, sparam_off, wakeup, imbalance, noise, bias_alone, core_supply, compression, unit_ft and cascode |
 | model/ | the Verilog-A model `dband_amp.va`, its block runs, fit and benches (`python3 -m model.bench`, the bench model; `python3 -m model.compression`, the model's own compression sweep), and the parameter cards of each corner in model/cards/ (written by `make datasheet`) |
 | dband/ | measurement code: S-parameters, mu, bandwidth and the channel match (`dband.sparam`), settling and supply figures (`dband.settle`), the bench with the drawn wire inductance (`dband.wires`), the common-mode and differential kicks in one transient with the drawn wires (`dband.kick`), tone fundamentals (`dband.tone`), compression points (`dband.compression`) and the datasheet plots and tables (`dband.datasheet`) |
-| budget/ | the gain budget (`gain_budget.py`), the coil geometry and its search for target inductances (`coils.py`), and the configurations of the unit sweep, the crossing corners and the compression sweep |
+| budget/ | the gain budget (`gain_budget.py`), the coil values and their netlists from the geometry table and the search for target inductances (`coils.py`), the search of the tuning capacitors (`tune.py`), and the configurations of the unit sweep, the crossing corners and the compression sweep |
 | signoff/ | the configurations of the amplifier and of the drawn core, the locked limits, and the pending list |
 | tests/ | pytest cases with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its plots in doc/plots/ (written by `make datasheet`), failures, design review, coils, and the layout picture |

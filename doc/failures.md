@@ -166,3 +166,31 @@ Analysis: without mismatch the stage-2 collectors and the stage-3 bases are with
 3. The same search weighting the channel as heavily as S21 at slow_hot: -6.3 dB at fast_cold while S21 at slow_hot fell below 10 dB. Rejected.
 
 Analysis: the collector capacitance of stage 3 moves by about 13 percent between the slow and fast HBT cards, so the output resonances move by 6 percent, 8 GHz, and a match over 10 GHz then needs a third resonance or a lower output Q, which costs gain where slow_hot is short. The row stays on the pending list with its best figure.
+
+# The whole amplifier drawn
+
+## Two-turn windings with no room for a crossover
+
+The primaries of 7 to 10 um in outlines of 35 to 45 um left an inner turn with its centre line 5 to 8 um from the axis, too short to carry the crossover of the two halves. The crossover is now drawn (one half on a Metal5 underpass, the other stepping between the turns on TopMetal1), the least outline of a two-turn winding is 4 widths plus 3 spaces, and the search found primaries of 5 to 8 um set inside the single turn.
+
+## Interstage secondaries facing the next stage
+
+With the secondaries' ends at the next stage's bases, as the floor plan puts them, the first drawn geometry lowered the band by 8 GHz (peak at 130 GHz at tt, bandwidth 0), since the winding capacitance now joins points of opposite potential. The new geometry and the capacitor search (`budget/tune.py`) put the band back, 126.7 to 143.8 GHz at slow_hot and 131.1 to 149.5 GHz at fast_hot.
+
+## Coupling from bare segment sums
+
+The first coupling cards coupled every half and lead of one coil to every half and lead of another. The fast_cold mu fell to -0.17 at 231 GHz with the coupling as drawn, the stage-2 collectors went to 0.72 dB and 4.3 degrees without mismatch, and with the 52 um port lead alone coupled to the input balun mu fell to 0.47. The cause was the 1/d field of open segments whose return current the model did not carry. The port lead now runs between two ground lines (82 um for the same 33 pH), and coils couple through their closed loops, each loop's mutual inductance spread over its elements. Mirroring a coil was first taken for a change of winding sense; with symmetric windings it only moves the crossover.
+
+## Tap leads of the supply bypass
+
+The first drawing put the vcc bypass 16 to 21 um from the primaries' taps, which are on the inner turn. With those leads (7 to 11 pH) the stage-3 collectors reached 1.08 dB and 11.2 degrees without mismatch. The first bypass piece now sits in the outer turn's port gap right under the tap (0.9 to 1.6 pH).
+
+## Stage-2 balance at three sigma (own rows gain_imbalance_3sigma and phase_imbalance_3sigma)
+
+All runs on seed draw 2 or 3, never on the seeds that the rows judge.
+
+1. Drawn primaries with a half-to-half coupling of 0.26 to 0.27 and the capacitors searched again: mean plus three sigma 0.61, 0.68 and 0.79 dB and 4.48, 6.09 and 5.11 degrees at slow_cold, fast_cold and fast_hot (imbalance bench, 100 samples, seed 2).
+2. Half-to-half coupling raised to 0.30 on the previous design, as a diagnostic: phase still 5.1 to 5.5 degrees at the fast corners (seed 3).
+3. Common-mode degeneration: each stage's CE emitters joined on a pin e1 to e3 and taken to gnd through a TopMetal2 return line, studied on the extracted netlist. At 42 pH 0.47 to 0.50 dB and 1.1 to 1.4 degrees, at 65 pH 0.42 to 0.46 dB, at 97 pH with the loop moved away from the coils 0.44 to 0.51 dB and 1.2 to 1.7 degrees (seed 2), with S21 at slow_hot 13.6 dB. A line on one side of the column first raised the stage-2 imbalance without mismatch from 0.036 to 0.103 dB through its coupling to the coils. The core with the emitters on their own pins was drawn (DRC clean, LVS matched, core configuration SIGNOFF PASS) on a copy, but not taken into the amplifier in time.
+
+The rows stay on the pending list with these figures.
