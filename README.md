@@ -26,54 +26,51 @@ The pictures are made by `make layout-png` from the GDS files that `make layout`
 
 ## Results
 
-Every figure below is from `signoff run signoff/dband_amp.toml`, as `make check` runs it, with the core extracted from its layout (capacitance only) and the coils and passive blocks as schematics, unless the row names another run. The worst corner is given where the row holds at every corner. Signoff's own table marks these rows "on the schematic" because the passive blocks with the coils stay schematics; the core in every one of them is its extraction. Rows marked "own" are the project's own rows beside the specification's.
+Every figure below is from `signoff run signoff/dband_amp.toml` in the clean-clone run of `.ci/run` on the drawn design, with the core extracted from its layout (capacitance only), the coils and passive blocks as schematics whose coil values and coupling come from the geometry table, unless the row names another run. The worst corner is given where the row holds at every corner. Signoff's own table marks these rows "on the schematic" because the passive blocks with the coils stay schematics; the core in every one of them is its extraction. Rows marked "own" are the project's own rows beside the specification's.
 
 | Figure | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| S21 at 140 GHz | at least 12 dB | 28.76 dB | 13.24 dB at slow_hot (41.85 dB at fast_cold) | met |
-| -3 dB bandwidth containing 140 GHz | at least 15 GHz | 17.13 GHz (130.3 to 147.4 GHz, peak 139 GHz) | 16.63 GHz at fast_cold | met |
-| S11 at 140 GHz | -8 dB or better | -13.33 dB | -10.07 dB at fast_cold | met |
-| S22 at 140 GHz | -8 dB or better | -15.90 dB | -9.42 dB at fast_cold | met |
-| worst S11 over 135 to 145 GHz (own) | -8 dB or better | -11.53 dB | -8.86 dB at fast_cold | met |
-| worst S22 over 135 to 145 GHz (own) | -8 dB or better | -9.93 dB | -4.08 dB at fast_cold, -5.44 dB at fast_hot | open, three attempts recorded |
-| mu, 1 to 300 GHz, enabled | above 1 | 1.0073 | 1.0073, at 1 GHz at every corner | met |
-| mu, 1 to 300 GHz, disabled | above 1 | 1.0073 | 1.0073 | met |
-| wake-up to 2 percent of all six collector currents, 10 pF on iref | 20 ns or less | 12.13 ns | 13.57 ns at slow_hot | met |
-| wake-up with iref at 90 uA and at 110 uA (own) | 20 ns or less | 12.49 and 11.66 ns | 14.43 ns at slow_hot, 90 uA | met |
-| Vcb of the CB units at rest, stages 1 to 3, 90, 100 and 110 uA (own) | 0.15 V or more | 0.294 V | 0.171 V at slow_cold, 110 uA, stage 2 | met |
-| Vce of the CE units at rest at slow_cold, stages 1 to 3, 90 to 110 uA (own) | 0.6 V or more | | 0.642 V at 90 uA, stage 3 | met |
-| enabled power, tt | 50 mW or less | 41.83 mW | slow_cold 35.62, slow_hot 34.86, fast_cold 47.77, fast_hot 47.77 mW (wakeup bench) | met |
-| enabled power at tt, below the two-stage design's 43.9 mW (own) | 42 mW or less | 41.83 mW | | met |
-| disabled supply current, fast_hot | 20 uA or less | | 0.0062 uA (0.0102 uA at slow_hot) | met |
-| current into iref while disabled (wakeup bench) | stated, no limit | 100 uA | 100 uA | |
-| gain imbalance at the stage-2 collectors, 20 samples at every corner | 0.5 dB or less | | 0.351 dB at fast_hot | met |
-| phase imbalance at the stage-2 collectors, 20 samples at every corner | 5 degrees or less | | 4.58 degrees at fast_cold | met |
-| stage-2 imbalance without mismatch (own) | 0.1 dB, 1 degree or less | 0.079 dB, 0.055 degrees | 0.098 dB at slow_hot, 0.143 degrees at slow_cold | met |
-| gain imbalance at the stage-3 collectors, 20 samples at every corner (own) | 0.5 dB or less | | 1.17 dB at fast_cold | open, three attempts recorded |
-| phase imbalance at the stage-3 collectors, 20 samples at every corner (own) | 5 degrees or less | | 4.98 degrees at slow_hot | met |
-| stage-3 imbalance without mismatch (own) | 0.1 dB, 1 degree or less | 0.32 dB, 2.57 degrees | 0.35 dB at fast_hot, 2.73 degrees at slow_hot | open, three attempts recorded |
+| S21 at 140 GHz | at least 12 dB | 28.84 dB | 13.72 dB at slow_hot (41.37 dB at fast_cold) | met |
+| S21 at 140 GHz at slow_hot, iref 90 uA (own) | at least 12 dB | | 12.80 dB | met |
+| -3 dB bandwidth containing 140 GHz | at least 15 GHz | 17.48 GHz | 16.43 GHz at slow_cold | met |
+| S11 at 140 GHz | -8 dB or better | -14.51 dB | -13.12 dB at fast_cold | met |
+| S22 at 140 GHz | -8 dB or better | -13.12 dB | -11.87 dB at fast_hot | met |
+| worst S11 over 135 to 145 GHz (own) | -8 dB or better | -12.55 dB | -9.34 dB at fast_cold | met |
+| worst S22 over 135 to 145 GHz (own) | -8 dB or better | -9.43 dB | -8.22 dB at fast_cold | met |
+| mu, 1 to 300 GHz, enabled and disabled | above 1 | 1.0073 | 1.0073 at every corner | met |
+| mu, 1 to 300 GHz, every coupling between the coils doubled (own) | above 1 | 1.0073 | 1.0073 at every corner | met |
+| wake-up to 2 percent of all six collector currents, 10 pF on iref | 20 ns or less | 12.11 ns | 13.55 ns at slow_hot | met |
+| wake-up with iref at 90 uA and at 110 uA (own) | 20 ns or less | 12.48 and 11.65 ns | 14.41 ns at slow_hot, 90 uA | met |
+| Vcb of the CB units at rest, stages 1 to 3, 90 to 110 uA (own) | 0.15 V or more | 0.294 V | 0.171 V at slow_cold, 110 uA, stage 1 | met |
+| Vce of the CE units at rest at slow_cold, 90 to 110 uA (own) | 0.6 V or more | | 0.642 V at 90 uA, stage 3 | met |
+| enabled power, tt | 50 mW or less (own 42 mW) | 41.83 mW | | met |
+| disabled supply current, fast_hot | 20 uA or less | | 0.0062 uA | met |
+| gain imbalance at the stage-2 collectors, 20 samples at every corner | 0.5 dB or less | | 0.865 dB at fast_cold, 15 of 100 samples over | missed, pending |
+| phase imbalance at the stage-2 collectors, 20 samples at every corner | 5 degrees or less | | 1.55 degrees | met |
+| stage-2 imbalance at three sigma, 100 samples at every corner (own) | 0.5 dB, 5 degrees | | 1.02 dB at fast_cold; 2.18 degrees | gain pending, phase met |
+| stage-2 imbalance without mismatch (own) | 0.1 dB, 1 degree | 0.023 dB, 0.15 degrees | 0.058 dB and 0.39 degrees at slow_hot | met |
+| stage-3 imbalance, 20 samples at every corner (own) | 0.5 dB, 5 degrees | | 1.26 dB at slow_cold; 4.04 degrees | gain pending, phase met |
+| stage-3 imbalance without mismatch (own) | 0.1 dB, 1 degree | 0.35 dB, 3.03 degrees | 0.37 dB at fast_hot, 3.29 degrees at slow_hot | pending |
 | core area, bounding box with the four coil places | 1,146,000 um2 or less | 117,213 um2 | | met |
-| S21 with the drawn wire L and R (own) | at least 12 dB | 27.23 dB | 12.27 dB at slow_hot | met |
-| S21 with the drawn wire L and R at slow_hot (own) | at least 13 dB | | 12.27 dB | open, three attempts recorded |
-| S11, S22, bandwidth and mu at 140 GHz with the drawn wire L and R (own) | as above | -15.81 dB, -14.34 dB, 17.86 GHz, 1.0073 | S11 -12.79 dB and S22 -10.47 dB at fast_cold, bandwidth 17.28 GHz at slow_cold | met |
-| worst S11 and S22 over 135 to 145 GHz with the drawn wire L and R (own) | -8 dB or better | -13.28 and -8.54 dB | S11 -10.80 dB at fast_cold; S22 -5.39 dB at fast_cold | S22 open |
-| common-mode ringing after a kick into each centre tap and vcas node (own) | 0.5 or less | 0.084 | 0.106 at slow_cold | met |
-| differential ringing after a kick into each stage's bases and collectors (own) | 0.5 or less | 2.8e-6 | 4.9e-6 at slow_hot | met |
+| whole amplifier area (`signoff run signoff/dband_amp_drawn.toml`, own) | 1,146,000 um2 or less | 155,502 um2 | | met |
+| S21 with the drawn wire L and R (own) | at least 12 dB (own 13 dB at slow_hot) | 27.51 dB | 12.80 dB at slow_hot | 12 dB met, 13 dB pending |
+| S11, S22, bandwidth and mu with the drawn wire L and R (own) | as above | -16.00 dB, -11.76 dB, 18.00 GHz, 1.0073 | S11 -14.95 dB and S22 -10.31 dB at slow_hot, bandwidth 16.92 GHz at slow_cold | met |
+| worst S11 and S22 over 135 to 145 GHz with the drawn wire L and R (own) | -8 dB or better | -14.02 and -7.82 dB | S11 -12.68 dB at fast_cold; S22 -6.96 dB at slow_hot | S22 pending |
+| common-mode ringing after a kick into each centre tap and vcas node (own) | 0.5 or less | 0.084 | 0.294 at fast_cold (0.293 with the coupling doubled) | met |
+| differential ringing after a kick into each stage's bases and collectors (own) | 0.5 or less | below 1e-4 | 2e-4 at fast_cold, also with the coupling doubled | met |
 | replica feed time constant, bias generator alone, schematic (own) | 2 ns or less | 1.19 ns | 1.43 ns at slow_cold | met |
 | highest node on an sg13_lv terminal, bias generator alone, schematic (own) | 1.2 V or less | 0.91 V | 0.95 V at slow_cold | met |
-| enabled supply current of the core alone (`signoff run signoff/dband_core.toml`, own) | 26 mA or less | 22.02 mA | 23.88 mA at fast_cold | met |
-| noise figure at 140 GHz (stretch, .noise estimate) | 10 dB or less | 8.56 dB | 12.18 dB at slow_hot | stretch, gates nothing |
-| output 1 dB compression at 140 GHz (stretch, model) | -3 dBm or more | 1.28 dBm | -2.82 dBm at slow_hot | stretch, met |
-| model compression sweep against its closed form (own stretch, bench model_compression) | 0.2 dB or less | 0.020 dB | 0.026 dB at fast_cold | stretch, met |
-| output 1 dB compression at 140 GHz, transistors at tt (`make compression`, outside CI) | stated, no limit | 1.79 dBm (input -25.95 dBm) | | |
-| model S21 against the transistors at 140 GHz, same corner (model and extracted core) | within 1 dB | 0.19 dB | 0.60 dB at slow_hot | met |
-| model wake-up to the 140 GHz tone within 1 dB of steady state (model) | 20 ns or less | 11.13 ns | 12.75 ns at slow_hot | met |
+| noise figure at 140 GHz (stretch, .noise estimate) | 10 dB or less | 8.32 dB | 11.82 dB at slow_hot | stretch, gates nothing |
+| output 1 dB compression at 140 GHz (stretch, model) | -3 dBm or more | 1.40 dBm | -2.65 dBm at slow_hot | stretch, met |
+| model compression sweep against its closed form (own stretch) | 0.2 dB or less | 0.019 dB | 0.026 dB at fast_cold | stretch, met |
+| model S21 against the transistors at 140 GHz, same corner (model and extracted core) | within 1 dB | 0.98 dB | 1.07 dB at slow_cold | missed, pending |
+| model wake-up to the 140 GHz tone within 1 dB of steady state (model) | 20 ns or less | 11.12 ns | 12.75 ns at slow_hot | met |
 
 The least mu sits at 1 GHz, where the coils make the network nearly lossless. Above 50 GHz, where the amplifier has gain, the least is 1.046 to 1.050 at every corner, each time at 50 GHz itself, so mu only rises through the band (printed by the sparam bench as mu_above50_min and mu_above50_ghz). The core's own configuration, `signoff run signoff/dband_core.toml`, ends SIGNOFF PASS: DRC clean, LVS matched, the supply row met and the planted layout fault caught.
 
-The stages run about 1.3 mA a unit at tt and 1.17 mA at slow_hot, where the PMOS mirror's gain is 3.5 percent lower and the CB base currents leave the vcas feeds. The specification's bias plan of about 3 and 3.5 mA a side and 25 mW was written for two stages; three stages at 2.6, 2.6 and 3.9 mA a side and the bias generator's 2.9 mA draw 41.8 mW at tt, below the two-stage design's 43.9 mW. The reference current may be 90 to 110 uA, and the wake-up and the cascode headroom hold over that range. Over 100 seeds (`signoff sim signoff/dband_amp.toml imbalance --samples 100`) the stage-2 collectors reach 0.502 dB at slow_cold (mean 0.143 dB, sigma 0.109 dB, 1 of 100 over 0.5 dB) and 0.552 dB and 5.38 degrees at fast_hot (mean 0.176 dB, sigma 0.127 dB, 3 of 100 over 0.5 dB), which the pending list records.
+The stages run about 1.3 mA a unit at tt and 1.17 mA at slow_hot, where the PMOS mirror's gain is 3.5 percent lower and the CB base currents leave the vcas feeds. The specification's bias plan of about 3 and 3.5 mA a side and 25 mW was written for two stages; three stages at 2.6, 2.6 and 3.9 mA a side and the bias generator's 2.9 mA draw 41.8 mW at tt, below the two-stage design's 43.9 mW. The reference current may be 90 to 110 uA, and the wake-up and the cascode headroom hold over that range.
 
-The planted faults are all caught at every corner in the same run: the interstage-2 tuning capacitor with a wrong SI prefix fails s21_tt, and the input balun's vb1 bypass capacitor with a wrong SI prefix (about 1 nF) fails wakeup on the transistors and model_wakeup through the fitted turn-on pole, each on a finite lower bound.
+The planted faults of the amplifier's configuration are all caught at every corner in the same run: the interstage-2 tuning capacitor with a wrong SI prefix fails s21_tt, and the input balun's vb1 bypass capacitor with a wrong SI prefix (about 1 nF) fails wakeup on the transistors and model_wakeup through the fitted turn-on pole, each on a finite lower bound.
 
 The datasheet, `doc/datasheet.md`, gives the pins and operating conditions, the power-down behaviour, the plots and the behavioural model, and refers to this table for the figures.
 
@@ -81,9 +78,7 @@ Every open figure and every part not built yet is listed with its reason in `sig
 
 ### Coil tolerance and crossings
 
-`make coils` runs sparam at every corner with every coil inductance 5 percent low and 5 percent high (extracted core, run on this design). With the coils 5 percent high every locked row holds at every corner: the band's upper edge is 141.2 GHz at slow_cold and S21 is 13.01 dB at slow_hot. With the coils 5 percent low S22 at 140 GHz misses at the fast corners (-5.86 dB at fast_cold, -7.20 dB at fast_hot) and S21 at slow_hot is 12.38 dB. S22 over 135 to 145 GHz misses in both runs. The coil tolerance stands on the pending list.
-
-`make crossings` runs each block's shortest bench once, on the extracted core, at slow and cold, at fast and hot with a 1.8 V supply, and with slow devices on fast passives and the reverse, each at 90, 100 and 110 uA where the wakeup bench runs (run on this design). Every locked row holds at every crossing. The wake-up takes 19.60 ns at fast devices with slow passives and 110 uA, the longest of all runs. Vce of the CE units is 0.559 V with slow devices on fast passives at 90 uA, and S22 over 135 to 145 GHz misses at fast and hot with 1.8 V (-5.89 dB) and at fast devices with slow passives (-6.65 dB). These stand on the pending list as crossings.
+`make coils` (sparam with every coil inductance 5 percent low and high) and `make crossings` (each block's shortest bench at the crossings of the ranges) were run on the three-stage design before the coils were drawn, and not again on the drawn design. Their last results are in the pending list as coil_tolerance and crossings.
 
 ## Coils
 
