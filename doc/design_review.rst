@@ -399,7 +399,7 @@ Two stages could not reach 12 dB at slow_hot, so the plan took the third stage t
 The whole amplifier drawn
 -------------------------
 
-The three-stage landing was reviewed on a clean clone (R24 to R28), and one fresh reviewer worked five faults through the plan to draw the whole amplifier (K1 to K5). The results below are from the bench runs named, on the extracted core with the coils drawn from the geometry table of ``layout/coil_geometry.py``.
+The three-stage landing was reviewed on a clean clone (R24 to R28), and one fresh reviewer worked five faults through the plan to draw the whole amplifier (K1 to K5). Two statements of the documents were then checked against runs of the drawn design (L1). The results below are from the bench runs named, on the extracted core with the coils drawn from the geometry table of ``layout/coil_geometry.py``.
 
 .. list-table::
    :header-rows: 1
@@ -471,3 +471,9 @@ The three-stage landing was reviewed on a clean clone (R24 to R28), and one fres
      - Read-back XOR of the drawn windings against the table; a planted slip in the drawing script.
      - ``layout/readback.py`` in ``make layout``, tests/faults/winding_turn_short.patch
      - Every coil reads back with 0.000 um2 of XOR; the planted slip gives 345 um2 on interstage 2. signoff cannot run these as rows (pending, 'tool:').
+   * - L1
+     - S21 misses 12 dB with slow transistors on fast passives at 85 C, 1.8 V and 90 uA; the 20 ns wake-up assumed a charged iref line.
+     - serious
+     - Both stated in the documents.
+     - sparam at that crossing
+     - Pending (crossings).

@@ -1,6 +1,6 @@
 # dband_amp: D-band receive amplifier, IHP SG13G2
 
-dband_amp is a receive amplifier for one element of a phased-array backhaul radio at 140 GHz, small enough to sit in every antenna cell. It has three differential npn13G2 cascode stages between four lumped transformers and runs from a single 1.9 V supply. The input transformer turns the 50 ohm input into a differential drive, the interstage transformer couples the stages with two stagger-tuned resonances, and the output transformer gives a single-ended 50 ohm output. The coil centre taps are virtual grounds and carry the supply and the base bias. A bias generator mirrors a 100 uA reference into both stages and turns them off while EN is low, so the amplifier can sleep between time-division bursts and wake within 20 ns.
+dband_amp is a receive amplifier for one element of a phased-array backhaul radio at 140 GHz, small enough to sit in every antenna cell. It has three differential npn13G2 cascode stages between four lumped transformers and runs from a single 1.9 V supply. The input transformer turns the 50 ohm input into a differential drive, the interstage transformer couples the stages with two stagger-tuned resonances, and the output transformer gives a single-ended 50 ohm output. The coil centre taps are virtual grounds and carry the supply and the base bias. A bias generator mirrors a 100 uA reference into both stages and turns them off while EN is low, so the amplifier can sleep between time-division bursts and wake from power-down within 20 ns.
 
 ```
           vb1                  vcc   vb2                    vcc   vb3                    vcc
@@ -84,7 +84,7 @@ The drawn core holds the three stages in one column with the places of the four 
 
 ## Power-down
 
-While EN is low the stages and the bias generator draw only leakage from vcc. The reference diode keeps conducting, so the reference current into iref flows in both states and the iref line stays at its enabled level. This keeps the line's 10 pF from having to be recharged at each wake-up.
+While EN is low the stages and the bias generator draw only leakage from vcc. The reference diode keeps conducting, so the reference current into iref flows in both states and the iref line stays at its enabled level. This keeps the line's 10 pF from having to be recharged at each wake-up. The 20 ns wake-up holds from power-down, with vcc applied and the reference current already flowing. When the reference current is first applied, the iref line charges from that current alone, so the first EN edge must wait until the iref pin has settled.
 
 After the EN edge the collector currents stay near zero for several nanoseconds, depending on the corner, while the PMOS mirror gate settles and the shared replica node charges the three base bypasses, and then they rise within about 2 ns as the clamps take over. The last percent is the vcas nodes settling through rv. A 31 fF capacitor from the PMOS mirror gate to iref returns the charge that the mirror outputs pull from the reference line at the edge, so the currents approach their final values from below rather than overshooting. The wake-up is held at 90, 100 and 110 uA of reference current (README results).
 

@@ -194,3 +194,11 @@ All runs on seed draw 2 or 3, never on the seeds that the rows judge.
 3. Common-mode degeneration: each stage's CE emitters joined on a pin e1 to e3 and taken to gnd through a TopMetal2 return line, studied on the extracted netlist. At 42 pH 0.47 to 0.50 dB and 1.1 to 1.4 degrees, at 65 pH 0.42 to 0.46 dB, at 97 pH with the loop moved away from the coils 0.44 to 0.51 dB and 1.2 to 1.7 degrees (seed 2), with S21 at slow_hot 13.6 dB. A line on one side of the column first raised the stage-2 imbalance without mismatch from 0.036 to 0.103 dB through its coupling to the coils. The core with the emitters on their own pins was drawn (DRC clean, LVS matched, core configuration SIGNOFF PASS) on a copy, but not taken into the amplifier in time.
 
 The rows stay on the pending list with these figures.
+
+## S21 with slow transistors on fast passives at 85 C (row s21)
+
+The crossing corners of `make crossings` put slow transistors on fast passives at 27 C only. At slow MOS, wcs HBT, bcs resistors and capacitors, 1.8 V and 85 C, S21 at 140 GHz is 11.05, 12.34 and 13.32 dB at 90, 100 and 110 uA into iref, and 10.87 dB at 90 uA with the coupling doubled (`signoff sim` of the sparam bench at that corner, extracted core, coupling as drawn). The peak stays at 139 GHz and the band is 128.7 to 148.2 GHz at 100 uA. Against slow_hot at 100 uA (README results) the fast passives take about 1.4 dB at 140 GHz. The cause was not analysed further and nothing was mended; the crossing is on the pending list (crossings).
+
+## Wake-up at the first EN edge after the reference is applied
+
+The wakeup bench starts with the reference current already flowing, so it never charged the iref line from zero. A copy of that bench at tt, with vcc and a 100 uA reference both ramped from zero in 1 ns and EN raised 20 ns after the ramp, gives the iref pin within 2 percent of its 0.517 V at 79 ns, and the p-side collector current of each stage within 2 percent 79 ns after the EN edge (extracted core, 10 pF on iref). The 10 pF is charged by the reference current alone. Fix: the datasheet's Power-down section states that the 20 ns wake-up holds from power-down with the reference already flowing, and that the first EN edge waits until the iref pin has settled.
