@@ -78,7 +78,7 @@ Every open figure and every part not built yet is listed with its reason in `sig
 
 ### Coil tolerance and crossings
 
-`make coils` (sparam with every coil inductance 5 percent low and high) and `make crossings` (each block's shortest bench at the crossings of the ranges) were run on the three-stage design before the coils were drawn, and not again on the drawn design. On the drawn design, S21 at 140 GHz fails the 12 dB row with slow transistors on fast passives at 85 C and 1.8 V with 90 uA into iref, and holds there at 100 uA. Their last results are in the pending list as coil_tolerance and crossings.
+`make coils` (sparam with every coil inductance 5 percent low and high) and `make crossings` (each block's shortest bench at the crossings of the ranges) were run on the three-stage design before the coils were drawn, and not again on the drawn design. Their last results are in the pending list as coil_tolerance and crossings. On the drawn design, S21 at 140 GHz fails the 12 dB row with slow transistors on fast passives at 85 C and 1.8 V with 90 uA into iref, and holds there at 100 uA.
 
 ## Coils
 

@@ -201,4 +201,4 @@ The crossing corners of `make crossings` put slow transistors on fast passives a
 
 ## Wake-up at the first EN edge after the reference is applied
 
-The wakeup bench starts with the reference current already flowing, so it never charged the iref line from zero. A copy of that bench at tt, with vcc and a 100 uA reference both ramped from zero in 1 ns and EN raised 20 ns after the ramp, gives the iref pin within 2 percent of its 0.517 V at 79 ns, and the p-side collector current of each stage within 2 percent 79 ns after the EN edge (extracted core, 10 pF on iref). The 10 pF is charged by the reference current alone. Fix: the datasheet's Power-down section states that the 20 ns wake-up holds from power-down with the reference already flowing, and that the first EN edge waits until the iref pin has settled.
+The wakeup bench starts with the reference current already flowing, so it never charged the iref line from zero. `signoff sim` of a copy of that bench at tt, with vcc and a 100 uA reference both ramped from zero in 1 ns and EN raised 20 ns after the ramp, gives the iref pin within 2 percent of its 0.517 V 79 ns after the ramp starts, and the p-side collector current of each stage within 2 percent 79 ns after the EN edge (extracted core, 10 pF on iref). The 10 pF is charged by the reference current alone. Fix: the datasheet's Power-down section states that the 20 ns wake-up holds from power-down with the reference already flowing, and that the first EN edge waits until the iref pin has settled.
