@@ -472,8 +472,8 @@ The three-stage landing was reviewed on a clean clone (R24 to R28), and one fres
      - ``layout/readback.py`` in ``make layout``, tests/faults/winding_turn_short.patch
      - Every coil reads back with 0.000 um2 of XOR; the planted slip gives 345 um2 on interstage 2. signoff cannot run these as rows (pending, 'tool:').
    * - L1
-     - S21 misses 12 dB with slow transistors on fast passives at 85 C, 1.8 V and 90 uA; the 20 ns wake-up assumed a charged iref line.
+     - S21 under 12 dB on slow transistors, fast passives, 85 C, 1.8 V, 90 uA; 20 ns wake-up assumed a charged iref line.
      - serious
      - Both stated in the documents.
-     - sparam at that crossing
+     - sparam at that crossing; wakeup bench with iref ramped
      - Pending (crossings).
