@@ -25,6 +25,10 @@ TOP_METAL1_WIDTH = 1.64
 
 PLATE = geometry.CAP_PLATE
 EDGE_CLEAR = geometry.CAP_CLEAR
+# core edge to the Metal5 of a bypass row beside the near leads: the core's vcas bypass plates,
+# 16.1 um wide, reach its stage-3 collector edge, and Metal5 beside a line wider than 10 um over
+# a run of more than 10 um keeps 0.6 um (M5.f)
+CORE_WIDE_CLEAR = 0.6
 LINK_W = 0.6              # Metal4 and Metal5 feed and ground lines
 GROUND_X = -52.5          # ground line left of the column, joined to each stage's left spine band
 
@@ -383,7 +387,8 @@ class Amplifier:
         first = self.cap(2 * half, snap(points[-1][1] - mim_low), centre_x - half, mim_low)
         self.draw_tap(name, near, points, 1.0)
         self.tap_leads[(name, near)] = (net, metal, points)
-        low_rows = [(right_start, x_right, mim_low, mim_high), (x2 + EDGE_CLEAR + PLATE, x_right, mim_high + 2 * PLATE, mim_high + 60.0)]
+        row_low = edge + CORE_WIDE_CLEAR + PLATE
+        low_rows = [(right_start, x_right, row_low, mim_high), (x2 + EDGE_CLEAR + PLATE, x_right, mim_high + 2 * PLATE, mim_high + 60.0)]
         caps = self.pieces(w * l, first, low_rows)
         top = first["top"]
         # The kit's top plate lies up to 0.56 um inside the MIM at some heights, more than
@@ -397,9 +402,13 @@ class Amplifier:
             self.via2_on(second, Rect(second.x1 + 0.5, edge, second.x1 + 3.5, bridge_top))
             plate = first["metal5"]
             self.c.box("Metal5", plate.x2 - 0.5, plate.y1, caps[1]["metal5"].x1 + 0.5, plate.y1 + 1.0)
+        # The kit's top plate lies from 0.06 um outside to 0.57 um inside its MIM, by the MIM's
+        # length, so the space between two stacked pieces' plates may be under the TopMetal1
+        # space: join them across their common width.
         for lower, upper in zip(caps[1:-1], caps[2:]):
-            x = min(upper["top"].x2, lower["top"].x2)
-            self.c.box("TopMetal1", x - 2.0, lower["top"].y2 - 0.5, x, upper["top"].y1 + 0.5)
+            left = max(upper["top"].x1, lower["top"].x1)
+            right = min(upper["top"].x2, lower["top"].x2)
+            self.c.box("TopMetal1", left, lower["top"].y2 - 0.5, right, upper["top"].y1 + 0.5)
         spine = self.spine()
         damper = dampers[nodes[1]]
         x_damp = x_right + 2.0
