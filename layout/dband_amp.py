@@ -402,9 +402,8 @@ class Amplifier:
             self.via2_on(second, Rect(second.x1 + 0.5, edge, second.x1 + 3.5, bridge_top))
             plate = first["metal5"]
             self.c.box("Metal5", plate.x2 - 0.5, plate.y1, caps[1]["metal5"].x1 + 0.5, plate.y1 + 1.0)
-        # The kit's top plate lies from 0.06 um outside to 0.57 um inside its MIM, by the MIM's
-        # length, so the space between two stacked pieces' plates may be under the TopMetal1
-        # space: join them across their common width.
+        # The top plate's inset (above) moves with the MIM's length, so two stacked pieces' plates
+        # may lie closer than the TopMetal1 space: join them across their common width.
         for lower, upper in zip(caps[1:-1], caps[2:]):
             left = max(upper["top"].x1, lower["top"].x1)
             right = min(upper["top"].x2, lower["top"].x2)
